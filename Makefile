@@ -1,0 +1,26 @@
+PYTHON ?= python3
+CONFIG := signoff/gavel_hold.toml
+BENCH ?= lock
+CORNER ?= tt
+
+.PHONY: all setup test signoff sim clean
+
+all: signoff
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# Whole sign-off: every bench at every corner, then the pending list.
+signoff: setup
+	signoff run $(CONFIG)
+	@echo "pending:"; cat signoff/pending
+
+# One bench at one corner while designing, no mismatch samples.
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,91 @@
+gavel-hold tune: charge pump compliance and VCO frequency at both ends
+* Compliance is the VCTRL range over which |Iup| and |Idn| stay within 10%
+* of their values at VDD/2. The VCO then runs at each end of that range.
+
+.param ibias=5u
+Vdd vdd 0 {vdd}
+Iref vdd ibias {ibias}
+Xbias ibias ib_slicer ib_envelope ib_cp ib_vco vdd 0 bias
+Vsl ib_slicer 0 {vddh}
+Ven ib_envelope 0 {vddh}
+
+* PUMP
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Xcp up upb dn dnb out vdd 0 ib_cp cp
+Vout out 0 {vdd/2}
+
+* VCO, mid trim, loaded as in the IP
+Vctl ctl_src 0 0
+Rctl ctl_src ctrl 30k
+Xvco ctrl vdd 0 0 clk vdd 0 ib_vco vco
+Xload clk_buf clk vdd 0 sg13g2_buf_1
+Xfb fb_inv clk vdd 0 sg13g2_inv_1
+Cload clk_buf 0 20f
+Cfb clk 0 5f
+
+.csparam vdd_val={vdd}
+
+.control
+set num_threads=1
+
+* up current
+alter vupb dc = 0
+dc vout 0 $&vdd_val 0.01
+let iup = i(vout)
+let iup_mid = iup[floor(length(iup)/2)]
+* down current
+alter vupb dc = $&vdd_val
+alter vdn dc = $&vdd_val
+alter vdnb dc = 0
+dc vout 0 $&vdd_val 0.01
+let idn = -i(vout)
+let idn_mid = idn[floor(length(idn)/2)]
+* leakage, both off
+alter vdn dc = 0
+alter vdnb dc = $&vdd_val
+dc vout 0 $&vdd_val 0.01
+let ileak = i(vout)
+
+* compliance window
+let vs = dc1.v(out)
+let ok = (abs(dc1.iup/dc1.iup_mid - 1) lt 0.1) and (abs(dc2.idn/dc2.idn_mid - 1) lt 0.1)
+let mid = floor(length(vs)/2)
+let k = mid
+while k gt 0
+  if ok[k-1] = 0
+    break
+  end
+  let k = k - 1
+end
+let vlo = vs[k]
+let k = mid
+while k lt length(vs) - 1
+  if ok[k+1] = 0
+    break
+  end
+  let k = k + 1
+end
+let vhi = vs[k]
+let leak_max = 0
+let k = 0
+while k lt length(vs)
+  if (vs[k] ge vlo) and (vs[k] le vhi)
+    if abs(dc3.ileak[k]) gt leak_max
+      let leak_max = abs(dc3.ileak[k])
+    end
+  end
+  let k = k + 1
+end
+let iup_ua = dc1.iup_mid*1e6
+echo "icp_up_ua = $&iup_ua"
+echo "comp_low_v = $&vlo"
+echo "comp_high_v = $&vhi"
+let leak_na = leak_max*1e9
+echo "leak_na = $&leak_na"
+let idn_ua = dc2.idn_mid*1e6
+echo "icp_dn_ua = $&idn_ua"
+.endc
+.end

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reviewers who had only the
+requirements and the plan. Each finding below was worked as a concrete case
+and the plan was changed before design started. A second reading of the plan
+added cases S1 and S2. The last column names the run or test that covers the
+case in this project, and says where that run is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - The VCO window was budgeted at 12 MHz, not at the compliance ends. At
+       ss and 1.08 V a steep or shallow tuning curve misses 13.2 MHz at
+       0.78 V or 10.8 MHz at 0.30 V, and Vgs drifts about 105 mV over
+       temperature.
+     - serious
+     - VCO budgeted at the ends (f(0.33 V) at most 10.6 MHz, f(0.75 V) at
+       least 13.4 MHz, Kvco at least 12 MHz/V) with a replica-referenced
+       V-to-I.
+     - ``tune`` bench, row ``tuning_yield`` (40 samples at ss_cold, -20 and
+       85 C); ``vco`` bench rows ``vco_low_end`` and ``vco_high_end``.
+   * - R2
+     - HOLD hysteresis smaller than the hold ripple. On leaving a pause at
+       0.6 V HOLD asserts again for one or two cycles and cuts true
+       phase-error pulses.
+     - serious
+     - Assert at 0.20 to 0.32 V, release at 0.42 to 0.50 V, ripple at most
+       40 mV, exactly one HOLD transition on each ramp.
+     - ``envelope`` bench rows ``envelope_assert``, ``envelope_release``,
+       ``envelope_ripple`` and ``envelope_transitions``; ``pause`` bench row
+       ``leave_pulse_error``.
+   * - R3
+     - The hold node of a follower rectifier reaches 1.5 to 1.85 V at 1.5 V
+       peak, above the lv rating and above VDD.
+     - serious
+     - Threshold compare in the VDDH domain with hv devices against a
+       replica follower, then an hv-input level shifter.
+     - ``envelope`` bench row ``envelope_lv_max`` at 1.5 V peak.
+   * - R4
+     - HOLD release races REF. A REF edge 1 ns after a slow release is
+       missed, which gives a 53 ns DN pulse against a true 30 ns UP.
+     - serious
+     - One reset net for both registers, and HOLD release retimed to a
+       falling REF edge.
+     - ``pfd`` bench row ``pfd_leave_error`` (release at -2 to +2 ns around
+       both REF edges); ``pause`` bench row ``leave_pulse_error``.
+   * - R5
+     - The pause bench did not start locked, and 3 us of settling gave fewer
+       cycles than the 64-cycle reference.
+     - serious
+     - The pause run starts from the end state of a lock run and measures
+       against the 64 cycles before the pause, failing when fewer exist.
+     - ``pause`` bench; tests ``test_hold_deviation_needs_64_cycles_before``
+       and ``test_lock_time_rejects_truncated_record``.
+   * - R6
+     - At the high-gain corner the crossover reaches 1.4 MHz and the phase
+       margin falls to about 37 deg with the PFD sampling delay.
+     - serious
+     - Crossover at most f_ref/20 at the high-gain corner, and a phase margin
+       that includes the sampling delay.
+     - Loop filter sized for it (R1 30 kOhm, C1 29.4 pF, C2 1.18 pF). Row
+       ``loop_stability`` needs the model bench, not built yet (pending).
+   * - R7
+     - The tail after a pause was too short for a slow relock, and an ideal
+       PFD reference repeats a wrong-way first pulse.
+     - serious
+     - Run 10 us after the pause, and compare each pulse with the measured
+       phase error wrapped to half a period.
+     - ``pause`` bench (10 us tail); test
+       ``test_leave_error_wrong_way_pulse_after_release_between_edges``.
+   * - R8
+     - The hold budget does not close at ff_hot (1.21% against 1.0%) once the
+       last partial pulse and the real leakage are counted.
+     - serious
+     - Widest pulse before HOLD at most 1 ns, slicer delay budget down to
+       0.137 V peak, VCTRL leakage at most 0.25 nA at ff_hot.
+     - ``pause`` bench rows ``enter_pulse`` and ``hold_10us``; ``tune``
+       bench row ``pump_leakage``; ``slicer`` bench ``delay_shift_low_ns``.
+   * - R9
+     - The loop gain spread is 4.2x, not 2x.
+     - minor
+     - Kvco 12 to 20 MHz/V, and a sampled-loop phase margin in the model.
+     - ``vco`` bench rows ``vco_kvco_min`` and ``vco_kvco_max``; model not
+       built yet (pending).
+   * - R10
+     - The CPU budget miscounted runs and lengths.
+     - minor
+     - Set minutes on the long benches and keep tails no longer than the
+       measurements need.
+     - ``minutes`` on the ``lock`` and ``pause`` benches; CI wall time in the
+       README.
+   * - S1
+     - The envelope threshold depends on matching between follower, replica
+       and comparator, but no bench applied mismatch to it. With 70 mV of
+       offset HOLD arrives at 0.089 V, after the slicer has lost edges, and
+       a lone DN pulse moves VCTRL by 37 mV.
+     - serious
+     - The envelope bench runs 40 fixed-seed mismatch samples at each corner.
+     - ``envelope`` bench rows ``envelope_assert`` and ``envelope_release``
+       with ``samples = 40``.
+   * - S2
+     - The 250 us hold figure leaves out the frequency error made when the
+       gate closes, which dominates the 10 us budget. At ff_hot a 0.8% step
+       plus 1.35% of leakage droop misses 2% while the model shows 1.35%.
+     - serious
+     - The model starts its 250 us hold from the signed frequency error
+       measured just after HOLD in the ff_hot pause runs, at the worse
+       amplitude, and adds the leakage droop.
+     - Model bench, row ``hold_250us``: not built yet (pending).

@@ -1,0 +1,58 @@
+.subckt slicer IN OUT VDDH VDD VSS IB
+
+* BIAS MIRROR
+XMbias IB IB VDDH VDDH sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; IB diode, long for matching
+XMsup1 RAIL IB VDDH VDDH sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; two copies give 4 uA
+XMsup2 RAIL IB VDDH VDDH sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* LOCAL RAIL
+* All hv inverters run from RAIL, which settles near two gate-source drops
+* (1.2 to 1.9 V). They switch class AB from Crail while the mirror holds
+* the average current. The shorted inverter keeps RAIL from rising when the
+* carrier is large and the others draw less.
+XCrail RAIL VSS cap_cmim w=30u l=30u                                                 ; 1.35 pF, ripple about 50 mV
+XMclampn CLAMP CLAMP VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMclampp CLAMP CLAMP RAIL RAIL sg13_hv_pmos w=0.6u l=0.4u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+
+* INPUT COUPLING AND SELF-BIAS
+* Rbias*Cin (0.8 us) also sets the edge timing. Through the bias loop X
+* follows the carrier slightly, which advances the edges at small amplitude
+* by about as much as the gain stages delay them. A longer resistor makes
+* small-amplitude edges later.
+XCin IN X cap_cmim w=26u l=26u                                                        ; 1 pF, 20 times the X node load
+XRbias FB X VSS rhigh w=0.5u l=50u b=4                                                ; 0.75 MOhm
+Cwx X VSS 2f                                                                          ; wire estimate
+
+* BIAS REPLICA
+* Half-size copy of the first stage that drives Rbias, because the resistor
+* puts some 12 fF on the node that drives it.
+XMnf FB X VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpf FB X RAIL RAIL sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* FIRST STAGE
+* PMOS twice the NMOS width for equal gate-source drops at 2 uA, so that
+* the trip point sits near RAIL/2 and the output stays symmetric.
+XMn1 Y1 X VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMp1 Y1 X RAIL RAIL sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Cwy1 Y1 VSS 1f                                                                        ; wire estimate
+
+* SECOND STAGE
+* Minimum width to keep the first stage load small. The second inverter
+* makes the complement for the level shifter.
+XMn2 Y2 Y1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMp2 Y2 Y1 RAIL RAIL sg13_hv_pmos w=0.6u l=0.4u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+XMn3 Y3 Y2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMp3 Y3 Y2 RAIL RAIL sg13_hv_pmos w=0.6u l=0.4u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+Cwy2 Y2 VSS 1f                                                                        ; wire estimate
+Cwy3 Y3 VSS 1f                                                                        ; wire estimate
+
+* LEVEL SHIFTER
+XMsha SHA Y2 VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u      ; overpowers the latch at ss, 1.08 V
+XMshb SHB Y3 VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+XMsla SHA SHB VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u     ; weak latch
+XMslb SHB SHA VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* OUTPUT
+XMon OUT SHA VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; two inv_1 loads and wire
+XMop OUT SHA VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends slicer

@@ -1,0 +1,1 @@
+"""Edge and frequency measurements for the gavel-hold benches."""

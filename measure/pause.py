@@ -1,0 +1,83 @@
+"""Figures of a pause run: gate lead, enter pulse, hold, leave error, relock."""
+import sys
+
+from measure.bench import CARRIER_HZ, run_folder, supply, timing, waveforms
+from measure.edges import (MeasureError, crossings, first_missing_edge, hold_deviation,
+                           leave_error, lock_time, pulses, widest_pulse)
+
+HOLD_LIMIT_PCT = 1.0
+
+
+def figures(wave, level, ton, pause_start, pause_length):
+    """Pause figures from the waveforms of one run, and the reasons for any missing."""
+    time = wave["time"]
+    period = 1 / CARRIER_HZ
+    pause_end = pause_start + pause_length
+    clk = crossings(time, wave["clk"], level)
+    ref = crossings(time, wave["ref"], level)
+    up = pulses(time, wave["up"], level)
+    down = pulses(time, wave["dn"], level)
+    result, missing = {}, {}
+
+    def attempt(name, compute):
+        try:
+            result[name] = compute()
+        except MeasureError as error:
+            missing[name] = str(error)
+
+    attempt("locked_us", lambda: lock_time(clk[clk <= pause_start], CARRIER_HZ, ton) * 1e6)
+    attempt("hold_assert", lambda: hold_assert(time, wave["hold"], level, pause_start, pause_end))
+    attempt("release", lambda: reset_release(time, wave, level, pause_end))
+    if "hold_assert" in result:
+        asserted = result.pop("hold_assert")
+        attempt("gate_lead_ns", lambda: (first_missing_edge(ref, period, pause_start) - asserted) * 1e9)
+        result["enter_pulse_ns"] = widest_pulse((up, down), pause_start, asserted) * 1e9
+    attempt("hold_dev_pct", lambda: hold_deviation(clk, pause_start, pause_end)[0])
+    if "release" in result:
+        release = result.pop("release")
+        attempt("leave_error_ns",
+                lambda: leave_error(ref, clk, up, down, release, time[-1], period) * 1e9)
+    attempt("relock_us", lambda: lock_time(clk, CARRIER_HZ, pause_end) * 1e6)
+    return result, missing
+
+
+def hold_assert(time, hold, level, pause_start, pause_end):
+    rise = crossings(time, hold, level, rising=True)
+    asserted = rise[(rise > pause_start) & (rise < pause_end)]
+    if asserted.size != 1:
+        raise MeasureError(f"HOLD asserted {asserted.size} times in the pause, not once")
+    return asserted[0]
+
+
+def reset_release(time, wave, level, pause_end):
+    """Fall of the PFD reset net after HOLD drops at the end of the pause."""
+    fall = crossings(time, wave["hold"], level, rising=False)
+    released = fall[fall > pause_end]
+    if released.size != 1:
+        raise MeasureError(f"HOLD released {released.size} times after the pause, not once")
+    reset = crossings(time, wave["xpfd.rst"], level, rising=False)
+    reset = reset[reset > released[0]]
+    if reset.size == 0:
+        raise MeasureError("the reset net never releases after the pause")
+    return reset[0]
+
+
+def main():
+    folder = run_folder()
+    ton, pause_start, pause_length = timing(folder)
+    wave = waveforms(folder, "pause.txt")
+    result, missing = figures(wave, supply() / 2, ton, pause_start, pause_length)
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    for name, reason in missing.items():
+        print(f"pause: no {name}: {reason}", file=sys.stderr)
+    ok = ("locked_us" in result and "relock_us" in result
+          and result.get("hold_dev_pct", HOLD_LIMIT_PCT + 1) <= HOLD_LIMIT_PCT)
+    print(f"function_ok = {int(ok)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"pause: {error}")
