@@ -1,0 +1,106 @@
+.subckt envelope IN HOLD VDDH VDD VSS IB
+
+* BIAS MIRROR
+* 1 uA reference split into 0.25 uA units, long for matching, because the
+* stack unit sets the threshold offset
+XMPB1 IB IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPB2 IB IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPB3 IB IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPB4 IB IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPS GREF IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; stack feed, one unit
+XMPTA TAIL IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; comparator tail, two units for speed
+XMPTB TAIL IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPL DET IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; gain stage load, one unit
+
+* THRESHOLD STACK
+* The replica gate sits I*R above the rectifier bias. The switch shorts the
+* upper segment while the carrier is present, which sets the hysteresis.
+* The switch is NMOS because a PMOS with its well on VDDH stays off at
+* ff_hot from body effect.
+XRHI GREF GMID VSS rppd w=0.5u l=842u    ; 438k, release step
+XRLO GMID VB VSS rppd w=0.5u l=1231u     ; 640k, assert offset
+XMSW GREF DETB GMID VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; a few k against 438k
+XMD2A VB VB N1 VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; zero-amplitude follower, matched to XMF
+XMD2B VB VB N1 VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMD2C VB VB N1 VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMD2D VB VB N1 VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMD1A N1 N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; sink reference
+XMD1B N1 N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD1C N1 N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD1D N1 N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCVB VB VSS cap_cmim w=25.8u l=25.8u   ; 1 pF, keeps carrier feedthrough off the bias
+CwGREF GREF VSS 3f   ; wire estimate
+
+* INPUT COUPLING
+XCC IN A cap_cmim w=25.8u l=25.8u   ; 1 pF, small against the 176 pF tank
+XRB A VB VSS rppd w=0.5u l=769u     ; 400k, corner far below the carrier
+CwA A VSS 5f   ; wire estimate, pad route
+
+* RECTIFIER AND HOLD
+XMFA VDDH A PEAK VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; 20/1 in four, matched
+XMFB VDDH A PEAK VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMFC VDDH A PEAK VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMFD VDDH A PEAK VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMBA PEAK N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; bleed, six stack units
+XMBB PEAK N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBC PEAK N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBD PEAK N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBE PEAK N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBF PEAK N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XC1 PEAK VSS cap_cmim w=11u l=11u   ; 0.18 pF, with XC2 droops faster than the pause decay
+CwPEAK PEAK VSS 2f   ; wire estimate
+
+* The peak node droops fast enough to follow the 0.8 us ring-down, so its
+* sawtooth is large. A second RC takes the carrier ripple off the compare.
+XR2 PEAK HN VSS rhigh w=0.5u l=257u   ; 700k, sets only the filter corner
+XC2 HN VSS cap_cmim w=7u l=7u        ; 75 fF plus the pair gates, 70 ns with XR2
+CwHN HN VSS 2f   ; wire estimate
+
+* REPLICA FOLLOWER
+XMRA VDDH GREF RTAP VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; matched to XMF
+XMRB VDDH GREF RTAP VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMRC VDDH GREF RTAP VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMRD VDDH GREF RTAP VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMRSA RTAP N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; replica sink
+XMRSB RTAP N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRSC RTAP N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRSD RTAP N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+CwRTAP RTAP VSS 2f   ; wire estimate
+
+* COMPARATOR
+* pair 6/1.5 and mirror 8/4 per side, each in four, for low offset
+XM1A DIODE HN TAIL TAIL sg13_hv_pmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM1B DIODE HN TAIL TAIL sg13_hv_pmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM1C DIODE HN TAIL TAIL sg13_hv_pmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM1D DIODE HN TAIL TAIL sg13_hv_pmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM2A CMP RTAP TAIL TAIL sg13_hv_pmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM2B CMP RTAP TAIL TAIL sg13_hv_pmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM2C CMP RTAP TAIL TAIL sg13_hv_pmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM2D CMP RTAP TAIL TAIL sg13_hv_pmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMN1A DIODE DIODE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; long, low offset
+XMN1B DIODE DIODE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN1C DIODE DIODE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN1D DIODE DIODE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN2A CMP DIODE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN2B CMP DIODE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN2C CMP DIODE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN2D CMP DIODE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* GAIN STAGE AND INVERTER
+XMCS DET CMP VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; small gate on the slow node
+XMIP DETB DET VDDH VDDH sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; near minimum, two small gates to drive
+XMIN DETB DET VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+CwDET DET VSS 2f   ; wire estimate
+
+* LEVEL SHIFTER TO VDD
+XMLA LSA DET VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; overpowers the long pull-up
+XMLB LSB DETB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPA LSA LSB VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; weak, so the hv pull-down wins
+XMPB LSB LSA VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+CwLS LSA VSS 2f   ; wire estimate, crosses the domain boundary
+
+* OUTPUT
+XMPO HOLD LSA VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; drives about 25 fF
+XMNO HOLD LSA VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+.ends envelope
