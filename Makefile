@@ -3,7 +3,7 @@ CONFIG := signoff/gavel_hold.toml
 BENCH ?= lock
 CORNER ?= tt
 
-.PHONY: all setup test signoff sim clean
+.PHONY: all setup test signoff sim plots clean
 
 all: signoff
 
@@ -24,3 +24,10 @@ sim:
 
 clean:
 	rm -rf build spec
+
+# Datasheet plots from the tt runs that `make sim` leaves behind.
+LOCK_RUN ?= build/signoff/gavel_hold.sim.lock/spec/lock/tt_amp_0.6
+PAUSE_RUN ?= build/signoff/gavel_hold.sim.pause/spec/pause/tt_amp_0.6
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py $(LOCK_RUN) $(PAUSE_RUN)

@@ -1,7 +1,7 @@
 gavel-hold lock: carrier start with the loop filter discharged
 .param amp=0.6 ton=1u poff=1 plen=1u
 .include benches/top.inc
-.ic v(xdut.vctrl)=0 v(xdut.xloop_filter.n1)=0
+.ic v(xdut.vctrl)=0 v(xdut.xloop_filter.n1)=0 v(xdut.xvco.ramp)=0
 .save v(clk) v(hold) v(xdut.vctrl) v(xdut.ref) i(vdd) i(vddh)
 
 .control

@@ -1,12 +1,16 @@
 * Whole circuit in its bench: supplies, bench bias, mid trim, the coil with
 * its clamp, and the output loads. Needs amp, ton, poff, plen before it.
+* Supplies and bias ramp up from zero in 0.2 us. The operating point at zero
+* supplies is trivial, which avoids the full-supply operating point that does
+* not converge at ss_cold, and the circuit starts as it powers up.
 
-.param cin=0.5p
+.param cin=0.08p  ; slicer 27 fF and envelope 50 fF at 12 MHz, typical
 .include benches/coil.inc
 
-Vdd vdd 0 {vdd}
-Vddh vddh 0 {vddh}
-Ibias vdd ibias 5u
+.param tramp=0.2u
+Vdd vdd 0 PWL(0 0 {tramp} {vdd})
+Vddh vddh 0 PWL(0 0 {tramp} {vddh})
+Ibias vdd ibias PWL(0 0 {tramp} 5u)
 Xdut carrier ibias vdd 0 0 clk hold vddh vdd 0 gavel_hold
 Xcoil carrier vddh 0 coil
 

@@ -1,6 +1,7 @@
 gavel-hold tune: charge pump compliance and VCO frequency at both ends
 * Compliance is the VCTRL range over which |Iup| and |Idn| stay within 10%
-* of their values at VDD/2. The VCO then runs at each end of that range.
+* of their values at VDD/2. The VCO then runs at each end of that range,
+* clipped to the 0.30 V to VDD-0.30 V that the pump must always cover.
 
 .param ibias=5u
 Vdd vdd 0 {vdd}
@@ -18,13 +19,17 @@ Xcp up upb dn dnb out vdd 0 ib_cp cp
 Vout out 0 {vdd/2}
 
 * VCO, mid trim, loaded as in the IP
+* Its supply is zero through the DC sweeps and ramps up in the transients,
+* because the VCO has no full-supply operating point that converges.
+Vddv vddv 0 PWL(0 0 0.2u {vdd})
 Vctl ctl_src 0 0
 Rctl ctl_src ctrl 30k
-Xvco ctrl vdd 0 0 clk vdd 0 ib_vco vco
-Xload clk_buf clk vdd 0 sg13g2_buf_1
-Xfb fb_inv clk vdd 0 sg13g2_inv_1
+Xvco ctrl vddv 0 0 clk vddv 0 ib_vco vco
+Xload clk_buf clk vddv 0 sg13g2_buf_1
+Xfb fb_inv clk vddv 0 sg13g2_inv_1
 Cload clk_buf 0 20f
 Cfb clk 0 5f
+.ic v(xvco.ramp)=0
 
 .csparam vdd_val={vdd}
 
@@ -55,7 +60,7 @@ let ok = (abs(dc1.iup/dc1.iup_mid - 1) lt 0.1) and (abs(dc2.idn/dc2.idn_mid - 1)
 let mid = floor(length(vs)/2)
 let k = mid
 while k gt 0
-  if ok[k-1] = 0
+  if ok[k-1] eq 0
     break
   end
   let k = k - 1
@@ -63,7 +68,7 @@ end
 let vlo = vs[k]
 let k = mid
 while k lt length(vs) - 1
-  if ok[k+1] = 0
+  if ok[k+1] eq 0
     break
   end
   let k = k + 1
@@ -80,12 +85,48 @@ while k lt length(vs)
   let k = k + 1
 end
 let iup_ua = dc1.iup_mid*1e6
+let idn_ua = dc2.idn_mid*1e6
+let mismatch_pct = abs(iup_ua/idn_ua - 1)*100
+let leak_na = leak_max*1e9
 echo "icp_up_ua = $&iup_ua"
+echo "icp_dn_ua = $&idn_ua"
+echo "icp_mismatch_pct = $&mismatch_pct"
 echo "comp_low_v = $&vlo"
 echo "comp_high_v = $&vhi"
-let leak_na = leak_max*1e9
+let comp_high_margin_v = vhi - (vdd_val - 0.3)
+echo "comp_high_margin_v = $&comp_high_margin_v"
 echo "leak_na = $&leak_na"
-let idn_ua = dc2.idn_mid*1e6
-echo "icp_dn_ua = $&idn_ua"
+
+* VCO AT BOTH ENDS
+let vtune_low = vlo
+if vtune_low lt 0.3
+  let vtune_low = 0.3
+end
+let vtune_high = vhi
+if vtune_high gt vdd_val - 0.3
+  let vtune_high = vdd_val - 0.3
+end
+let half = vdd_val/2
+* The transients start new plots, so values cross over as variables.
+set half_s = "$&half"
+set low_s = "$&vtune_low"
+set high_s = "$&vtune_high"
+echo "tune_low_v = $&vtune_low"
+echo "tune_high_v = $&vtune_high"
+alter vctl dc = $low_s
+tran 0.2n 2.2u
+meas tran tlo1 when v(clk)=$half_s rise=1 td=0.7u
+meas tran tlo2 when v(clk)=$half_s rise=11 td=0.7u
+let f_low_mhz = 10/(tlo2 - tlo1)/1e6
+set flow_s = "$&f_low_mhz"
+alter vctl dc = $high_s
+tran 0.2n 2.2u
+meas tran thi1 when v(clk)=$half_s rise=1 td=0.7u
+meas tran thi2 when v(clk)=$half_s rise=11 td=0.7u
+let f_high_mhz = 10/(thi2 - thi1)/1e6
+let in_range = ($flow_s lt 10.8) and (f_high_mhz gt 13.2)
+echo "f_low_mhz = $flow_s"
+echo "f_high_mhz = $&f_high_mhz"
+echo "in_range = $&in_range"
 .endc
 .end

@@ -1,9 +1,11 @@
 vco transfer, trim step, duty and supply current
 
 * SUPPLIES AND BIAS
-Vdd VDD 0 {vdd}
-Vload VLOAD 0 {vdd}
-Iib IB 0 5u
+* Supplies and bias ramp up from zero, which avoids a full-supply operating
+* point that does not converge.
+Vdd VDD 0 PWL(0 0 0.2u {vdd})
+Vload VLOAD 0 PWL(0 0 0.2u {vdd})
+Iib IB 0 PWL(0 0 0.2u 5u)
 
 * CONTROL STAIRCASE
 * Step 0 (CTRL = 0) lasts 1.2 us, every later step 0.7 us. Steps 12 and 13
@@ -45,9 +47,9 @@ Cfb OUT 0 5f
 .control
 set num_threads=1
 save v(out) v(ctrl) v(vdd) i(vdd) i(vctrl) v(xdut.ramp) v(xdut.vref) v(xdut.rst)
-tran 0.5n 10.3u
+tran 0.2n 10.3u
 
-let vh = 0.5 * v(vdd)[0]
+let vh = 0.5 * v(vdd)[length(v(vdd)) - 1]
 let t0 = 1.2u
 let ts = 0.7u
 let nstep = 14

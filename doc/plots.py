@@ -1,0 +1,62 @@
+"""Datasheet plots from the waveforms of a lock run and a pause run.
+
+Usage: python3 doc/plots.py LOCK_RUN_FOLDER PAUSE_RUN_FOLDER
+The folders are the run folders that `signoff sim` leaves under
+build/signoff/, for example build/signoff/gavel_hold.sim.lock/spec/lock/tt_amp_0.6.
+"""
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from measure.bench import CARRIER_HZ, timing, waveforms  # noqa: E402
+from measure.edges import average_frequency, crossings  # noqa: E402
+
+
+def frequency_plot(axis, wave, level, ton):
+    edges = crossings(wave["time"], wave["clk"], level)
+    begin, freq = average_frequency(edges)
+    axis.plot((begin - ton) * 1e6, (freq / CARRIER_HZ - 1) * 100, lw=0.8)
+    axis.axhspan(-0.5, 0.5, color="tab:green", alpha=0.15)
+    axis.set_ylabel("8-cycle f error (%)")
+
+
+def main(lock_folder, pause_folder, level=0.6):
+    ton, _, _ = timing(lock_folder)
+    lock = waveforms(lock_folder, "lock.txt")
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2))
+    frequency_plot(top, lock, level, ton)
+    top.set_ylim(-60, 20)
+    bottom.plot((lock["time"] - ton) * 1e6, lock["vctrl"], lw=0.8)
+    bottom.set_ylabel("VCTRL (V)")
+    bottom.set_xlabel("time from carrier start (us)")
+    top.set_title("Lock from a discharged filter, tt, 0.6 V peak (schematic)")
+    figure.tight_layout()
+    figure.savefig(os.path.join(os.path.dirname(__file__), "lock.png"), dpi=90)
+
+    ton, pause_start, pause_length = timing(pause_folder)
+    pause = waveforms(pause_folder, "pause.txt")
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2))
+    frequency_plot(top, pause, level, 0)
+    top.set_ylim(-2, 2)
+    top.axvspan(pause_start * 1e6, (pause_start + pause_length) * 1e6, color="grey", alpha=0.2)
+    bottom.plot(pause["time"] * 1e6, pause["hold"], lw=0.8, label="HOLD")
+    bottom.plot(pause["time"] * 1e6, pause["vctrl"], lw=0.8, label="VCTRL")
+    bottom.legend(loc="center left")
+    bottom.set_ylabel("V")
+    bottom.set_xlabel("time (us)")
+    top.set_title("10 us pause, tt, 0.6 V peak (schematic)")
+    top.set_xlim(pause_start * 1e6 - 6, None)
+    figure.tight_layout()
+    figure.savefig(os.path.join(os.path.dirname(__file__), "pause.png"), dpi=90)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    main(*sys.argv[1:])
