@@ -25,9 +25,9 @@ sim:
 clean:
 	rm -rf build spec
 
-# Datasheet plots from the tt runs that `make sim` leaves behind.
-LOCK_RUN ?= build/signoff/gavel_hold.sim.lock/spec/lock/tt_amp_0.6
-PAUSE_RUN ?= build/signoff/gavel_hold.sim.pause/spec/pause/tt_amp_0.6
+# Datasheet plots from the runs that `make signoff` leaves behind.
+LOCK_RUN ?= build/signoff/gavel_hold/spec/lock/tt_amp_1.5
+PAUSE_RUN ?= build/signoff/gavel_hold/spec/pause/ss_cold_amp_1.5
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py $(LOCK_RUN) $(PAUSE_RUN)

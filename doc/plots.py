@@ -26,7 +26,16 @@ def frequency_plot(axis, wave, level, ton):
     axis.set_ylabel("8-cycle f error (%)")
 
 
-def main(lock_folder, pause_folder, level=0.6):
+def supply_of(folder):
+    """VDD of a run, from the .param line that signoff writes into its deck."""
+    for line in open(os.path.join(folder, "run.sp")):
+        if line.startswith(".param vdd="):
+            return float(line.split("=")[1])
+    raise SystemExit(f"{folder}: no .param vdd line")
+
+
+def main(lock_folder, pause_folder):
+    level = 0.5 * supply_of(lock_folder)
     ton, _, _ = timing(lock_folder)
     lock = waveforms(lock_folder, "lock.txt")
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2))
@@ -35,10 +44,11 @@ def main(lock_folder, pause_folder, level=0.6):
     bottom.plot((lock["time"] - ton) * 1e6, lock["vctrl"], lw=0.8)
     bottom.set_ylabel("VCTRL (V)")
     bottom.set_xlabel("time from carrier start (us)")
-    top.set_title("Lock from a discharged filter, tt, 0.6 V peak (schematic)")
+    top.set_title(f"Lock from a discharged filter, {os.path.basename(lock_folder.rstrip('/'))} (schematic)")
     figure.tight_layout()
     figure.savefig(os.path.join(os.path.dirname(__file__), "lock.png"), dpi=90)
 
+    level = 0.5 * supply_of(pause_folder)
     ton, pause_start, pause_length = timing(pause_folder)
     pause = waveforms(pause_folder, "pause.txt")
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2))
@@ -50,7 +60,7 @@ def main(lock_folder, pause_folder, level=0.6):
     bottom.legend(loc="center left")
     bottom.set_ylabel("V")
     bottom.set_xlabel("time (us)")
-    top.set_title("10 us pause, tt, 0.6 V peak (schematic)")
+    top.set_title(f"10 us pause, {os.path.basename(pause_folder.rstrip('/'))} (schematic)")
     top.set_xlim(pause_start * 1e6 - 6, None)
     figure.tight_layout()
     figure.savefig(os.path.join(os.path.dirname(__file__), "pause.png"), dpi=90)

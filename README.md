@@ -28,7 +28,30 @@ IBIAS --> bias: mirrors to every block
 
 ## Results
 
-Results are filled in from the sign-off run below.
+Every figure below is from the schematic (no block is drawn yet), from one `signoff run` of signoff/gavel_hold.toml on this commit's benches. Figures of the whole circuit exist only where the ngspice transient completed, see the pending list.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| lock time, 1.5 V peak | 7.66 us | 10.41 us (missed) | no run | at most 10 us |
+| duty cycle, 1.5 V peak | 49.9% | 49.9% | no run | 45 to 55% |
+| power, 1.5 V peak | 97.9 uW | | | at most 400 uW |
+| hold through 10 us, 1.5 V peak | no run | 0.156% | no run | at most 1.0% |
+| gate lead / enter pulse / leave error, 1.5 V | no run | 2527 ns / 0.92 ns / 0.12 ns | no run | at least 0 / at most 5 / at most 5 ns |
+| relock after the pause, 1.5 V | no run | 1.59 us | no run | 3 us (stretch) |
+| tuning, 40 samples at -20 and 85 C | | 78 of 78 in range, 2 void | | 39 of 40 |
+| slicer self-bias phase margin | | 96.0 deg (worst) | | at least 45 deg |
+| slicer start-up | | 0.57 us (worst) | | at most 2 us |
+| envelope assert, 120 samples | 0.249 to 0.285 V over all corners | | | 0.20 to 0.32 V |
+| envelope release, 120 samples | 0.435 to 0.494 V over all corners | | | 0.42 to 0.50 V |
+| pump current / leakage | 5.11 uA | 4.63 uA | 5.45 uA / 0.087 nA | 5 uA +-25% / 0.2 nA |
+| VCO f(0.33 V) / f(0.75 V), -20 and 85 C | | 8.18 / 13.56 MHz (worst) | | at most 10.6 / at least 13.4 MHz |
+
+The sign-off ends SIGNOFF OPEN while the pending list holds rows. The main gap is numerical: most whole-circuit transients stop with a collapsed time step in ngspice, so the main function at tt has no figure yet.
+
+The plots are made by doc/plots.py (`make plots`) from the tt 1.5 V lock run and the ss_cold 1.5 V pause run above.
+
+![lock](doc/lock.png)
+![pause](doc/pause.png)
 
 ## Files
 
@@ -50,6 +73,6 @@ make signoff    # main job: every bench at every corner, then the pending list
 make test       # measurement tests (installs numpy and pytest)
 ```
 
-`make sim BENCH=pause CORNER=tt` runs one bench at one corner while designing, and `make plots` remakes the two PNG plots in doc/ from those tt runs.
+`make sim BENCH=pause CORNER=tt` runs one bench at one corner while designing, and `make plots` remakes the two PNG plots in doc/ from a sign-off run.
 
 The sign-off needs `signoff`, the project's sign-off command, installed on the machine; it runs the benches in ngspice and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (signoff/pending), which CI prints. The lock copy signoff/gavel_hold.limits.toml is never edited here.

@@ -21,8 +21,24 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Assert delay 0.19 us at ss_cold, slow comparator.** The tail current was doubled to 0.5 uA, which gives 0.23 us.
 - **Release above 0.50 V at ss and 85 C (0.506 V), outside the CI corners.** The threshold offset is I times R and follows the rppd corner, while the follower term follows temperature. The two cancel only when slow goes with cold. This case is still open, see the pending list.
 
+## VCO
+
+- **Frozen transients.** Junction areas were entered as `as=0.34u`, which is 0.34 mm² in square metres, so every drain was a huge junction. They are now given with `p` (square micrometres).
+- **One-shot parked at its DC balance point.** A NAND one-shot settled there and never fired. It is now a NOR latch, and every bench starts the ramp from 0 V with an `.ic`.
+- **Output at twice the frequency.** The reset pulse was too short and fired twice. The delay devices are now L 1.5 um, the reset switch 4 um wide and the latch stronger.
+- **Output buffer fighting the latch.** One node name was used twice. The latch node is now SETB.
+- **Kvco 10.5 MHz/V.** Body effect on the input device inflated the replica offset. R1 is now 84 um, R2 is 1.4 times R1 and the floor current 1.25 uA.
+- **Operating point NaN.** A Schmitt stage added to destabilise the start-up balance point made the operating point fail. It was removed.
+
+## Whole circuit
+
+- **Timestep too small within the first microsecond.** With a 0.5 ns print step every whole-circuit run stopped with a collapsed time step, named at a bias node (ibias, ib_cp, ib_vco). The VCO bench failed the same way. The runs complete with a 0.2 ns step, `itl4=100` and `rshunt=1e12`. The shunt adds 1 pA/V on every node, which is 0.5 pA on VCTRL against the 250 pA budget.
+- **Time-step collapse remains.** Even with those settings the sign-off run lost 4 of 6 lock runs and 5 of 6 pause runs the same way, each at a fixed time (tt at 0.6 V at 7.49 us, on ibias). The failure is repeatable to the picosecond. The same tt 0.6 V deck runs past that point with `trtol=1` (30% slower) or with trap integration, which are not yet adopted over the whole sign-off. This is open on the pending list.
+- **No operating point at ss_cold.** The full-supply operating point of the whole circuit, and of the VCO in the tune bench, did not converge. Supplies and the bench bias now ramp up from zero in 0.2 us, and the tune bench keeps the VCO unpowered through its DC sweeps.
+
 ## Benches
 
 - `pi` is not defined in ngspice `.param` expressions and `**` is not an operator there. The coil model uses a numeric 2 pi.
 - In the ngspice control language `<` and `>` are redirections. Comparisons use `lt` and `gt`.
+- A transient starts a new plot, so vectors from the DC sweeps are gone after it. The tune bench carries them across as control variables.
 - With a 2 ns time step the gear method damps the Q = 30 tank (0.55 V instead of 0.59 V and a 0.765 us ring-down). Every bench that includes the coil limits the step to 1 ns or less.
