@@ -33,7 +33,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 ## Whole circuit
 
 - **Timestep too small within the first microsecond.** With a 0.5 ns print step every whole-circuit run stopped with a collapsed time step, named at a bias node (ibias, ib_cp, ib_vco). The VCO bench failed the same way. The runs complete with a 0.2 ns step, `itl4=100` and `rshunt=1e12`. The shunt adds 1 pA/V on every node, which is 0.5 pA on VCTRL against the 250 pA budget.
-- **Time-step collapse remains.** Even with those settings the sign-off run lost 4 of 6 lock runs and 5 of 6 pause runs the same way, each at a fixed time (tt at 0.6 V at 7.49 us, on ibias). The failure is repeatable to the picosecond. The same tt 0.6 V deck runs past that point with `trtol=1` (30% slower) or with trap integration, which are not yet adopted over the whole sign-off. This is open on the pending list.
+- **Time-step collapse remains.** Even with those settings the sign-off run lost 4 of 6 lock runs and 5 of 6 pause runs the same way, each at a fixed time (tt at 0.6 V at 7.49 us, on ibias). The failure is repeatable to the picosecond. The same tt 0.6 V deck gets past that point with `trtol=1` (30% slower) or with trap integration in a 7.8 us run, but the full pause run with `trtol=1` then stopped at 10.16 us on ib_vco. The cause is still open and on the pending list. The failing nodes are all bias nodes fed from the bench current, and the VCO bench alone showed the same failure while its comparator output switches.
 - **No operating point at ss_cold.** The full-supply operating point of the whole circuit, and of the VCO in the tune bench, did not converge. Supplies and the bench bias now ramp up from zero in 0.2 us, and the tune bench keeps the VCO unpowered through its DC sweeps.
 
 ## Benches
