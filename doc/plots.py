@@ -11,7 +11,6 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from measure.bench import CARRIER_HZ, timing, waveforms  # noqa: E402
@@ -49,7 +48,7 @@ def main(lock_folder, pause_folder):
     figure.savefig(os.path.join(os.path.dirname(__file__), "lock.png"), dpi=90)
 
     level = 0.5 * supply_of(pause_folder)
-    ton, pause_start, pause_length = timing(pause_folder)
+    _, pause_start, pause_length = timing(pause_folder)
     pause = waveforms(pause_folder, "pause.txt")
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2))
     frequency_plot(top, pause, level, 0)
