@@ -102,6 +102,24 @@ def lock_time(edges, carrier_hz, start, tolerance=0.005, cycles=8, settled=16):
     return edges[index + cycles] - start
 
 
+def reference_offset(edges, pause_start, carrier_hz, tolerance=0.005, cycles=8, reference=64):
+    """Worst |f8 / carrier - 1| in percent over the windows of the reference.
+
+    The reference is the `reference` cycles that end at the last edge before the
+    pause. Every 8-cycle window inside it must be within tolerance of the
+    carrier, or the pause has no locked state to hold.
+    """
+    edges = np.asarray(edges, float)
+    before = edges[edges <= pause_start]
+    if before.size <= reference:
+        raise MeasureError(f"{before.size} edges before the pause, the reference needs {reference + 1}")
+    _, freq = average_frequency(before[-reference - 1:], cycles)
+    worst = float(np.max(np.abs(freq / carrier_hz - 1)))
+    if worst > tolerance:
+        raise MeasureError(f"reference not locked: a window is {worst * 100:.3f}% off the carrier")
+    return worst * 100
+
+
 def hold_deviation(edges, pause_start, pause_end, cycles=8, reference=64):
     """Largest |f8 / f64 - 1| in percent, for 8-cycle windows inside the pause.
 

@@ -3,13 +3,17 @@ import sys
 
 from measure.bench import CARRIER_HZ, run_folder, supply, timing, waveforms
 from measure.edges import (MeasureError, crossings, first_missing_edge, hold_deviation,
-                           leave_error, lock_time, pulses, widest_pulse)
+                           leave_error, lock_time, pulses, reference_offset, widest_pulse)
 
 HOLD_LIMIT_PCT = 1.0
+PRE_HOLD = 0.3e-6
 
 
-def figures(wave, level, ton, pause_start, pause_length):
-    """Pause figures from the waveforms of one run, and the reasons for any missing."""
+def figures(wave, level, pause_start, pause_length):
+    """Pause figures from the waveforms of one run, and the reasons for any missing.
+
+    The run has no figure at all unless the 64 cycles before the pause are locked.
+    """
     time = wave["time"]
     period = 1 / CARRIER_HZ
     pause_end = pause_start + pause_length
@@ -17,7 +21,8 @@ def figures(wave, level, ton, pause_start, pause_length):
     ref = crossings(time, wave["ref"], level)
     up = pulses(time, wave["up"], level)
     down = pulses(time, wave["dn"], level)
-    result, missing = {}, {}
+    result = {"reference_dev_pct": reference_offset(clk, pause_start, CARRIER_HZ)}
+    missing = {}
 
     def attempt(name, compute):
         try:
@@ -25,16 +30,16 @@ def figures(wave, level, ton, pause_start, pause_length):
         except MeasureError as error:
             missing[name] = str(error)
 
-    attempt("locked_us", lambda: lock_time(clk[clk <= pause_start], CARRIER_HZ, ton) * 1e6)
     attempt("hold_assert", lambda: hold_assert(time, wave["hold"], level, pause_start, pause_end))
     attempt("release", lambda: reset_release(time, wave, level, pause_end))
     if "hold_assert" in result:
-        asserted = result.pop("hold_assert")
+        asserted = result["hold_assert"]
         attempt("gate_lead_ns", lambda: (first_missing_edge(ref, period, pause_start) - asserted) * 1e9)
         result["enter_pulse_ns"] = widest_pulse((up, down), pause_start, asserted) * 1e9
+        result["pre_hold_pulse_ns"] = widest_pulse((up, down), asserted - PRE_HOLD, asserted) * 1e9
     attempt("hold_dev_pct", lambda: hold_deviation(clk, pause_start, pause_end)[0])
     if "release" in result:
-        release = result.pop("release")
+        release = result["release"]
         attempt("leave_error_ns",
                 lambda: leave_error(ref, clk, up, down, release, time[-1], period) * 1e9)
     attempt("relock_us", lambda: lock_time(clk, CARRIER_HZ, pause_end) * 1e6)
@@ -64,14 +69,17 @@ def reset_release(time, wave, level, pause_end):
 
 def main():
     folder = run_folder()
-    ton, pause_start, pause_length = timing(folder)
+    _, pause_start, pause_length = timing(folder)
     wave = waveforms(folder, "pause.txt")
-    result, missing = figures(wave, supply() / 2, ton, pause_start, pause_length)
+    result, missing = figures(wave, supply() / 2, pause_start, pause_length)
+    gated = "hold_assert" in result and "release" in result
+    for name in ("hold_assert", "release"):
+        result.pop(name, None)
     for name, value in result.items():
         print(f"{name} = {value:.4f}")
     for name, reason in missing.items():
         print(f"pause: no {name}: {reason}", file=sys.stderr)
-    ok = ("locked_us" in result and "relock_us" in result
+    ok = (gated and "relock_us" in result
           and result.get("hold_dev_pct", HOLD_LIMIT_PCT + 1) <= HOLD_LIMIT_PCT)
     print(f"function_ok = {int(ok)}")
 

@@ -3,7 +3,7 @@ import pytest
 
 from measure.edges import (MeasureError, crossings, duty_cycle, first_missing_edge,
                            hold_deviation, lock_time, leave_error, pulses, read_wrdata,
-                           widest_pulse)
+                           reference_offset, widest_pulse)
 
 F = 12e6
 T = 1 / F
@@ -124,6 +124,36 @@ def test_hold_deviation_rejects_output_that_stops():
     edges, start, end = hold_edges([1.0, 1.0])
     with pytest.raises(MeasureError):
         hold_deviation(edges[edges < start + 20 * T], start, end)
+
+
+@pytest.mark.parametrize("ratio", [1.003, 0.997])
+def test_reference_offset_known_answer(ratio):
+    edges, start, _ = hold_edges([1.0], before=80)
+    edges = edges[0] + (edges - edges[0]) / ratio
+    assert reference_offset(edges, start / ratio, F) == pytest.approx(0.3, abs=0.005)
+
+
+@pytest.mark.parametrize("ratio", [1.006, 0.994])
+def test_reference_offset_rejects_unlocked_reference(ratio):
+    # the loop is still 0.6% off in the last 8 cycles before the pause
+    periods = np.concatenate((np.full(72, T), np.full(8, T / ratio), np.full(30, T)))
+    edges = periods_to_edges(periods)
+    with pytest.raises(MeasureError):
+        reference_offset(edges, edges[80] + 1e-12, F)
+
+
+def test_reference_offset_rejects_slow_acquisition():
+    # frequency still climbing through the reference, every window off by more at the start
+    periods = T / np.linspace(0.97, 1.0, 80)
+    edges = periods_to_edges(np.concatenate((periods, np.full(30, T))))
+    with pytest.raises(MeasureError):
+        reference_offset(edges, edges[80] + 1e-12, F)
+
+
+def test_reference_offset_needs_64_cycles():
+    edges = periods_to_edges(np.full(60, T))
+    with pytest.raises(MeasureError):
+        reference_offset(edges, edges[-1] + 1e-12, F)
 
 
 # GATE LEAD
