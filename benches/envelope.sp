@@ -33,7 +33,7 @@ Cload hold 0 20f
 
 .control
 set num_threads=1
-save v(vdd) v(vddh) v(in) v(hold) v(xenv.hn) v(xenv.peak) v(xenv.lsa) v(xenv.lsb) i(vvddh) i(vvdd)
+save v(vdd) v(vddh) v(in) v(hold) v(xenv.hn) v(xenv.peak) v(xenv.lsa) i(vvddh) i(vvdd)
 let period = 1/12e6
 
 * RAMPS
@@ -170,9 +170,8 @@ echo "assert_delay15_us = $&assert_delay15_us"
 echo "pause15_start_v = $&pause15_start_v"
 echo "pause15_hold_v = $&pause15_hold_v"
 meas tran lsa_max max v(xenv.lsa)
-meas tran lsb_max max v(xenv.lsb)
 meas tran hold_max max v(hold)
-let lv_max_v = max(max(lsa_max, lsb_max), hold_max)
+let lv_max_v = max(lsa_max, hold_max)
 echo "lv_max_v = $&lv_max_v"
 .endc
 

@@ -10,16 +10,17 @@ XMPB4 IB IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPS GREF IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; stack feed, one unit
 XMPTA TAIL IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; comparator tail, two units for speed
 XMPTB TAIL IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPL DET IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; gain stage load, one unit
+XMPLA DET IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; gain stage load, two units for the HOLD edge
+XMPLB DET IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * THRESHOLD STACK
 * The replica gate sits I*R above the rectifier bias. The switch shorts the
 * upper segment while the carrier is present, which sets the hysteresis.
 * The switch is NMOS because a PMOS with its well on VDDH stays off at
 * ff_hot from body effect.
-XRHI GREF GMID VSS rppd w=0.5u l=842u    ; 438k, release step
-XRLO GMID VB VSS rppd w=0.5u l=1231u     ; 640k, assert offset
-XMSW GREF DETB GMID VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; a few k against 438k
+XRHI GREF GMID VSS rppd w=0.5u l=731u    ; 380k, release step
+XRLO GMID VB VSS rppd w=0.5u l=1023u     ; 532k, assert offset
+XMSW GREF DETB GMID VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; a few k against 380k
 XMD2A VB VB N1 VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; zero-amplitude follower, matched to XMF
 XMD2B VB VB N1 VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMD2C VB VB N1 VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -47,13 +48,17 @@ XMBC PEAK N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBD PEAK N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBE PEAK N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBF PEAK N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XC1 PEAK VSS cap_cmim w=11u l=11u   ; 0.18 pF, with XC2 droops faster than the pause decay
+XC1 PEAK VSS cap_cmim w=8u l=8u   ; 96 fF
 CwPEAK PEAK VSS 2f   ; wire estimate
 
-* The peak node droops fast enough to follow the 0.8 us ring-down, so its
-* sawtooth is large. A second RC takes the carrier ripple off the compare.
-XR2 PEAK HN VSS rhigh w=0.5u l=257u   ; 700k, sets only the filter corner
-XC2 HN VSS cap_cmim w=7u l=7u        ; 75 fF plus the pair gates, 70 ns with XR2
+* Keep C1 small: the mean droop between carrier peaks, I*T/2C, is then about
+* a fifth of the threshold and falls in the corners where I*R rises (rppd and
+* cmim move together there), so slow with hot stays inside the release window.
+* The large sawtooth needs two RC sections to keep the ripple off the compare.
+XR2 PEAK FILTER VSS rhigh w=0.5u l=257u   ; 700k
+XC3 FILTER VSS cap_cmim w=5u l=5u         ; 38 fF
+XR3 FILTER HN VSS rhigh w=0.5u l=257u     ; 700k
+XC2 HN VSS cap_cmim w=3u l=3u             ; 14 fF plus the pair gates
 CwHN HN VSS 2f   ; wire estimate
 
 * REPLICA FOLLOWER
@@ -93,14 +98,19 @@ XMIN DETB DET VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1
 CwDET DET VSS 2f   ; wire estimate
 
 * LEVEL SHIFTER TO VDD
-XMLA LSA DET VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; overpowers the long pull-up
-XMLB LSB DETB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPA LSA LSB VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; weak, so the hv pull-down wins
-XMPB LSB LSA VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Cascodes with their gates on VDD keep the VDDH edges of DET and DETB off
+* the lv drains, which they coupled above VDD. HOLD is the latch node itself,
+* since an inverter after the latch lifted HOLD above VDD as its input rose.
+* The long pull-ups and the LSA capacitor make both lv nodes settle over
+* several ns. Settling faster than the 1 ns bench step, LSA rang 12 mV above
+* VDD in the gear integration.
+XMLA DOWNA DET VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMLB DOWNB DETB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCA LSA VDD DOWNA VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCB HOLD VDD DOWNB VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPA LSA HOLD VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; weak, so the hv pull-down wins
+XMPB HOLD LSA VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 CwLS LSA VSS 2f   ; wire estimate, crosses the domain boundary
-
-* OUTPUT
-XMPO HOLD LSA VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; drives about 25 fF
-XMNO HOLD LSA VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCLS LSA VSS cap_cmim w=4u l=4u   ; 24 fF
 
 .ends envelope
