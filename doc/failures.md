@@ -19,7 +19,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Assert at 0.38 V at ff_hot.** The hysteresis switch was an hv PMOS with its well on VDDH, and body effect held it off. It is now an hv NMOS driven from the inverted comparator output.
 - **Threshold sigma 13 mV.** A one-unit PMOS mirror feeding the offset string set the offset. The mirror units were lengthened to 2/8 and the sinks to 2/4, and the comparator mirror doubled, which gave about 9 mV.
 - **Assert delay 0.19 us at ss_cold, slow comparator.** The tail current was doubled to 0.5 uA, which gives 0.23 us.
-- **Release above 0.50 V at ss and 85 C (0.506 V), outside the CI corners.** The threshold offset is I times R and follows the rppd corner, while the follower term follows temperature. The two cancel only when slow goes with cold. This case is still open, see the pending list.
+- **Release at 0.501 V at ss, 1.08 V, 85 C and 0.419 V at ff, 1.32 V, -20 C.** The threshold offset is I times R and follows the rppd corner, while the follower term follows temperature, so the two cancel only when slow goes with cold. A smaller peak capacitor makes the bleed droop between carrier peaks part of the threshold, and that droop falls as I times R rises over the corners. A second RC section holds the larger sawtooth under the ripple budget. The crossings now give 0.494 and 0.426 V (envelope bench, schematic).
+- **lv nodes above VDD at ff_hot (1.3212 V).** The hv gate edges coupled onto the level-shifter lv drains, and the output inverter lifted HOLD as its input rose. The pull-downs now have hv cascodes gated by VDD, and HOLD is the latch node itself. Longer pull-ups and 24 fF on LSA stop gear ringing LSA 12 mV above VDD at the 1 ns bench step. The largest lv node is now 1.319996 V at VDD 1.32 V.
 
 ## VCO
 
