@@ -32,6 +32,27 @@ XMD1D N1 N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCVB VB VSS cap_cmim w=25.8u l=25.8u   ; 1 pF, keeps carrier feedthrough off the bias
 CwGREF GREF VSS 3f   ; wire estimate
 
+* START-UP
+* The supply ramp lifts KICK through XCK, and XMKD drains it once N1
+* carries stack current, so START ends about 0.2 us after the stack is up.
+* While START is high, XRK feeds VB and XMKM sinks 32 stack units from it,
+* which settles VB near its operating point at 33 times the stack current,
+* and XMKA ties A to VB. The carrier rings up 0.8 us after the ramp, and
+* 0.25 uA alone took over 5 us to charge XCVB and XCC.
+XCK VDDH KICK cap_cmim w=6u l=6u   ; 54 fF
+XMKD KICK N1 VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; eight stack units
+XMKP1 KICKB KICK VDDH VDDH sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMKN1 KICKB KICK VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMKP2 START KICKB VDDH VDDH sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMKN2 START KICKB VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRK VDDH BOOST VSS rhigh w=0.5u l=94u   ; 256k, 8 uA at tt
+XMKG BOOST START VB VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMKE VB START SINK VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMKM SINK N1 VSS VSS sg13_hv_nmos w=64u l=1u as=21.76p ad=21.76p ps=128.68u pd=128.68u   ; 32 stack units
+XMKA A START VB VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; carries the coil ramp current into VB
+* Hold DET high while START is on, so HOLD stays set until GREF has settled
+XMKH DET KICKB VDDH VDDH sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * INPUT COUPLING
 XCC IN A cap_cmim w=25.8u l=25.8u   ; 1 pF, small against the 176 pF tank
 XRB A VB VSS rppd w=0.5u l=769u     ; 400k, corner far below the carrier
