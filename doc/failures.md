@@ -20,6 +20,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Threshold sigma 13 mV.** A one-unit PMOS mirror feeding the offset string set the offset. The mirror units were lengthened to 2/8 and the sinks to 2/4, and the comparator mirror doubled, which gave about 9 mV.
 - **Assert delay 0.19 us at ss_cold, slow comparator.** The tail current was doubled to 0.5 uA, which gives 0.23 us.
 - **Release at 0.501 V at ss, 1.08 V, 85 C and 0.419 V at ff, 1.32 V, -20 C.** The threshold offset is I times R and follows the rppd corner, while the follower term follows temperature, so the two cancel only when slow goes with cold. A smaller peak capacitor makes the bleed droop between carrier peaks part of the threshold, and that droop falls as I times R rises over the corners. A second RC section holds the larger sawtooth under the ripple budget. The crossings now give 0.494 and 0.426 V (envelope bench, schematic).
+- **HOLD late after power-up.** With supplies ramped from zero in 0.2 us and the carrier at 1 us, HOLD released 2.4 us (tt) to 5.7 us (ss_cold) after carrier start, and before the carrier at ff_hot, so the PLL missed its 10 us lock at ss_cold (12.25 us at 0.6 V). The 0.25 uA stack feed alone charged XCVB, XCC and the heavily loaded N1 node, and the coil's rise to VDDH/2 pushed A above VB. A start signal coupled from the supply ramp and ended by N1 now boosts VB against a 32-unit stack sink, ties A to VB and holds DET high, and draws nothing in steady state. The release now lags the ring-up by 0.19 to 0.25 us (envelope_start bench). A supply ramp much slower than 0.2 us gets no boost and settles at the old rate during the ramp.
 - **lv nodes above VDD at ff_hot (1.3212 V).** The hv gate edges coupled onto the level-shifter lv drains, and the output inverter lifted HOLD as its input rose. The pull-downs now have hv cascodes gated by VDD, and HOLD is the latch node itself. Longer pull-ups and 24 fF on LSA stop gear ringing LSA 12 mV above VDD at the 1 ns bench step. The largest lv node is now 1.319996 V at VDD 1.32 V.
 
 ## VCO
