@@ -30,7 +30,7 @@ Xb h hs VDD VSS sg13g2_buf_1
 Xp REF FB h UP UPB DN DNB VDD VSS pfd
 Xcp UP UPB DN DNB cpout VDD VSS ib cp
 Vcp cpout VSS {vdd/2}
-Iib VDD ib 5u
+Iib ib VSS 5u  ; sinks, as the bias block's NMOS mirror does
 .ends pfd_case
 
 X1 ref fb up1 dn1 rst1 vdd 0 pfd_case fall={f1} rise=1

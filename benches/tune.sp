@@ -2,6 +2,8 @@ gavel-hold tune: charge pump compliance and VCO frequency at both ends
 * Compliance is the VCTRL range over which |Iup| and |Idn| stay within 10%
 * of their values at VDD/2. The VCO then runs at each end of that range,
 * clipped to the 0.30 V to VDD-0.30 V that the pump must always cover.
+* Over that span the bench also finds the net hold current on VCTRL with the
+* pump off and the filter and running VCO attached.
 
 .param ibias=5u
 Vdd vdd 0 {vdd}
@@ -18,12 +20,23 @@ Vdnb dnb 0 {vdd}
 Xcp up upb dn dnb out vdd 0 ib_cp cp
 Vout out 0 {vdd/2}
 
+* VCTRL AS IN THE IP
+* A second pump, off, the loop filter and the VCO share VCTRL, which an ideal
+* source holds, while the first pump keeps its own source for the sweeps.
+Iref2 vdd ibias2 {ibias}
+Xbias2 ibias2 ib_slicer2 ib_envelope2 ib_cp2 ib_vco2 vdd 0 bias
+Vsl2 ib_slicer2 0 {vddh}
+Ven2 ib_envelope2 0 {vddh}
+Vvc2 ib_vco2 0 {vdd/2}
+Xcpoff 0 vdd 0 vdd vctrl vdd 0 ib_cp2 cp
+Xlf vctrl 0 loop_filter
+Vctl vctrl 0 0
+
 * VCO, mid trim, loaded as in the IP
 * Its supply is zero through the DC sweeps and ramps up in the transients,
 * because the VCO has no full-supply operating point that converges.
 Vddv vddv 0 PWL(0 0 0.2u {vdd})
-Vctl ctl_src 0 0
-Rctl ctl_src ctrl 30k
+Vsense vctrl ctrl 0  ; VCO input current
 Xvco ctrl vddv 0 0 clk vddv 0 ib_vco vco
 Xload clk_buf clk vddv 0 sg13g2_buf_1
 Xfb fb_inv clk vddv 0 sg13g2_inv_1
@@ -37,11 +50,13 @@ Cfb clk 0 5f
 set num_threads=1
 
 * up current
+alter vup dc = $&vdd_val
 alter vupb dc = 0
 dc vout 0 $&vdd_val 0.01
 let iup = i(vout)
 let iup_mid = iup[floor(length(iup)/2)]
 * down current
+alter vup dc = 0
 alter vupb dc = $&vdd_val
 alter vdn dc = $&vdd_val
 alter vdnb dc = 0
@@ -53,6 +68,9 @@ alter vdn dc = 0
 alter vdnb dc = $&vdd_val
 dc vout 0 $&vdd_val 0.01
 let ileak = i(vout)
+* pump and filter on VCTRL; the unpowered VCO input is taken out
+dc vctl 0 $&vdd_val 0.01
+let ipump_filter = -i(vctl) - i(vsense)
 
 * compliance window
 let vs = dc1.v(out)
@@ -113,20 +131,58 @@ set low_s = "$&vtune_low"
 set high_s = "$&vtune_high"
 echo "tune_low_v = $&vtune_low"
 echo "tune_high_v = $&vtune_high"
+
+* Five periods from 0.7 us. The low end runs to 2.9 us, which still times a
+* VCO at 2.8 MHz, below the 3 MHz free-running floor, so the slowest sample
+* gets a figure; the high end needs only 4 MHz.
+* The VCO input current is taken as its mean over whole periods, because
+* an unpowered VCO draws up to 140 nA through its input gate.
 alter vctl dc = $low_s
-tran 0.2n 2.2u
+tran 0.2n 2.9u
 meas tran tlo1 when v(clk)=$half_s rise=1 td=0.7u
-meas tran tlo2 when v(clk)=$half_s rise=11 td=0.7u
-let f_low_mhz = 10/(tlo2 - tlo1)/1e6
+meas tran tlo2 when v(clk)=$half_s rise=6 td=0.7u
+meas tran qlo integ i(vsense) from=$&tlo1 to=$&tlo2
+let f_low_mhz = 5/(tlo2 - tlo1)/1e6
+let ivco_low = qlo/(tlo2 - tlo1)
 set flow_s = "$&f_low_mhz"
+set ivco_low_s = "$&ivco_low"
 alter vctl dc = $high_s
 tran 0.2n 2.2u
 meas tran thi1 when v(clk)=$half_s rise=1 td=0.7u
-meas tran thi2 when v(clk)=$half_s rise=11 td=0.7u
-let f_high_mhz = 10/(thi2 - thi1)/1e6
+meas tran thi2 when v(clk)=$half_s rise=6 td=0.7u
+meas tran qhi integ i(vsense) from=$&thi1 to=$&thi2
+let f_high_mhz = 5/(thi2 - thi1)/1e6
+let ivco_high = qhi/(thi2 - thi1)
 let in_range = ($flow_s lt 10.8) and (f_high_mhz gt 13.2)
 echo "f_low_mhz = $flow_s"
 echo "f_high_mhz = $&f_high_mhz"
 echo "in_range = $&in_range"
+
+* TOTAL VCTRL LEAKAGE
+* Pump and filter at each point of the compliance range, plus the VCO input
+* current of whichever end gives the larger sum. That bounds the total as
+* long as the VCO input current rises with VCTRL.
+let vs = dc4.v(vctrl)
+let leak_total = 0
+let k = 0
+while k lt length(vs)
+  if (vs[k] ge $low_s) and (vs[k] le $high_s)
+    let at_low = abs(dc4.ipump_filter[k] + $ivco_low_s)
+    let at_high = abs(dc4.ipump_filter[k] + ivco_high)
+    if at_low gt leak_total
+      let leak_total = at_low
+    end
+    if at_high gt leak_total
+      let leak_total = at_high
+    end
+  end
+  let k = k + 1
+end
+let ivco_low_na = $ivco_low_s*1e9
+let ivco_high_na = ivco_high*1e9
+let leak_total_na = leak_total*1e9
+echo "vco_input_low_na = $&ivco_low_na"
+echo "vco_input_high_na = $&ivco_high_na"
+echo "leak_total_na = $&leak_total_na"
 .endc
 .end
