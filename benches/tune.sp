@@ -132,13 +132,12 @@ set high_s = "$&vtune_high"
 echo "tune_low_v = $&vtune_low"
 echo "tune_high_v = $&vtune_high"
 
-* Five periods from 0.7 us. The low end runs to 2.9 us, which still times a
-* VCO at 2.8 MHz, below the 3 MHz free-running floor, so the slowest sample
-* gets a figure; the high end needs only 4 MHz.
+* Five periods from 0.7 us, so a VCO down to 4 MHz gets a figure; the slowest
+* sample at 0.30 V and -20 C runs at 7.2 MHz.
 * The VCO input current is taken as its mean over whole periods, because
 * an unpowered VCO draws up to 140 nA through its input gate.
 alter vctl dc = $low_s
-tran 0.2n 2.9u
+tran 0.2n 2.2u
 meas tran tlo1 when v(clk)=$half_s rise=1 td=0.7u
 meas tran tlo2 when v(clk)=$half_s rise=6 td=0.7u
 meas tran qlo integ i(vsense) from=$&tlo1 to=$&tlo2
