@@ -6,6 +6,10 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Tristate leakage 18 times its budget.** With thin-oxide switches (L 0.3 um) the pump leaked 3.6 nA into VCTRL at ff_hot against 0.2 nA. The off switch passes subthreshold current through its stacked source device. The switches are now thick-oxide devices, which brought the leakage to 0.09 nA at ff_hot (tune bench).
 
+- **Switch nodes floating in tristate.** With the switches at the supply end, np1 and nn1 were held only by leakage once a pulse ended, so charge trickled into VCTRL for microseconds (0.49 nA 1 us after a 1 ns pulse, 0.14 nA at 5 us). Parking those nodes either kept the source device conducting, added up to 4 fC a pulse or leaked 2.6 to 6.4 nA at ff_hot. The thick-oxide cascodes are now the switches, their gates moved between the cascode bias and the rail, so np2 and nn2 sit at the rails in tristate and the leakage settles within 30 ns.
+- **Pulse charge lost to the bias kick.** Moving the cascode gates kicked the IB and VCN bias nets, and a 1 ns pulse lost about a quarter of its charge at ss_cold. Each net now carries 1.35 pF.
+- **Random UP/DN mismatch, open.** The source devices of the new pump run in weak inversion without the degeneration that the series switches gave them, so UP against DN spreads with sigma about 12% (worst 34%) over 40 samples at ss_cold and -20 C, against about 3.5% before. A separate cascode-gate bias with longer source devices brought sigma to 3 to 4.5% but raised the 1 ns pulse charge at ff_hot to 10.4 fC UP against 7.6 fC DN. It stays on the pending list.
+
 ## Slicer
 
 - **Slow first stage.** The 5 MOhm bias resistor hung on the first inverter output put about 80 fF on it. A half-size copy of the first inverter now drives the resistor.
@@ -39,6 +43,10 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **No operating point at ss_cold.** The full-supply operating point of the whole circuit, and of the VCO in the tune bench, did not converge. Supplies and the bench bias now ramp up from zero in 0.2 us, and the tune bench keeps the VCO unpowered through its DC sweeps.
 
 ## Benches
+
+- The pump bias in the PFD bench pushed 5 uA into the pump's IB pin. It now sinks it to VSS, as the bias block does.
+- The tune bench turned UP on by driving UPB alone. It now drives UP and UPB together.
+- The tune bench's VCO transient needed 7.33 MHz to give a figure, and two samples came out void. It now times five periods from 0.7 us to 2.2 us, which fits any VCO above 4 MHz.
 
 - `pi` is not defined in ngspice `.param` expressions and `**` is not an operator there. The coil model uses a numeric 2 pi.
 - In the ngspice control language `<` and `>` are redirections. Comparisons use `lt` and `gt`.
