@@ -1,8 +1,8 @@
 vco transfer, trim step, duty and supply current
 
 * SUPPLIES AND BIAS
-* Supplies and bias ramp up from zero, which avoids a full-supply operating
-* point that does not converge.
+* Supplies and bias ramp up from zero. Start-up from the full-supply
+* operating point has its own bench.
 Vdd VDD 0 PWL(0 0 0.2u {vdd})
 Vload VLOAD 0 PWL(0 0 0.2u {vdd})
 Iib IB 0 PWL(0 0 0.2u 5u)
@@ -35,7 +35,6 @@ Vtrim0 TRIM0 0 PWL(0 0 {t0+11*ts} 0 {t0+11*ts+tr} {vdd})
 
 * DEVICE UNDER TEST
 Xdut CTRL TRIM2 TRIM1 TRIM0 OUT VDD 0 IB vco
-.ic v(xdut.ramp)=0
 
 * LOADS
 * CLK_OUT buffer plus its wire, and the PFD feedback inverter plus its wire.

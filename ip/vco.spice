@@ -6,7 +6,7 @@ XMPR G2 IB VDD VDD sg13_lv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ;
 XMPN NB IB VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.7u pd=8.7u  ; 2 uA into the NMOS bias diode
 XMNB NB NB VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.7u pd=8.7u  ; NMOS bias diode
 XMNF PD NB VSS VSS sg13_lv_nmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; 1.25 uA floor, keeps f(0) above 3 MHz at ff_hot
-XMNT TAIL NB VSS VSS sg13_lv_nmos w=12u l=2u as=4.08p ad=4.08p ps=24.7u pd=24.7u  ; 6 uA comparator tail
+XMNT TAIL NB VSS VSS sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.7u pd=40.7u  ; comparator tail, about 20 uA for a short delay on the slow ramp
 
 * REPLICA VGS
 * The stack puts 2 Vgs on G2, so M2 drives one Vgs across R2 and adds Vgs/R2
@@ -50,9 +50,8 @@ XMIN1 TRIMB1 TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u p
 XMIP0 TRIMB0 TRIM0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XMIN0 TRIMB0 TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
-* RAMP AND RESET
-XCR RAMP VSS cap_cmim w=17u l=17u  ; 434 fF, 24 MHz ramp at about 6 uA
-XMR RAMP RST VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.7u pd=8.7u  ; discharges the ramp within the pulse
+* RAMP
+XCR RAMP VSS cap_cmim w=16.6u l=16.6u  ; 414 fF, 24 MHz ramp at about 6 uA with the comparator gate
 
 * THRESHOLD
 * The threshold is a fixed fraction of VDD (4/9). At the slow corner the lower
@@ -69,56 +68,75 @@ XRB4 RB3 VSS VSS rhigh w=0.5u l=20u
 XCREF VREF VSS cap_cmim w=10u l=10u  ; holds VREF against comparator kickback
 
 * COMPARATOR
-XMCA CO RAMP TAIL VSS sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.7u pd=6.7u  ; input pair
-XMCB CD VREF TAIL VSS sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.7u pd=6.7u
-XMLA CD CD VDD VDD sg13_lv_pmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.7u pd=3.7u  ; mirror load
-XMLB CO CD VDD VDD sg13_lv_pmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.7u pd=3.7u
+* The input pair is wide for a low Vgs, so the tail keeps about 0.11 V at
+* ss_cold with VREF near 0.48 V, at the edge of saturation.
+XMCA CO RAMP TAIL VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.7p ps=21.4u pd=10.7u  ; input pair, two fingers round a shared drain
+XMCB CD VREF TAIL VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.7p ps=21.4u pd=10.7u
+XMLA CD CD VDD VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.7u pd=2.7u  ; mirror load, small for a light CO
+XMLB CO CD VDD VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
-* PULSE
-* A NOR latch is set by the comparator and cleared by its own output through
-* two slow inverters, so RST is a fixed pulse. Three stages square up CO
-* first, so the latch never sees a slow set edge.
-* The loop has a stable DC balance point with the ramp at the threshold and the
-* switch half on, and a plain operating point parks it there. Testbenches must
-* start RAMP from 0 V with .ic (v(<instance>.ramp)=0). With RAMP at 0 the
-* latch and the toggle flop settle to full logic levels.
-XMI1P CMPA CO VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; three stages square up CO
-XMI1N CMPA CO VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMI2P CMPB CMPA VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMI2N CMPB CMPA VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMI3P CMP CMPB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMI3N CMP CMPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMS1P SA CMP VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; SETB = NOR(CMP, RST)
-XMS2P SETB RST SA VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMS1N SETB CMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMS2N SETB RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMR1P SB SETB VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; RST = NOR(SETB, DLY)
-XMR2P RST DLY SB VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMR1N RST SETB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMR2N RST DLY VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD1P DLB RST VDD VDD sg13_lv_pmos w=0.5u l=1.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; pulse width, slow on purpose
-XMD1N DLB RST VSS VSS sg13_lv_nmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD2P DLY DLB VDD VDD sg13_lv_pmos w=0.5u l=1.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMD2N DLY DLB VSS VSS sg13_lv_nmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* HYSTERESIS
+* RSTB falls as the comparator fires and kicks VREF down by about 17 mV
+* through CH, which holds the comparator fired while the ramp empties. The
+* positive feedback exists only in transients, so the operating point still
+* converges, but the balance point with the ramp at the threshold is
+* unstable. RSTB returns the same charge at the end of the pulse, so the next
+* crossing sees VREF at rest.
+XCH VREF RSTB cap_cmim w=1.2u l=1.2u  ; 2.3 fF against 150 fF on VREF
+
+* PULSE TIMER
+* CO low charges T at once. When the comparator releases, T runs down at a
+* fixed current into CT, so the reset pulse lasts as long as the comparator
+* stays fired plus a fixed time. A ramp that is still above the threshold
+* keeps the switch on, and there is no latch to park.
+XMTP T CO VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XMTW T CO TS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMTS TS NB VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u  ; about 5 uA run-down current
+XCT T VSS cap_cmim w=2.5u l=2.5u  ; 10 fF, with the run-down current sets about 2 ns of pulse
+
+* RESET DRIVE
+XMRBP RSTB T VDD VDD sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.7u pd=1.7u  ; long channels for defined edges
+XMRBN RSTB T VSS VSS sg13_lv_nmos w=0.3u l=0.3u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMRP RST RSTB VDD VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XMRN RST RSTB VSS VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMR RAMP RST VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.7u pd=3.7u  ; about 0.3 ns time constant at ss_cold, empties the ramp within the pulse
 
 * TOGGLE FLOP
-* True single-phase divider clocked by RST. It holds no cross-coupled pair, so
-* the operating point cannot park it in a metastable state.
-XMT1P TA Q VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XMT2P X RST TA VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XMT1N X Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMT3P Y RST VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XMT2N Y X TB VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XMT3N TB RST VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XMT4P Q Y VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XMT4N Q RST TC VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XMT5N TC Y VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+* Static master-slave flop clocked by RST through a local inverter pair. Each
+* storage node is held through a gate by an inverter that is always on, so
+* no node floats, not even inside a keeper. Long channels give every node a
+* few femtofarads of gate load and edges of 0.2 to 0.4 ns, so each event
+* spans several time steps. QB feeds back as D, so Q toggles on each RST rise.
+XMCKP CKB RST VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; local clock, long for defined edges
+XMCKN CKB RST VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCDP CK CKB VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCDN CK CKB VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* master, open while CK is low
+XMG1N QB CKB M VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMG1P QB CK M VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMMP MB M VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMMN MB M VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMFP MF MB VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; weak feedback
+XMFN MF MB VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMK1N MF CK M VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMK1P MF CKB M VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* slave, open while CK is high
+XMG2N MB CK S VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMG2P MB CKB S VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSP Q S VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSN Q S VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSFP SF Q VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; weak feedback
+XMSFN SF Q VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMK2N SF CKB S VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMK2P SF CK S VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * OUTPUT BUFFER
-XMB1P QB Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u  ; light load on the dynamic node
-XMB1N QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-XMB2P OUT QB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.7u pd=4.7u  ; drives about 30 fF
-XMB2N OUT QB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XMB1P QB Q VDD VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; also drives D
+XMB1N QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB2P OUT QB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; drives about 30 fF
+XMB2N OUT QB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRE ESTIMATES
 CwIB IB VSS 10f  ; bias route from the bias block
@@ -127,11 +145,18 @@ CwNB NB VSS 2f
 CwRAMP RAMP VSS 5f
 CwPD PD VSS 3f
 CwCO CO VSS 2f
+CwCD CD VSS 1f
+CwT T VSS 2f
+CwRSTB RSTB VSS 1f
 CwRST RST VSS 3f
-CwCMP CMP VSS 2f
-CwSETB SETB VSS 2f
-CwDLY DLY VSS 1f
-CwQ Q VSS 2f
+CwCK CK VSS 2f
+CwCKB CKB VSS 2f
+CwM M VSS 1f
+CwMF MF VSS 1f
+CwS S VSS 1f
+CwSF SF VSS 1f
+CwQ Q VSS 1f
+CwQB QB VSS 2f
 CwOUT OUT VSS 5f
 
 .ends vco

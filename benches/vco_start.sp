@@ -1,0 +1,95 @@
+vco start-up from a slow supply ramp and from the full-supply operating point
+
+* RAMPED INSTANCE
+* Supply and bias rise together over 20 us, so the VCO passes slowly
+* through every supply at which its balance point could hold.
+.param tramp=20u
+Vdda VDDA 0 PWL(0 0 {tramp} {vdd})
+Iiba IBA 0 PWL(0 0 {tramp} 5u)
+Xramp CTRL VDDA 0 0 OUTA VDDA 0 IBA vco
+Xbufa CLKA OUTA VDDA 0 sg13g2_buf_1
+Cclka CLKA 0 20f
+Xfba FBA OUTA VDDA 0 sg13g2_inv_1
+Cfba OUTA 0 5f
+
+* INSTANCE STARTED FROM THE OPERATING POINT
+* Full supply and bias from the start and no initial condition, so the
+* transient begins at whatever balance the operating point finds.
+Vddb VDDB 0 {vdd}
+Iibb IBB 0 5u
+Xop CTRL VDDB 0 0 OUTB VDDB 0 IBB vco
+Xbufb CLKB OUTB VDDB 0 sg13g2_buf_1
+Cclkb CLKB 0 20f
+Xfbb FBB OUTB VDDB 0 sg13g2_inv_1
+Cfbb OUTB 0 5f
+
+* CONTROL
+Vctrl CTRL 0 0.54
+
+.control
+set num_threads=1
+save v(outa) v(outb) v(vdda) v(vddb) v(xop.ramp) v(xramp.ramp)
+tran 0.2n 24u
+
+let vh = 0.5 * v(vddb)[0]
+let na = length(time)
+
+* EDGE COUNTS
+* Rising output edges are counted on the sampled waveform first, so that a
+* VCO that never starts gives a zero figure rather than a failed measure.
+let hia = v(outa) gt vh
+let hib = v(outb) gt vh
+let risea = (hia[1,na-1] - hia[0,na-2]) gt 0.5
+let riseb = (hib[1,na-1] - hib[0,na-2]) gt 0.5
+let tedge = time[1,na-1]
+let early = tedge lt 2u
+let late = tedge gt 21u
+let edges_ramp = mean(risea * late) * (na - 1)
+let edges_op_early = mean(riseb * early) * (na - 1)
+let edges_op_late = mean(riseb * late) * (na - 1)
+
+let f_op = 0
+let f_ramp = 0
+let t10_op = 24
+let vdd_first = 0
+if edges_op_late ge 11
+  meas tran tb1 when v(outb)=$&vh rise=1 td=21u
+  meas tran tb11 when v(outb)=$&vh rise=11 td=21u
+  let f_op = 10e-6 / (tb11 - tb1)
+end
+if edges_op_early ge 10
+  meas tran tb10 when v(outb)=$&vh rise=10
+  let t10_op = tb10 * 1e6
+end
+if edges_ramp ge 11
+  meas tran ta1 when v(outa)=$&vh rise=1 td=21u
+  meas tran ta11 when v(outa)=$&vh rise=11 td=21u
+  let f_ramp = 10e-6 / (ta11 - ta1)
+  meas tran tfirst when v(outa)=0.5 rise=1
+  meas tran vfirst find v(vdda) at=tfirst
+  let vdd_first = vfirst
+end
+
+* VERDICTS
+* Both instances must run at the same frequency within 2%, inside a window
+* that the transfer at 0.54 V keeps at every corner.
+let startup_op_ok = 0
+let startup_ramp_ok = 0
+if (edges_op_early ge 10) and (f_op gt 8) and (f_op lt 16)
+  let startup_op_ok = 1
+end
+if (f_op gt 0) and (f_ramp gt 8) and (f_ramp lt 16)
+  if abs(f_ramp / f_op - 1) lt 0.02
+    let startup_ramp_ok = 1
+  end
+end
+
+echo "startup_op_ok = $&startup_op_ok"
+echo "startup_ramp_ok = $&startup_ramp_ok"
+echo "start_op_us = $&t10_op"
+echo "start_vdd_v = $&vdd_first"
+echo "f_op_mhz = $&f_op"
+echo "f_ramp_mhz = $&f_ramp"
+.endc
+
+.end
