@@ -6,8 +6,6 @@
 * ring-down frequency stays on the carrier).
 
 .param fc=12e6 lcoil=1u qcoil=30 wc={6.283185307179586*fc}
-.param tstep=0.5n  ; gear holds the tank within 0.2% at this step, see the coil bench
-.csparam tstep_c={tstep}
 .param rcoil={qcoil*wc*lcoil}
 .param ccoil={1/(wc*wc*lcoil) - cin}
 

@@ -1,11 +1,12 @@
 gavel-hold coil: tank amplitude and ring-down against the analytic tank
-* The whole-circuit benches integrate the Q = 30 tank with gear at tstep.
-* Gear damps an undamped resonance, so this run holds the same tank, with
-* the IP's input load as a plain capacitor, to its analytic amplitude and
-* ring-down time constant 2Q/wc. At 0.6 V peak the clamp stays off.
+* Gear damps an undamped resonance, so this run holds the tank of the
+* whole-circuit benches, at their integration settings and with the IP's
+* input load as a plain capacitor, to its analytic amplitude and ring-down
+* time constant 2Q/wc. At 0.6 V peak the clamp stays off.
 .param pi=3.141592653589793
 .param amp=0.6 ton=0.1u poff=7.1u plen=10u cin=0.08p
 .include benches/coil.inc
+.include benches/integration.inc
 
 Vddh vddh 0 {vddh}
 Xcoil tank vddh 0 coil

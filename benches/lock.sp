@@ -8,13 +8,13 @@ gavel-hold lock: carrier start with the loop filter discharged
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran $&tstep_c 16u
+tran $&tstep_c 14u
 wrdata lock.txt v(clk) v(hold) v(xdut.vctrl) v(xdut.ref)
 echo $&ton_c $&poff_c $&plen_c > timing.txt
 
 * power over the last 2 us, locked
-meas tran idd avg i(vdd) from=14u to=16u
-meas tran iddh avg i(vddh) from=14u to=16u
+meas tran idd avg i(vdd) from=12u to=14u
+meas tran iddh avg i(vddh) from=12u to=14u
 let power = -(idd*vdd_c + iddh*vddh_c)*1e6
 echo "power_uw = $&power"
 .endc

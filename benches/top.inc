@@ -6,6 +6,7 @@
 
 .param cin=0.08p  ; slicer 27 fF and envelope 50 fF at 12 MHz, typical
 .include benches/coil.inc
+.include benches/integration.inc
 
 .param tramp=0.2u
 Vdd vdd 0 PWL(0 0 {tramp} {vdd})

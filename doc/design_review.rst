@@ -115,3 +115,93 @@ case in this project, and says where that run is not built yet.
        measured just after HOLD in the ff_hot pause runs, at the worse
        amplitude, and adds the leakage droop.
      - Model bench, row ``hold_250us``: not built yet (pending).
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was read as netlists, benches and waveforms, and its
+failing whole-circuit runs were repeated at tt. Findings F1 to F8 came out of
+that reading. The last column names the run or test that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - F1
+     - Whole-circuit transients stopped with a collapsed time step, 9 of 12
+       runs, each at a fixed time and named at a bias node.
+     - serious
+     - The VCO pulse loop switched on 1 to 3 fF nodes inside one step and
+       its 4 um switch emptied the ramp in 0.1 ns. It is now a timer
+       capacitor run down at a bias current, with a 1.5 um switch and long
+       channels. The pump's switch nodes no longer float in tristate and
+       its bias nets carry 1.35 pF. The integration settings were chosen
+       last, by complete runs, and the coil bench holds them to the
+       analytic tank.
+     - Every ``lock`` and ``pause`` run at every corner and both
+       amplitudes; ``coil`` bench rows ``coil_amplitude`` and
+       ``coil_ring_down``.
+   * - F2
+     - Lock was slew-limited and missed 10 us at ss_cold (10.41 us at
+       1.5 V, 12.25 us at 0.6 V).
+     - serious
+     - Loop placed at the highest crossover f_ref/20 allows (R1 40 kOhm,
+       C1 18 pF, C2 0.7 pF), which slews 1.6 times faster at the same
+       phase margin. The envelope bias now settles within a supply ramp,
+       so HOLD releases with the ring-up instead of up to 6 us later.
+     - ``lock`` bench row ``lock_time`` at every corner and both
+       amplitudes; ``envelope_start`` row ``envelope_start_lag``.
+   * - F3
+     - The pause reference need not be locked, and every pause run
+       repeated the acquisition from another start.
+     - serious
+     - The pause run locks from a discharged filter in the same run, and
+       fails unless every 8-cycle window of the 64 reference cycles is
+       within 0.5% of the carrier.
+     - ``pause`` bench; tests ``test_reference_offset_rejects_unlocked_reference``,
+       ``test_reference_offset_rejects_slow_acquisition`` and
+       ``test_reference_offset_needs_64_cycles``.
+   * - F4
+     - The hold-budget items of R8 had no rows.
+     - serious
+     - Rows for the widest pulse before HOLD, the slicer delay shift down
+       to 0.137 V peak, and the VCTRL leakage with the pump, filter and
+       running VCO attached.
+     - Rows ``pre_hold_pulse`` (``pause``), ``slicer_delay_shift_low``
+       (``slicer``) and ``vctrl_leakage`` (``tune``, ff_hot).
+   * - F5
+     - The VCO had a stable stall point with the ramp at the threshold.
+     - serious
+     - Capacitive hysteresis from the reset drive onto VREF makes the
+       balance point unstable while the operating point still converges.
+     - ``vco_start`` bench rows ``vco_start_ramp`` (20 us supply ramp),
+       ``vco_start_op`` (no .ic) and ``vco_start_time``.
+   * - F6
+     - The tune transient needed 7.33 MHz for a figure, and two samples
+       were void.
+     - minor
+     - Five periods timed from 0.7 us to 2.2 us, which fits any VCO above
+       4 MHz.
+     - ``tune`` bench, row ``tuning_yield`` (40 samples at -20 and 85 C).
+   * - F7
+     - The PFD bench pushed current into the pump's IB, the divider output
+       floated, the envelope release was off at a crossing and its
+       shifter overshot VDD.
+     - minor
+     - Bench bias sinks to VSS, static master-slave divider, envelope
+       threshold recentred on the bleed droop, hv cascodes on the shifter.
+     - ``pfd`` bench rows; ``vco`` row ``vco_duty``; ``envelope`` row
+       ``envelope_lv_max``; the envelope crossings were run by hand and
+       are recorded in the design failures, ``make crossings`` is not
+       built yet (pending).
+   * - F8
+     - CI took 50 minutes against 30.
+     - serious
+     - Shorter pause run (one acquisition, no second start), a 0.5 ns
+       maximum step, set minutes on the long benches.
+     - CI wall time recorded in the README.

@@ -1,0 +1,8 @@
+* Integration of the whole-circuit runs. The coil bench runs the same lines,
+* so the tank's amplitude and ring-down are held to the analytic figures at
+* exactly these settings. The tighter reltol shortens the steps into the
+* fast logic edges, where Newton on the kit's MOS model, which has no
+* voltage limiting, diverged at the looser tolerance of the block benches.
+.option reltol=1e-4
+.param tstep=0.5n
+.csparam tstep_c={tstep}
