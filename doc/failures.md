@@ -38,9 +38,10 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 ## Whole circuit
 
-- **Timestep too small within the first microsecond.** With a 0.5 ns print step every whole-circuit run stopped with a collapsed time step, named at a bias node (ibias, ib_cp, ib_vco). The VCO bench failed the same way. The runs complete with a 0.2 ns step, `itl4=100` and `rshunt=1e12`. The shunt adds 1 pA/V on every node, which is 0.5 pA on VCTRL against the 250 pA budget.
-- **Time-step collapse remains.** Even with those settings the sign-off run lost 4 of 6 lock runs and 5 of 6 pause runs the same way, each at a fixed time (tt at 0.6 V at 7.49 us, on ibias). The failure is repeatable to the picosecond. The same tt 0.6 V deck gets past that point with `trtol=1` (30% slower) or with trap integration in a 7.8 us run, but the full pause run with `trtol=1` then stopped at 10.16 us on ib_vco. The cause is still open and on the pending list. The failing nodes are all bias nodes fed from the bench current, and the VCO bench alone showed the same failure while its comparator output switches.
+- **Timestep too small within the first microsecond.** With a 0.5 ns print step every whole-circuit run stopped with a collapsed time step, named at a bias node (ibias, ib_cp, ib_vco). The VCO bench failed the same way. `itl4=100` and `rshunt=1e12` were added. The shunt adds 1 pA/V on every node, which is 0.5 pA on VCTRL against the 250 pA budget.
+- **Time-step collapse in 9 of 12 runs.** The named node is only the first node in ngspice's order that fails the convergence test, so it says nothing about the cause. The failures sat at fast edges taken in one 0.2 to 0.5 ns step: the VCO comparator and its reset latch, the divider, and the slicer's first stage. The kit's MOS model has no voltage limiting, and once Newton diverges at such an edge ngspice retries from the diverged iterate, so cutting the step never recovers. The VCO pulse loop is now a timer capacitor with a sized reset switch, the divider is static with long channels, the pump's switch nodes no longer float and its bias nets carry 1.35 pF. With those fixes alone, runs at reltol 1e-3 still stopped at ff_hot (0.2 ns step) and at every corner (0.5 ns step), each time at another edge. The whole-circuit decks now run at reltol 1e-4 with a 0.5 ns maximum step, which shortens the steps into fast edges. All six lock runs complete. The coil bench holds the tank at these settings to 0.14% in amplitude and 0.005% in ring-down. A lock run of 16 us costs 8.5 minutes of one core at tt against 6.4 at reltol 3e-4.
 - **No operating point at ss_cold.** The full-supply operating point of the whole circuit, and of the VCO in the tune bench, did not converge. Supplies and the bench bias now ramp up from zero in 0.2 us, and the tune bench keeps the VCO unpowered through its DC sweeps.
+- **Lock slew-limited at ss_cold (10.41 us at 1.5 V).** At a fixed crossover and zero the slew rate Icp/C is fixed too. The loop now sits at the highest crossover f_ref/20 allows at the high-gain corner (R1 40 kOhm, C1 18 pF, C2 0.7 pF), which slews 1.6 times faster at 51 to 55 deg by hand analysis. With the envelope start-up fix the lock takes 3.7 to 7.0 us over the corners and both amplitudes.
 
 ## Benches
 
