@@ -28,27 +28,30 @@ IBIAS --> bias: mirrors to every block
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from one `signoff run` of signoff/gavel_hold.toml on this commit's benches. Figures of the whole circuit exist only where the ngspice transient completed, see the pending list.
+Every figure below is from the schematic, since no block is drawn yet. Whole-circuit figures are from `signoff sim` runs of the lock and pause benches of this commit at every corner and both amplitudes; the block figures are from `signoff sim` runs of their benches at every corner. Samples are fixed-seed mismatch runs.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| lock time, 1.5 V peak | 7.66 us | 10.41 us (missed) | no run | at most 10 us |
-| duty cycle, 1.5 V peak | 49.9% | 49.9% | no run | 45 to 55% |
-| power, 1.5 V peak | 97.9 uW | | | at most 400 uW |
-| hold through 10 us, 1.5 V peak | no run | 0.156% | no run | at most 1.0% |
-| gate lead / enter pulse / leave error, 1.5 V | no run | 2527 ns / 0.92 ns / 0.12 ns | no run | at least 0 / at most 5 / at most 5 ns |
-| relock after the pause, 1.5 V | no run | 1.59 us | no run | 3 us (stretch) |
-| tuning, 40 samples at -20 and 85 C | | 78 of 78 in range, 2 void | | 39 of 40 |
-| slicer self-bias phase margin | | 96.0 deg (worst) | | at least 45 deg |
-| slicer start-up | | 0.57 us (worst) | | at most 2 us |
-| envelope assert, 120 samples | 0.249 to 0.285 V over all corners | | | 0.20 to 0.32 V |
-| envelope release, 120 samples | 0.435 to 0.494 V over all corners | | | 0.42 to 0.50 V |
-| pump current / leakage | 5.11 uA | 4.63 uA | 5.45 uA / 0.087 nA | 5 uA +-25% / 0.2 nA |
-| VCO f(0.33 V) / f(0.75 V), -20 and 85 C | | 8.18 / 13.56 MHz (worst) | | at most 10.6 / at least 13.4 MHz |
+| lock time from a discharged filter, 0.6 / 1.5 V peak | 5.50 / 4.83 us | 7.00 / 6.33 us | 4.58 / 3.75 us | at most 10 us |
+| duty cycle, locked | 49.9% | 49.8% | 49.9% | 45 to 55% |
+| power, locked | 110.3 uW | | | at most 400 uW |
+| function through a 10 us pause, both amplitudes | 1 | 1 | 1 | 1 |
+| hold through 10 us, worst amplitude | 0.06% | 0.11% | 0.05% | at most 1.0% (0.5% stretch) |
+| gate lead, worst amplitude | 2828 ns | 2467 ns | 3192 ns | at least 0 |
+| enter pulse / pulse in the 0.3 us before HOLD | 0.87 ns / 0.65 ns at worst over all runs | | | at most 5 / at most 1 ns |
+| leave error | 0.039 ns at worst over all runs | | | at most 5 ns |
+| relock after the pause | 2.59 us at worst (ss_cold, 0.6 V) | | | 3 us (stretch) |
+| pump current UP | 5.04 uA | 4.58 uA | 5.40 uA | 5 uA +-25% |
+| VCTRL leakage, pump, filter and VCO attached | | | 0.149 nA | at most 0.25 nA |
+| VCO f(0.33 V) / f(0.75 V), -20 and 85 C | | 8.52 / 13.85 MHz (worst) | | at most 10.6 / at least 13.4 MHz |
+| VCO start from a 20 us supply ramp and from the operating point | starts | starts | starts | starts within 2 us |
+| slicer self-bias phase margin / start-up | | 96.0 deg / 0.57 us (worst) | | at least 45 deg / at most 2 us |
+| envelope release lag after a supply ramp | | 0.254 us (worst) | | at most 0.3 us |
+| coil amplitude / ring-down at the whole-circuit settings | 0.14% / 0.005% | | | at most 1% |
 
-The sign-off ends SIGNOFF OPEN while the pending list holds rows. The main gap is numerical: most whole-circuit transients stop with a collapsed time step in ngspice, so the main function at tt has no figure yet.
+The sign-off ends SIGNOFF OPEN while the pending list (signoff/pending) holds rows: the real-number model, the layouts of the charge pump and the VCO core, the model and layout faults, the corner crossings, the pump's mismatch spread and the run-time budget. The whole-circuit runs need reltol 1e-4 to complete, which the design failures (doc/failures.md) explain, so a pause run costs about 18 minutes of one core.
 
-The plots are made by doc/plots.py (`make plots`) from the tt 1.5 V lock run and the ss_cold 1.5 V pause run above.
+The plots are made by doc/plots.py (`make plots`) from the tt 1.5 V lock run and the ss_cold 1.5 V pause run of a sign-off.
 
 ![lock](doc/lock.png)
 ![pause](doc/pause.png)
@@ -72,6 +75,8 @@ Two commands do all the set-up on a fresh machine with the kit and the tools:
 make signoff    # main job: every bench at every corner, then the pending list
 make test       # measurement tests (installs numpy and pytest)
 ```
+
+A planted fault, tests/faults/pfd_release_unretimed.patch, bypasses the PFD's HOLD retiming in a copy of the project, and the sign-off checks that the pfd bench's leave-error row catches it.
 
 `make sim BENCH=pause CORNER=tt` runs one bench at one corner while designing, and `make plots` remakes the two PNG plots in doc/ from a sign-off run.
 
