@@ -196,7 +196,7 @@ that reading. The last column names the run or test that now covers each.
      - Bench bias sinks to VSS, static master-slave divider, envelope
        threshold recentred on the bleed droop, hv cascodes on the shifter.
      - ``pfd`` bench rows; ``vco`` row ``vco_duty``; ``envelope`` row
-       ``envelope_lv_max``; the envelope crossings were run by hand and
+       ``envelope_lv_max``; the envelope crossings were run one at a time with ``signoff sim`` and
        are recorded in the design failures, ``make crossings`` is not
        built yet (pending).
    * - F8
