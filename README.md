@@ -28,7 +28,7 @@ IBIAS --> bias: mirrors to every block
 
 ## Results
 
-Every figure below is from the schematic, since no block is drawn yet. Whole-circuit figures are from `signoff sim` runs of the lock and pause benches of this commit at every corner and both amplitudes; the block figures are from `signoff sim` runs of their benches at every corner. Samples are fixed-seed mismatch runs.
+Every figure below is from the schematic, since no block is drawn yet. The figures are from one `.ci/run` of this commit's benches from a clean clone (CI=true, empty HOME), whose `signoff run` met 45 of 48 rows; the three open rows are the model's. The same figures came out of the earlier `signoff sim` runs of each bench. Samples are fixed-seed mismatch runs. That `.ci/run` took 39.5 minutes of wall time on 8 cores, against the 30 minutes aimed at.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
