@@ -102,6 +102,15 @@ def lock_time(edges, carrier_hz, start, tolerance=0.005, cycles=8, settled=16):
     return edges[index + cycles] - start
 
 
+def reference_edges(edges, pause_start, reference=64):
+    """The reference + 1 edges that end at the last edge before the pause."""
+    edges = np.asarray(edges, float)
+    before = edges[edges <= pause_start]
+    if before.size <= reference:
+        raise MeasureError(f"{before.size} edges before the pause, the reference needs {reference + 1}")
+    return before[-reference - 1:]
+
+
 def reference_offset(edges, pause_start, carrier_hz, tolerance=0.005, cycles=8, reference=64):
     """Worst |f8 / carrier - 1| in percent over the windows of the reference.
 
@@ -109,11 +118,7 @@ def reference_offset(edges, pause_start, carrier_hz, tolerance=0.005, cycles=8, 
     pause. Every 8-cycle window inside it must be within tolerance of the
     carrier, or the pause has no locked state to hold.
     """
-    edges = np.asarray(edges, float)
-    before = edges[edges <= pause_start]
-    if before.size <= reference:
-        raise MeasureError(f"{before.size} edges before the pause, the reference needs {reference + 1}")
-    _, freq = average_frequency(before[-reference - 1:], cycles)
+    _, freq = average_frequency(reference_edges(edges, pause_start, reference), cycles)
     worst = float(np.max(np.abs(freq / carrier_hz - 1)))
     if worst > tolerance:
         raise MeasureError(f"reference not locked: a window is {worst * 100:.3f}% off the carrier")
@@ -127,11 +132,8 @@ def hold_deviation(edges, pause_start, pause_end, cycles=8, reference=64):
     last edge before the pause starts.
     """
     edges = np.asarray(edges, float)
-    before = np.flatnonzero(edges <= pause_start)
-    if before.size <= reference:
-        raise MeasureError(f"{before.size} edges before the pause, the reference needs {reference + 1}")
-    last = before[-1]
-    f_ref = reference / (edges[last] - edges[last - reference])
+    span = reference_edges(edges, pause_start, reference)
+    f_ref = reference / (span[-1] - span[0])
     begin, freq = average_frequency(edges, cycles)
     inside = (begin >= pause_start) & (edges[cycles:] <= pause_end)
     if not np.any(inside):
