@@ -3,7 +3,7 @@ CONFIG := signoff/gavel_hold.toml
 BENCH ?= lock
 CORNER ?= tt
 
-.PHONY: all setup test signoff sim plots clean
+.PHONY: all setup test signoff sim plots crossings clean
 
 all: signoff
 
@@ -31,3 +31,9 @@ PAUSE_RUN ?= build/signoff/gavel_hold/spec/pause/ss_cold_amp_1.5
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py $(LOCK_RUN) $(PAUSE_RUN)
+
+# Block benches and one pause run at the corner crossings outside CI, into
+# doc/crossings.md. About an hour and a half on 4 cores.
+JOBS ?= 4
+crossings:
+	$(PYTHON) doc/crossings.py $(JOBS)

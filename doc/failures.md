@@ -40,6 +40,10 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Timestep too small within the first microsecond.** With a 0.5 ns print step every whole-circuit run stopped with a collapsed time step, named at a bias node (ibias, ib_cp, ib_vco). The VCO bench failed the same way. `itl4=100` and `rshunt=1e12` were added. The shunt adds 1 pA/V on every node, which is 0.5 pA on VCTRL against the 250 pA budget.
 - **Time-step collapse in 9 of 12 runs.** The named node is only the first node in ngspice's order that fails the convergence test, so it says nothing about the cause. The failures sat at fast edges taken in one 0.2 to 0.5 ns step: the VCO comparator and its reset latch, the divider, and the slicer's first stage. The kit's MOS model has no voltage limiting, and once Newton diverges at such an edge ngspice retries from the diverged iterate, so cutting the step never recovers. The VCO pulse loop is now a timer capacitor with a sized reset switch, the divider is static with long channels, the pump's switch nodes no longer float and its bias nets carry 1.35 pF. With those fixes alone, runs at reltol 1e-3 still stopped at ff_hot (0.2 ns step) and at every corner (0.5 ns step), each time at another edge. The whole-circuit decks now run at reltol 1e-4 with a 0.5 ns maximum step, which shortens the steps into fast edges. All six lock runs complete. The coil bench holds the tank at these settings to 0.14% in amplitude and 0.005% in ring-down. A lock run of 16 us costs 8.5 minutes of one core at tt against 6.4 at reltol 3e-4.
+- **Run time over budget.** A pause run costs about 18 minutes of one core at tt against the 10 minutes that a whole-circuit run may take, and a lock run about 7.5. Three ways to shorten them were tried, the first two on the tt 1.5 V lock deck, and none is adopted:
+  - A 1 ns maximum step completed the 14 us run in 7.2 minutes, no faster, because at reltol 1e-4 the truncation error sets the step (55,795 accepted and 21,954 rejected points, 0.25 ns on average). A 2 ns step stopped at 1.50 us.
+  - trtol 25 and 60 cut the first 5 us from 154 s to 110 and 88 s, but trtol 60 stopped the whole run at 7.96 us. The truncation-error limit is what keeps the steps into the fast edges short.
+  - The VCO alone, at the block benches' reltol 1e-3, stopped at 2.63 us at ff_hot once its bench step went from 0.2 to 0.5 ns (the same held for its start-up bench at 0.68 us). The VCO's edges still cannot be taken in a 0.5 ns step, and that is where the remaining cost sits.
 - **No operating point at ss_cold.** The full-supply operating point of the whole circuit, and of the VCO in the tune bench, did not converge. Supplies and the bench bias now ramp up from zero in 0.2 us, and the tune bench keeps the VCO unpowered through its DC sweeps.
 - **Lock slew-limited at ss_cold (10.41 us at 1.5 V).** At a fixed crossover and zero the slew rate Icp/C is fixed too. The loop now sits at the highest crossover f_ref/20 allows at the high-gain corner (R1 40 kOhm, C1 18 pF, C2 0.7 pF), which slews 1.6 times faster at 51 to 55 deg by hand analysis. With the envelope start-up fix the lock takes 3.7 to 7.0 us over the corners and both amplitudes.
 
