@@ -18,16 +18,28 @@ XM3A G2 G2 N4 VSS sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.7u pd=32.7u  ;
 XM3B G2 G2 N4 VSS sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.7u pd=32.7u
 XM2A PD G2 S2 VSS sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.7u pd=32.7u  ; replica follower
 XM2B PD G2 S2 VSS sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.7u pd=32.7u
-XR2A S2 R2M VSS rppd w=0.5u l=118u  ; 1.4 R1, the body-effect slope factor of M1
-XR2B R2M VSS VSS rppd w=0.5u l=118u
+* Each half is drawn as four straight segments that interleave with those of R1.
+XR2A1 S2 R2A1 VSS rppd w=0.5u l=29.5u  ; 1.4 R1, the body-effect slope factor of M1
+XR2A2 R2A1 R2A2 VSS rppd w=0.5u l=29.5u
+XR2A3 R2A2 R2A3 VSS rppd w=0.5u l=29.5u
+XR2A4 R2A3 R2M VSS rppd w=0.5u l=29.5u
+XR2B1 R2M R2B1 VSS rppd w=0.5u l=29.5u
+XR2B2 R2B1 R2B2 VSS rppd w=0.5u l=29.5u
+XR2B3 R2B2 R2B3 VSS rppd w=0.5u l=29.5u
+XR2B4 R2B3 VSS VSS rppd w=0.5u l=29.5u
 
 * VOLTAGE TO CURRENT
 * M1 is wide and long for a low Vgs in weak inversion, yet small enough in
 * area to keep gate leakage on CTRL in the tens of pA at ff_hot.
 XM1A PD CTRL S1 VSS sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.7u pd=32.7u  ; input
 XM1B PD CTRL S1 VSS sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.7u pd=32.7u
-XR1A S1 R1M VSS rppd w=0.5u l=84u  ; degeneration, sets Kvco
-XR1B R1M VSS VSS rppd w=0.5u l=84u
+* Each half is drawn as three straight segments between those of R2.
+XR1A1 S1 R1A1 VSS rppd w=0.5u l=28u  ; degeneration, sets Kvco
+XR1A2 R1A1 R1A2 VSS rppd w=0.5u l=28u
+XR1A3 R1A2 R1M VSS rppd w=0.5u l=28u
+XR1B1 R1M R1B1 VSS rppd w=0.5u l=28u
+XR1B2 R1B1 R1B2 VSS rppd w=0.5u l=28u
+XR1B3 R1B2 VSS VSS rppd w=0.5u l=28u
 
 * MIRROR AND TRIM
 XMD1 PD PD VDD VDD sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u  ; input diode, 4 units
@@ -137,26 +149,5 @@ XMB1P QB Q VDD VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u 
 XMB1N QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMB2P OUT QB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; drives about 30 fF
 XMB2N OUT QB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* WIRE ESTIMATES
-CwIB IB VSS 10f  ; bias route from the bias block
-CwG2 G2 VSS 2f
-CwNB NB VSS 2f
-CwRAMP RAMP VSS 5f
-CwPD PD VSS 3f
-CwCO CO VSS 2f
-CwCD CD VSS 1f
-CwT T VSS 2f
-CwRSTB RSTB VSS 1f
-CwRST RST VSS 3f
-CwCK CK VSS 2f
-CwCKB CKB VSS 2f
-CwM M VSS 1f
-CwMF MF VSS 1f
-CwS S VSS 1f
-CwSF SF VSS 1f
-CwQ Q VSS 1f
-CwQB QB VSS 2f
-CwOUT OUT VSS 5f
 
 .ends vco
