@@ -37,3 +37,12 @@ plots:
 JOBS ?= 4
 crossings:
 	$(PYTHON) doc/crossings.py $(JOBS)
+
+# Layouts of the drawn blocks, into build/gds.
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT ?= /opt/pdk
+export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout
+layout:
+	$(PYTHON_EXE) layout/vco.py
