@@ -63,7 +63,7 @@ XMIP0 TRIMB0 TRIM0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u
 XMIN0 TRIMB0 TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * RAMP
-XCR RAMP VSS cap_cmim w=16.6u l=16.6u  ; 414 fF, 24 MHz ramp at about 6 uA with the comparator gate
+XCR RAMP VSS cap_cmim w=16u l=16u  ; 385 fF, about 420 fF with the extracted RAMP wiring and comparator gate
 
 * THRESHOLD
 * The threshold is a fixed fraction of VDD (4/9). At the slow corner the lower
