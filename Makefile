@@ -14,7 +14,9 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off: every bench at every corner, then the pending list.
-signoff: setup
+signoff: setup layout
+	signoff run signoff/cp.toml
+	signoff run signoff/vco.toml
 	signoff run $(CONFIG)
 	@echo "pending:"; cat signoff/pending
 
