@@ -2,6 +2,10 @@ envelope detector thresholds, ripple, pause delay and supply current
 
 * numparam has no built-in pi, and the coil model needs one
 .param pi=3.141592653589793
+
+* The lv rows judge microvolts at VDD: at the block default reltol of 1e-3
+* gear overshoots a sub-ns HOLD edge by several mV, at 1e-4 it does not.
+.option reltol=1e-4
 .param amp=0.6 ton=50n poff=4.5u plen=10u cin=1p
 .include benches/coil.inc
 
@@ -33,7 +37,8 @@ Cload hold 0 20f
 
 .control
 set num_threads=1
-save v(vdd) v(vddh) v(in) v(hold) v(xenv.hn) v(xenv.peak) v(xenv.lsa) i(vvddh) i(vvdd)
+save v(vdd) v(vddh) v(in) v(hold) v(xenv.hn) v(xenv.peak) i(vvddh) i(vvdd)
+save v(xenv.lsa) v(xenv.lsb) v(xenv.holdb) v(xenv.mida) v(xenv.midb)
 let period = 1/12e6
 
 * RAMPS
@@ -169,10 +174,15 @@ let pause15_start_v = a0
 echo "assert_delay15_us = $&assert_delay15_us"
 echo "pause15_start_v = $&pause15_start_v"
 echo "pause15_hold_v = $&pause15_hold_v"
+* every lv gate and drain node of the shifter and the output latch
 meas tran lsa_max max v(xenv.lsa)
+meas tran lsb_max max v(xenv.lsb)
 meas tran hold_max max v(hold)
-let lv_max_v = max(lsa_max, hold_max)
-echo "lv_max_v = $&lv_max_v"
+meas tran holdb_max max v(xenv.holdb)
+meas tran mida_max max v(xenv.mida)
+meas tran midb_max max v(xenv.midb)
+let lv_max_v = max(max(max(lsa_max, lsb_max), max(hold_max, holdb_max)), max(mida_max, midb_max))
+print lv_max_v
 .endc
 
 .end

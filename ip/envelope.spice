@@ -120,18 +120,32 @@ CwDET DET VSS 2f   ; wire estimate
 
 * LEVEL SHIFTER TO VDD
 * Cascodes with their gates on VDD keep the VDDH edges of DET and DETB off
-* the lv drains, which they coupled above VDD. HOLD is the latch node itself,
-* since an inverter after the latch lifted HOLD above VDD as its input rose.
-* The long pull-ups and the LSA capacitor make both lv nodes settle over
-* several ns. Settling faster than the 1 ns bench step, LSA rang 12 mV above
-* VDD in the gear integration.
+* the lv drains, which they coupled above VDD. The long pull-ups and the
+* latch capacitors make both latch nodes settle over several ns. Settling
+* faster than the 1 ns bench step, LSA rang 12 mV above VDD in the gear
+* integration.
 XMLA DOWNA DET VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMLB DOWNB DETB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCA LSA VDD DOWNA VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCB HOLD VDD DOWNB VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPA LSA HOLD VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; weak, so the hv pull-down wins
-XMPB HOLD LSA VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-CwLS LSA VSS 2f   ; wire estimate, crosses the domain boundary
-XCLS LSA VSS cap_cmim w=4u l=4u   ; 24 fF
+XMCB LSB VDD DOWNB VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPA LSA LSB VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; weak, so the hv pull-down wins
+XMPB LSB LSA VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+CwLSA LSA VSS 2f   ; wire estimate, crosses the domain boundary
+CwLSB LSB VSS 2f   ; wire estimate, crosses the domain boundary
+XCLSA LSA VSS cap_cmim w=4u l=4u   ; 24 fF
+XCLSB LSB VSS cap_cmim w=4u l=4u   ; 24 fF, as slow as LSA without the pin load
+
+* OUTPUT LATCH
+* An inverter lifts its output above VDD through its own gate-drain
+* capacitance whenever its input rises while the output is high. Here each
+* pull-down switch sits under a cascode gated by VDD, and each pull-up gate
+* rises only after its own node has fallen, so HOLD and HOLDB are driven in
+* both states and no edge couples either above VDD.
+XMOSA MIDA LSA VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; the stack overpowers the pull-up
+XMOSB MIDB LSB VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMOCA HOLD VDD MIDA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMOCB HOLDB VDD MIDB VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMOPA HOLD HOLDB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; about 1.5k high
+XMOPB HOLDB HOLD VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends envelope
