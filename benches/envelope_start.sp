@@ -11,6 +11,7 @@ envelope detector release after a supply ramp from zero
 * powered 1 holds the supplies and IB at their levels from the start, for
 * the release level; powered 0 ramps them from zero as in the whole circuit
 .param powered=1 tramp=0.2u
+.csparam tramp_c={tramp}
 
 * route 1 feeds IN from the ramp source, route 0 from the coil
 .param route=1
@@ -63,11 +64,19 @@ alterparam route=0
 reset
 tran 0.5n 8u 0 1n
 meas tran hold_before_v find v(hold) at=0.95u
+
+* HOLD below half VDD from the end of the ramp to the carrier start
+let low = v(hold) lt $half_level
+meas tran hold_low_s integ low from=$&tramp_c to=$&ton_c
+meas tran hold_before_min_v min v(hold) from=$&tramp_c to=$&ton_c
+let hold_low_ns = 1e9*hold_low_s
 meas tran t_start_release when v(hold)=$half_level fall=1 from=$&ton_c to=8u
 let release_after_start_us = 1e6*(t_start_release - ton_c)
 let ideal_us = 1e6*tau_c*ln(amp_c/(amp_c - $release_level))
 let lag_us = release_after_start_us - ideal_us
 echo "hold_before_v = $&hold_before_v"
+echo "hold_before_min_v = $&hold_before_min_v"
+echo "hold_low_ns = $&hold_low_ns"
 echo "release_after_start_us = $&release_after_start_us"
 echo "ideal_release_us = $&ideal_us"
 echo "lag_us = $&lag_us"

@@ -50,8 +50,18 @@ XMKG BOOST START VB VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4
 XMKE VB START SINK VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMKM SINK N1 VSS VSS sg13_hv_nmos w=64u l=1u as=21.76p ad=21.76p ps=128.68u pd=128.68u   ; 32 stack units
 XMKA A START VB VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; carries the coil ramp current into VB
-* Hold DET high while START is on, so HOLD stays set until GREF has settled
-XMKH DET KICKB VDDH VDDH sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* START HOLD
+* XMKH holds DET high, and so HOLD set, while START is on and for about
+* 0.3 us after, while one stack unit charges TIMER. START ends before GREF,
+* fed by 0.25 uA alone, and the comparator mirror have caught up with the
+* boosted VB, and releasing DET with START dropped HOLD for up to 0.2 us
+* with no carrier. The hold time follows the stack current, as does the
+* settling it covers.
+XMKH DET TIMER VDDH VDDH sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMKT TIMER IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; one stack unit
+XMKZ TIMER START VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCKT TIMER VSS cap_cmim w=4u l=4u   ; 24 fF, the drop came back at ff_hot below about 10 fF
 
 * INPUT COUPLING
 XCC IN A cap_cmim w=25.8u l=25.8u   ; 1 pF, small against the 176 pF tank
@@ -145,7 +155,7 @@ XMOSA MIDA LSA VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8
 XMOSB MIDB LSB VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMOCA HOLD VDD MIDA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMOCB HOLDB VDD MIDB VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMOPA HOLD HOLDB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; about 1.5k high
+XMOPA HOLD HOLDB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; about 1k when high at tt
 XMOPB HOLDB HOLD VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends envelope
