@@ -3,8 +3,8 @@ envelope detector thresholds, ripple, pause delay and supply current
 * numparam has no built-in pi, and the coil model needs one
 .param pi=3.141592653589793
 
-* The lv rows judge microvolts at VDD: at the block default reltol of 1e-3
-* gear overshoots a sub-ns HOLD edge by several mV, at 1e-4 it does not.
+* reltol as in the whole-circuit runs, which the HOLD output latch must
+* survive over mismatch
 .option reltol=1e-4
 .param amp=0.6 ton=50n poff=4.5u plen=10u cin=1p
 .include benches/coil.inc
@@ -144,8 +144,11 @@ let tau_us = 1e6*tau
 echo "ring_down_us = $&tau_us"
 
 * PAUSE FROM 1.5 V
+* The lv figure judges microvolts at VDD. At reltol 1e-4 gear overshoots the
+* HOLD edge by 0.5 mV; 1e-5 and 1e-6 give the same figure with none.
 alterparam amp=1.5
 reset
+option reltol=1e-5
 tran 0.5n 7.5u 0 1n
 let period = 1/12e6
 let start = 50n

@@ -157,5 +157,9 @@ XMOCA HOLD VDD MIDA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=
 XMOCB HOLDB VDD MIDB VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMOPA HOLD HOLDB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; about 1k when high at tt
 XMOPB HOLDB HOLD VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The bare latch flipped in 0.2 ns, and ngspice collapsed its time step on
+* that edge at reltol 1e-4 in 3 of 40 mismatch runs.
+XCHA HOLD VSS cap_cmim w=4u l=4u    ; 24 fF
+XCHB HOLDB VSS cap_cmim w=4u l=4u   ; 24 fF
 
 .ends envelope
