@@ -50,8 +50,18 @@ XMKG BOOST START VB VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4
 XMKE VB START SINK VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMKM SINK N1 VSS VSS sg13_hv_nmos w=64u l=1u as=21.76p ad=21.76p ps=128.68u pd=128.68u   ; 32 stack units
 XMKA A START VB VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; carries the coil ramp current into VB
-* Hold DET high while START is on, so HOLD stays set until GREF has settled
-XMKH DET KICKB VDDH VDDH sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* START HOLD
+* XMKH holds DET high, and so HOLD set, while START is on and for about
+* 0.3 us after, while one stack unit charges TIMER. START ends before GREF,
+* fed by 0.25 uA alone, and the comparator mirror have caught up with the
+* boosted VB, and releasing DET with START dropped HOLD for up to 0.2 us
+* with no carrier. The hold time follows the stack current, as does the
+* settling it covers.
+XMKH DET TIMER VDDH VDDH sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMKT TIMER IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; one stack unit
+XMKZ TIMER START VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCKT TIMER VSS cap_cmim w=4u l=4u   ; 24 fF, the drop came back at ff_hot below about 10 fF
 
 * INPUT COUPLING
 XCC IN A cap_cmim w=25.8u l=25.8u   ; 1 pF, small against the 176 pF tank
@@ -120,18 +130,36 @@ CwDET DET VSS 2f   ; wire estimate
 
 * LEVEL SHIFTER TO VDD
 * Cascodes with their gates on VDD keep the VDDH edges of DET and DETB off
-* the lv drains, which they coupled above VDD. HOLD is the latch node itself,
-* since an inverter after the latch lifted HOLD above VDD as its input rose.
-* The long pull-ups and the LSA capacitor make both lv nodes settle over
-* several ns. Settling faster than the 1 ns bench step, LSA rang 12 mV above
-* VDD in the gear integration.
+* the lv drains, which they coupled above VDD. The long pull-ups and the
+* latch capacitors make both latch nodes settle over several ns. Settling
+* faster than the 1 ns bench step, LSA rang 12 mV above VDD in the gear
+* integration.
 XMLA DOWNA DET VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMLB DOWNB DETB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCA LSA VDD DOWNA VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCB HOLD VDD DOWNB VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPA LSA HOLD VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; weak, so the hv pull-down wins
-XMPB HOLD LSA VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-CwLS LSA VSS 2f   ; wire estimate, crosses the domain boundary
-XCLS LSA VSS cap_cmim w=4u l=4u   ; 24 fF
+XMCB LSB VDD DOWNB VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPA LSA LSB VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; weak, so the hv pull-down wins
+XMPB LSB LSA VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+CwLSA LSA VSS 2f   ; wire estimate, crosses the domain boundary
+CwLSB LSB VSS 2f   ; wire estimate, crosses the domain boundary
+XCLSA LSA VSS cap_cmim w=4u l=4u   ; 24 fF
+XCLSB LSB VSS cap_cmim w=4u l=4u   ; 24 fF, as slow as LSA without the pin load
+
+* OUTPUT LATCH
+* An inverter lifts its output above VDD through its own gate-drain
+* capacitance whenever its input rises while the output is high. Here each
+* pull-down switch sits under a cascode gated by VDD, and each pull-up gate
+* rises only after its own node has fallen, so HOLD and HOLDB are driven in
+* both states and no edge couples either above VDD.
+XMOSA MIDA LSA VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; the stack overpowers the pull-up
+XMOSB MIDB LSB VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMOCA HOLD VDD MIDA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMOCB HOLDB VDD MIDB VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMOPA HOLD HOLDB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; about 1k when high at tt
+XMOPB HOLDB HOLD VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The bare latch flipped in 0.2 ns, and ngspice collapsed its time step on
+* that edge at reltol 1e-4 in 3 of 40 mismatch runs.
+XCHA HOLD VSS cap_cmim w=4u l=4u    ; 24 fF
+XCHB HOLDB VSS cap_cmim w=4u l=4u   ; 24 fF
 
 .ends envelope
