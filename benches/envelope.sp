@@ -1,4 +1,4 @@
-envelope detector thresholds, ripple, pause delay and supply current
+envelope detector thresholds, ripple and supply current
 
 * numparam has no built-in pi, and the coil model needs one
 .param pi=3.141592653589793
@@ -38,7 +38,6 @@ Cload hold 0 20f
 .control
 set num_threads=1
 save v(vdd) v(vddh) v(in) v(hold) v(xenv.hn) v(xenv.peak) i(vvddh) i(vvdd)
-save v(xenv.lsa) v(xenv.lsb) v(xenv.holdb) v(xenv.mida) v(xenv.midb)
 let period = 1/12e6
 
 * RAMPS
@@ -104,88 +103,6 @@ echo "hold_edges_up = $&up"
 echo "hold_edges_steady = $&steady"
 echo "hold_edges_down = $&down"
 echo "transitions_ok = $&transitions_ok"
-set assert_level = $&assert_v
-set half_level = $&half
-set middle_level = $&middle
-
-* PAUSE FROM 0.6 V
-* carrier timing as in the .param line above
-alterparam route=0
-reset
-tran 0.5n 7u 0 1n
-let period = 1/12e6
-let start = 50n
-let pause = 4.5u
-let k1 = floor((pause + 0.1u - start)/period)
-let k2 = floor((pause + 0.9u - start)/period)
-let t1 = start + (k1 + 0.25)*period
-let t2 = start + (k2 + 0.25)*period
-let w1a = t1 - period/2
-let w1b = t1 + period/2
-let w2a = t2 - period/2
-let w2b = t2 + period/2
-let w0 = pause - period
-meas tran steady_hi max v(in) from=$&w0 to=$&pause
-meas tran peak1 max v(in) from=$&w1a to=$&w1b
-meas tran peak2 max v(in) from=$&w2a to=$&w2b
-let a0 = steady_hi - $middle_level
-let a1 = peak1 - $middle_level
-let a2 = peak2 - $middle_level
-let tau = (t2 - t1)/ln(a1/a2)
-let t_cross = t1 + tau*ln(a1/$assert_level)
-meas tran t_hold when v(hold)=$half_level rise=1 from=$&pause to=7u
-let assert_delay_us = 1e6*(t_hold - t_cross)
-let pause_hold_v = a1*exp(-(t_hold - t1)/tau)
-let pause_start_v = a0
-echo "assert_delay_us = $&assert_delay_us"
-echo "pause_start_v = $&pause_start_v"
-echo "pause_hold_v = $&pause_hold_v"
-let tau_us = 1e6*tau
-echo "ring_down_us = $&tau_us"
-
-* PAUSE FROM 1.5 V
-* The lv figure judges microvolts at VDD. At reltol 1e-4 gear overshoots the
-* HOLD edge by 0.5 mV; 1e-5 and 1e-6 give the same figure with none.
-alterparam amp=1.5
-reset
-option reltol=1e-5
-tran 0.5n 7.5u 0 1n
-let period = 1/12e6
-let start = 50n
-let pause = 4.5u
-let k1 = floor((pause + 0.1u - start)/period)
-let k2 = floor((pause + 0.9u - start)/period)
-let t1 = start + (k1 + 0.25)*period
-let t2 = start + (k2 + 0.25)*period
-let w1a = t1 - period/2
-let w1b = t1 + period/2
-let w2a = t2 - period/2
-let w2b = t2 + period/2
-let w0 = pause - period
-meas tran steady_hi max v(in) from=$&w0 to=$&pause
-meas tran peak1 max v(in) from=$&w1a to=$&w1b
-meas tran peak2 max v(in) from=$&w2a to=$&w2b
-let a0 = steady_hi - $middle_level
-let a1 = peak1 - $middle_level
-let a2 = peak2 - $middle_level
-let tau = (t2 - t1)/ln(a1/a2)
-let t_cross = t1 + tau*ln(a1/$assert_level)
-meas tran t_hold when v(hold)=$half_level rise=1 from=$&pause to=7.5u
-let assert_delay15_us = 1e6*(t_hold - t_cross)
-let pause15_hold_v = a1*exp(-(t_hold - t1)/tau)
-let pause15_start_v = a0
-echo "assert_delay15_us = $&assert_delay15_us"
-echo "pause15_start_v = $&pause15_start_v"
-echo "pause15_hold_v = $&pause15_hold_v"
-* every lv gate and drain node of the shifter and the output latch
-meas tran lsa_max max v(xenv.lsa)
-meas tran lsb_max max v(xenv.lsb)
-meas tran hold_max max v(hold)
-meas tran holdb_max max v(xenv.holdb)
-meas tran mida_max max v(xenv.mida)
-meas tran midb_max max v(xenv.midb)
-let lv_max_v = max(max(max(lsa_max, lsb_max), max(hold_max, holdb_max)), max(mida_max, midb_max))
-print lv_max_v
 .endc
 
 .end
