@@ -3,22 +3,43 @@
 * cascode bias and the rail. Off, the source devices pull np2 to VDD and nn2
 * to VSS, so no node floats in tristate and nothing drifts into OUT after a
 * pulse. Thin-oxide cascodes leak nanoamps into OUT with Vgs at zero.
+*
+* The lv sources run in weak inversion with their drains at 0.1 to 0.2 V, in
+* saturation at every corner; in triode their current followed the 5 mV
+* threshold spread of the hv cascodes. Each source is four unit devices and
+* each cascode two, so that the layout interdigitates them.
 
 * UP BIAS (IB sinks 5 uA)
-XpsrcA np2a VBP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XpcasA VBP IB np2a VDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XRp VBP IB VSS rhigh w=0.5u l=13u
+XpsrcA1 np2a VBP VDD VDD sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; 6u/6u units, WL 144 um2 a source
+XpsrcA2 np2a VBP VDD VDD sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XpsrcA3 np2a VBP VDD VDD sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XpsrcA4 np2a VBP VDD VDD sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XpcasA1 VBP IB np2a VDD sg13_hv_pmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 20u: Vsg leaves IB 0.15 V at ss_cold; wider leaks at ff_hot
+XpcasA2 VBP IB np2a VDD sg13_hv_pmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XRp VBP IB VSS rppd w=0.5u l=23.5u b=5  ; rppd for its flat temperature coefficient; sets the source drain at 0.12 to 0.19 V
 
 * DOWN BIAS, mirrored from the up replica
-XpsrcC np2c VBP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XpcasC VCN IB np2c VDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XRn VCN VBN VSS rhigh w=0.5u l=13u
-XncasC VBN VCN nn2c VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XnsrcC nn2c VBN VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XpsrcC1 np2c VBP VDD VDD sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XpsrcC2 np2c VBP VDD VDD sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XpsrcC3 np2c VBP VDD VDD sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XpsrcC4 np2c VBP VDD VDD sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XpcasC1 VCN IB np2c VDD sg13_hv_pmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XpcasC2 VCN IB np2c VDD sg13_hv_pmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XRn VCN VBN VSS rppd w=0.5u l=25.6u b=7  ; the longest that keeps pcasC saturated at ss_cold
+XncasC1 VBN VCN nn2c VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 20u: low Vgs leaves nn2 at 0.11 V at ss_cold
+XncasC2 VBN VCN nn2c VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XnsrcC1 nn2c VBN VSS VSS sg13_lv_nmos w=7u l=14u as=2.38p ad=2.38p ps=14.68u pd=14.68u  ; 7u/14u units, WL 392 um2 a sink; W/L 2 keeps VBN above nn2c at ff_hot
+XnsrcC2 nn2c VBN VSS VSS sg13_lv_nmos w=7u l=14u as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XnsrcC3 nn2c VBN VSS VSS sg13_lv_nmos w=7u l=14u as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XnsrcC4 nn2c VBN VSS VSS sg13_lv_nmos w=7u l=14u as=2.38p ad=2.38p ps=14.68u pd=14.68u
 
 * UP STACK
-Xpsrc np2 VBP VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xpcas OUT GP np2 VDD sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; wide for headroom at ss_cold
+Xpsrc1 np2 VBP VDD VDD sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Xpsrc2 np2 VBP VDD VDD sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Xpsrc3 np2 VBP VDD VDD sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Xpsrc4 np2 VBP VDD VDD sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Xpcas1 OUT GP np2 VDD sg13_hv_pmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xpcas2 OUT GP np2 VDD sg13_hv_pmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * UP CASCODE GATE
 Xgpn GP UP IB VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -26,8 +47,12 @@ Xgpp GP UPB IB VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xgpoff GP UP VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * DOWN STACK
-Xncas OUT GN nn2 VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xnsrc nn2 VBN VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xncas1 OUT GN nn2 VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xncas2 OUT GN nn2 VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xnsrc1 nn2 VBN VSS VSS sg13_lv_nmos w=7u l=14u as=2.38p ad=2.38p ps=14.68u pd=14.68u
+Xnsrc2 nn2 VBN VSS VSS sg13_lv_nmos w=7u l=14u as=2.38p ad=2.38p ps=14.68u pd=14.68u
+Xnsrc3 nn2 VBN VSS VSS sg13_lv_nmos w=7u l=14u as=2.38p ad=2.38p ps=14.68u pd=14.68u
+Xnsrc4 nn2 VBN VSS VSS sg13_lv_nmos w=7u l=14u as=2.38p ad=2.38p ps=14.68u pd=14.68u
 
 * DOWN CASCODE GATE
 Xgnn GN DN VCN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
