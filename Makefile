@@ -31,3 +31,12 @@ PAUSE_RUN ?= build/signoff/gavel_hold/spec/pause/ss_cold_amp_1.5
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py $(LOCK_RUN) $(PAUSE_RUN)
+
+# Layouts of the drawn blocks, into build/gds
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+.PHONY: layout
+layout:
+	$(PYTHON_EXE) layout/cp.py

@@ -65,13 +65,4 @@ Xgnoff GN DNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 * node carries 1.35 pF.
 XCib IB VDD cap_cmim w=30u l=30u
 XCcn VCN VSS cap_cmim w=30u l=30u
-
-* WIRE ESTIMATES
-Cw1 OUT VSS 5f
-Cw2 VBP VSS 3f
-Cw3 VBN VSS 3f
-Cw4 IB VSS 5f
-Cw5 VCN VSS 5f
-Cw6 GP VSS 2f
-Cw7 GN VSS 2f
 .ends cp
