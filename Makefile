@@ -47,4 +47,5 @@ export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: layout
 layout:
+	$(PYTHON_EXE) layout/cp.py
 	$(PYTHON_EXE) layout/vco.py
