@@ -3,14 +3,8 @@ import sys
 
 import klayout.db as db
 
-TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-sys.path.insert(0, os.path.join(TECH, "python"))
-sys.path.insert(0, os.path.join(TECH, "python/pycell4klayout-api/source/python"))
-technology = db.Technology.create_technology("sg13g2")
-technology.load(os.path.join(TECH, "tech/sg13g2.lyt"))
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+from kit import ROOT, TECH  # the kit's technology and PCells
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build/gds/cp.gds")
 
 # LAYERS
