@@ -195,13 +195,16 @@ that reading. The last column names the run or test that now covers each.
      - minor
      - Bench bias sinks to VSS, static master-slave divider, envelope
        threshold recentred on the bleed droop, hv cascodes on the shifter.
-     - ``pfd`` bench rows; ``vco`` row ``vco_duty``; ``envelope`` row
-       ``envelope_lv_max``; the envelope crossings were run one at a time with ``signoff sim`` and
-       are recorded in the design failures, ``make crossings`` is not
-       built yet (pending).
+     - ``pfd`` bench rows; ``vco`` row ``vco_duty``; ``envelope_pause`` row
+       ``envelope_lv_max``; ``make crossings`` runs the block benches and a
+       0.6 V pause run at both crossings and both VDDH ends, and writes
+       doc/crossings.md (outside CI; its misses are on the pending list).
    * - F8
      - CI took 50 minutes against 30.
      - serious
      - Shorter pause run (one acquisition, no second start), a 0.5 ns
-       maximum step, set minutes on the long benches.
-     - CI wall time recorded in the README.
+       maximum step, set minutes on the long benches. Three further ways
+       to shorten the whole-circuit runs are recorded in the design
+       failures; none is adopted, and the 30 minutes are not met yet.
+     - CI wall time recorded in the README; rows ``run_budget`` and
+       ``ci_time`` on the pending list.

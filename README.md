@@ -63,9 +63,10 @@ The plots are made by doc/plots.py (`make plots`) from the tt 1.5 V lock run and
 | ip/ | one SPICE subcircuit a block, and the top `gavel_hold` that only wires them |
 | benches/ | ngspice testbenches, the coil model and the whole-circuit harness |
 | measure/ | Python (numpy) measurement of frequency, lock, hold, gate lead and PFD pulses |
-| tests/ | pytest tests of the measurement on synthetic edge lists |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, datasheet plots and their generator |
+| tests/ | pytest tests of the measurement on synthetic edge lists, and the planted faults (tests/faults) |
+| layout/ | KLayout Python scripts that draw the charge pump and the VCO core from the kit's PCells |
+| signoff/ | the whole-circuit sign-off configuration, the locked limits, one configuration each for the drawn pump and VCO, and the pending list |
+| doc/ | design review, design failures, corner crossings, datasheet plots, layout pictures and their generators |
 
 ## Running
 
@@ -76,8 +77,13 @@ make signoff    # main job: every bench at every corner, then the pending list
 make test       # measurement tests (installs numpy and pytest)
 ```
 
-A planted fault, tests/faults/pfd_release_unretimed.patch, bypasses the PFD's HOLD retiming in a copy of the project, and the sign-off checks that the pfd bench's leave-error row catches it.
+`make signoff` first draws the layouts (`make layout`), then signs off the charge pump alone (signoff/cp.toml), the VCO alone (signoff/vco.toml) and the whole circuit (signoff/gavel_hold.toml). `make layout` runs layout/cp.py and layout/vco.py in KLayout's Python, `$PYTHON_EXE` (default /opt/eda/bin/python3), and writes build/gds/cp.gds and build/gds/vco.gds; GDS is never committed. Each block's own sign-off runs the kit's DRC and LVS through `signoff`, extracts it with Magic, and judges one row on the block alone. Every whole-circuit bench then simulates the extracted pump and VCO with the other blocks' schematics.
 
-`make sim BENCH=pause CORNER=tt` runs one bench at one corner while designing, and `make plots` remakes the two PNG plots in doc/ from a sign-off run.
+Two planted faults are patches that the sign-off applies to a copy of the project, each saying in its first lines that it is a deliberate test bug:
+
+- tests/faults/pfd_release_unretimed.patch bypasses the PFD's HOLD retiming; the pfd bench's leave-error row must catch it.
+- tests/faults/cp_source_unit_miswired.patch draws one of the pump's four UP source units on the wrong drain net; LVS must catch it.
+
+`make sim BENCH=pause CORNER=tt` runs one bench at one corner while designing, and `make plots` remakes the two PNG plots in doc/ from a sign-off run. `make crossings` runs the block benches and one 0.6 V pause run at the corner crossings outside CI (ss, 1.08 V, 85 C and ff, 1.32 V, -20 C, each at VDDH 3.0 and 3.6 V) and writes doc/crossings.md, failures included; CI does not run it.
 
 The sign-off needs `signoff`, the project's sign-off command, installed on the machine; it runs the benches in ngspice and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (signoff/pending), which CI prints. The lock copy signoff/gavel_hold.limits.toml is never edited here.

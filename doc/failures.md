@@ -8,7 +8,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Switch nodes floating in tristate.** With the switches at the supply end, np1 and nn1 were held only by leakage once a pulse ended, so charge trickled into VCTRL for microseconds (0.49 nA 1 us after a 1 ns pulse, 0.14 nA at 5 us). Parking those nodes either kept the source device conducting, added up to 4 fC a pulse or leaked 2.6 to 6.4 nA at ff_hot. The thick-oxide cascodes are now the switches, their gates moved between the cascode bias and the rail, so np2 and nn2 sit at the rails in tristate and the leakage settles within 30 ns.
 - **Pulse charge lost to the bias kick.** Moving the cascode gates kicked the IB and VCN bias nets, and a 1 ns pulse lost about a quarter of its charge at ss_cold. Each net now carries 1.35 pF.
-- **Random UP/DN mismatch, open.** The source devices of the new pump run in weak inversion without the degeneration that the series switches gave them, so UP against DN spreads with sigma about 12% (worst 34%) over 40 samples at ss_cold and -20 C, against about 3.5% before. A separate cascode-gate bias with longer source devices brought sigma to 3 to 4.5% but raised the 1 ns pulse charge at ff_hot to 10.4 fC UP against 7.6 fC DN. It stays on the pending list.
+- **Random UP/DN mismatch, sigma 12%.** The source devices ran in triode at 30 to 60 mV of drain voltage, so their current followed the threshold spread of the thick-oxide cascodes above them, and UP against DN spread with sigma about 12% (worst 34%) over 40 samples of the tune bench at ss_cold and -20 C. A separate cascode-gate bias with longer source devices brought sigma to 3 to 4.5% but raised the 1 ns pulse charge at ff_hot to 10.4 fC UP against 7.6 fC DN, and was not kept. The sources and sinks are now large weak-inversion units (four 6/6 um PMOS and four 7/14 um NMOS each) held in saturation at 0.1 to 0.2 V of drain voltage by rppd level-shift resistors, whose flat temperature coefficient holds that from ss_cold to ff_hot. Over 40 samples of the tune bench at ss_cold and -20 C, with the pump extracted, the spread is 0.08 to 1.75% (sigma 0.35%); the pump alone (cp bench, extracted, 40 samples) gives 0.6 to 3.6% at ss_cold with IB an ideal 5 uA sink, against the 4.5 uA that the bias block sinks there.
 
 ## Slicer
 
@@ -25,7 +25,10 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Assert delay 0.19 us at ss_cold, slow comparator.** The tail current was doubled to 0.5 uA, which gives 0.23 us.
 - **Release at 0.501 V at ss, 1.08 V, 85 C and 0.419 V at ff, 1.32 V, -20 C.** The threshold offset is I times R and follows the rppd corner, while the follower term follows temperature, so the two cancel only when slow goes with cold. A smaller peak capacitor makes the bleed droop between carrier peaks part of the threshold, and that droop falls as I times R rises over the corners. A second RC section holds the larger sawtooth under the ripple budget. The crossings now give 0.494 and 0.426 V (envelope bench, schematic).
 - **HOLD late after power-up.** With supplies ramped from zero in 0.2 us and the carrier at 1 us, HOLD released 2.4 us (tt) to 5.7 us (ss_cold) after carrier start, and before the carrier at ff_hot, so the PLL missed its 10 us lock at ss_cold (12.25 us at 0.6 V). The 0.25 uA stack feed alone charged XCVB, XCC and the heavily loaded N1 node, and the coil's rise to VDDH/2 pushed A above VB. A start signal coupled from the supply ramp and ended by N1 now boosts VB against a 32-unit stack sink, ties A to VB and holds DET high, and draws nothing in steady state. The release now lags the ring-up by 0.19 to 0.25 us (envelope_start bench). A supply ramp much slower than 0.2 us gets no boost and settles at the old rate during the ramp.
-- **lv nodes above VDD at ff_hot (1.3212 V).** The hv gate edges coupled onto the level-shifter lv drains, and the output inverter lifted HOLD as its input rose. The pull-downs now have hv cascodes gated by VDD, and HOLD is the latch node itself. Longer pull-ups and 24 fF on LSA stop gear ringing LSA 12 mV above VDD at the 1 ns bench step. The largest lv node is now 1.319996 V at VDD 1.32 V.
+- **lv nodes above VDD at ff_hot (1.3212 V).** The hv gate edges coupled onto the level-shifter lv drains, and the output inverter lifted HOLD as its input rose. The pull-downs now have hv cascodes gated by VDD. Longer pull-ups and 24 fF on LSA stop gear ringing LSA 12 mV above VDD at the 1 ns bench step.
+- **HOLD kicked by the PFD input.** With the shifter's latch node, on L 2 um pull-ups, as the HOLD pin, the PFD's reset input kicked HOLD by about 20 mV while it was high (1.343 V at ff_hot in the pause runs). HOLD and HOLDB are now a latch of their own with strong pull-ups and cascoded pull-downs driven by the shifter's two nodes, so no gate rises on either node while it is high. Against a PFD clocked at 12 MHz the kick at ff_hot fell from +18.6/-19.0 mV to +3.5/-3.4 mV. The bare latch flipped in 0.2 ns and ngspice collapsed its time step on that edge in 3 of 40 mismatch runs at tt; 24 fF on each node slows the edge, those runs complete, and the kick is +2.8/-2.6 mV (envelope bench, schematic).
+- **Overshoot that is the integration alone.** At reltol 1e-3 gear overshot the sub-ns HOLD edge by up to 20 mV, and at 1e-4 by 0.5 mV above VDD; reltol 1e-6 shows no overshoot. The envelope ramps run at reltol 1e-4 and the 1.5 V pause run that gives the lv figure at 1e-5, in benches of their own (envelope and envelope_pause) so that the 40 mismatch samples run the ramps alone.
+- **HOLD dropping at power-up with no carrier.** After a 0.2 us supply ramp the start-up boost ended before GREF, fed by 0.25 uA alone, and the comparator mirror had caught up with the boosted VB, so HOLD fell for 62 ns at tt and 190 ns at ff_hot before any carrier: a false carrier on the HOLD pin, though the PLL saw no REF edge. A timer node of 24 fF, charged by one stack unit after the boost, now holds the detector output high for about 0.3 us more. Row envelope_start_hold holds the time HOLD spends low before the carrier to zero, and the release lag stays at 0.20 to 0.26 us (envelope_start bench, schematic).
 
 ## VCO
 
@@ -36,6 +39,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Kvco 10.5 MHz/V.** Body effect on the input device inflated the replica offset. R1 is now 84 um, R2 is 1.4 times R1 and the floor current 1.25 uA.
 - **Operating point NaN.** A Schmitt stage added to destabilise the start-up balance point made the operating point fail. It was removed.
 
+- **5% of frequency lost to the drawn wiring.** The first VCO layout, with its ramp capacitor at 16.6 um square, ran about 5% slower extracted than on the schematic with wire estimates, and f(0.75 V) at ss_cold fell to 13.10 MHz against at least 13.4 MHz. The wiring on the ramp and comparator nodes adds capacitance that the estimates did not hold. The ramp capacitor is now 16 um square in both the schematic and the layout, which gives 13.84 MHz at -20 C and 14.07 MHz at 85 C extracted (vco bench at ss_cold).
+
 ## Whole circuit
 
 - **Timestep too small within the first microsecond.** With a 0.5 ns print step every whole-circuit run stopped with a collapsed time step, named at a bias node (ibias, ib_cp, ib_vco). The VCO bench failed the same way. `itl4=100` and `rshunt=1e12` were added. The shunt adds 1 pA/V on every node, which is 0.5 pA on VCTRL against the 250 pA budget.
@@ -44,6 +49,7 @@ Each entry is a failure met while building the first cut, with its cause and the
   - A 1 ns maximum step completed the 14 us run in 7.2 minutes, no faster, because at reltol 1e-4 the truncation error sets the step (55,795 accepted and 21,954 rejected points, 0.25 ns on average). A 2 ns step stopped at 1.50 us.
   - trtol 25 and 60 cut the first 5 us from 154 s to 110 and 88 s, but trtol 60 stopped the whole run at 7.96 us. The truncation-error limit is what keeps the steps into the fast edges short.
   - The VCO alone, at the block benches' reltol 1e-3, stopped at 2.63 us at ff_hot once its bench step went from 0.2 to 0.5 ns (the same held for its start-up bench at 0.68 us). The VCO's edges still cannot be taken in a 0.5 ns step, and that is where the remaining cost sits.
+  With the pump and the VCO drawn, the ff_hot 0.6 V pause deck took 22.1 minutes of one core in ngspice alone (157,305 accepted and 49,091 rejected points), with seven other runs on the machine, over the bench's 20-minute time-out. The extracted netlists are not the cause: the first 4 us of the same deck took 133 s with the extracted pump and VCO and 141 s with their schematics, side by side. The pause bench's time-out is now 30 minutes; the 10-minute budget stays open.
 - **No operating point at ss_cold.** The full-supply operating point of the whole circuit, and of the VCO in the tune bench, did not converge. Supplies and the bench bias now ramp up from zero in 0.2 us, and the tune bench keeps the VCO unpowered through its DC sweeps.
 - **Lock slew-limited at ss_cold (10.41 us at 1.5 V).** At a fixed crossover and zero the slew rate Icp/C is fixed too. The loop now sits at the highest crossover f_ref/20 allows at the high-gain corner (R1 40 kOhm, C1 18 pF, C2 0.7 pF), which slews 1.6 times faster at 51 to 55 deg by hand analysis. With the envelope start-up fix the lock takes 3.7 to 7.0 us over the corners and both amplitudes.
 
