@@ -184,7 +184,8 @@ def page(results):
             commands.append("`" + " ".join(cmd) + "`")
             where = f"at VDDH {vddh} V" if vddh is not None else "(VDDH not used)"
             if not ran(code, rows):
-                failures.append(f"{', '.join(benches)} {where}: exit {code}, "
+                exit = f"exit {code}" if code is not None else "exit not recorded"
+                failures.append(f"{', '.join(benches)} {where}: {exit}, "
                                 f"{len(rows)} rows (log {OUT}/{name}.log)")
             for row in rows:
                 for column in ([vddh] if vddh is not None else VDDH):
