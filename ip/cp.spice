@@ -42,8 +42,8 @@ Xpcas1 OUT GP np2 VDD sg13_hv_pmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20
 Xpcas2 OUT GP np2 VDD sg13_hv_pmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * UP CASCODE GATE
-Xgpn GP UP IB VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xgpp GP UPB IB VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xgpn GP UP IB VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; 0.5u: GP swings to IB, 0.9 V below VDD, faster than GN rises to VCN; slowed to match DN
+Xgpp GP UPB IB VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xgpoff GP UP VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * DOWN STACK
@@ -55,9 +55,9 @@ Xnsrc3 nn2 VBN VSS VSS sg13_lv_nmos w=7u l=14u as=2.38p ad=2.38p ps=14.68u pd=14
 Xnsrc4 nn2 VBN VSS VSS sg13_lv_nmos w=7u l=14u as=2.38p ad=2.38p ps=14.68u pd=14.68u
 
 * DOWN CASCODE GATE
-Xgnn GN DN VCN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xgnp GN DNB VCN VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xgnoff GN DNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xgnn GN DN VCN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 4u: GN rises to VCN through a gate drive of 0.25 to 0.8 V only
+Xgnp GN DNB VCN VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xgnoff GN DNB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * BIAS DECOUPLING
 * Every edge moves the cascode gate charge through IB or VCN. With 150 fF

@@ -21,16 +21,17 @@ METAL5 = (67, 0)
 TOP_METAL1 = (126, 0)
 
 # GRID
-TRACK_PITCH = 1.0
+TRACK_PITCH = 1.4
 TRACK_WIDTH = 0.4
 STUB_WIDTH = 0.29
-BUS_PITCH = 1.6
+BUS_PITCH = 2.0
 BUS_WIDTH = 0.8
 ROW_GAP = 1.2  # gate pads to the first track, and last track to the next row
 
 PORTS = ["UP", "UPB", "DN", "DNB", "OUT", "VDD", "VSS", "IB"]
-BUS_ORDER = ["VDD", "VSS", "IB", "VBP", "np2a", "np2c", "np2", "VCN", "VBN", "nn2c", "nn2",
-             "OUT", "GP", "GN", "UP", "UPB", "DN", "DNB"]
+# The switched cascode gates sit between quiet nets, away from OUT, from each other and from the logic inputs.
+BUS_ORDER = ["VDD", "GP", "IB", "VBP", "np2a", "np2c", "np2", "OUT", "nn2", "nn2c", "VBN", "VCN", "GN", "VSS",
+             "UP", "UPB", "DN", "DNB"]
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -129,15 +130,15 @@ for unit in "CNNC":
 ncas += [hv_nmos("VSS", "VSS", "VSS"), tap("ptap1", "VSS")]
 
 switch_n = [tap("ptap1", "VSS"),
-            mos("nmos", 1, 0.13, "GP", "UP", "IB", jog=True),
-            mos("nmos", 1, 0.13, "GN", "DN", "VCN", jog=True),
-            mos("nmos", 0.5, 0.13, "GN", "DNB", "VSS", jog=True),
+            mos("nmos", 0.5, 0.13, "GP", "UP", "IB", jog=True),
+            mos("nmos", 4, 0.13, "GN", "DN", "VCN", jog=True),
+            mos("nmos", 1, 0.13, "GN", "DNB", "VSS", jog=True),
             tap("ptap1", "VSS")]
 
 switch_p = [tap("ntap1", "VDD"),
-            mos("pmos", 1, 0.13, "GP", "UPB", "IB", jog=True),
+            mos("pmos", 0.5, 0.13, "GP", "UPB", "IB", jog=True),
             mos("pmos", 0.5, 0.13, "GP", "UP", "VDD", jog=True),
-            mos("pmos", 1, 0.13, "GN", "DNB", "VCN", jog=True),
+            mos("pmos", 4, 0.13, "GN", "DNB", "VCN", jog=True),
             tap("ntap1", "VDD")]
 
 # cascodes: A C P P C A, dummies tied to VDD
