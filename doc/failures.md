@@ -10,6 +10,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Pulse charge lost to the bias kick.** Moving the cascode gates kicked the IB and VCN bias nets, and a 1 ns pulse lost about a quarter of its charge at ss_cold. Each net now carries 1.35 pF.
 - **Random UP/DN mismatch, sigma 12%.** The source devices ran in triode at 30 to 60 mV of drain voltage, so their current followed the threshold spread of the thick-oxide cascodes above them, and UP against DN spread with sigma about 12% (worst 34%) over 40 samples of the tune bench at ss_cold and -20 C. A separate cascode-gate bias with longer source devices brought sigma to 3 to 4.5% but raised the 1 ns pulse charge at ff_hot to 10.4 fC UP against 7.6 fC DN, and was not kept. The sources and sinks are now large weak-inversion units (four 6/6 um PMOS and four 7/14 um NMOS each) held in saturation at 0.1 to 0.2 V of drain voltage by rppd level-shift resistors, whose flat temperature coefficient holds that from ss_cold to ff_hot. Over 40 samples of the tune bench at ss_cold and -20 C, with the pump extracted, the spread is 0.08 to 1.75% (sigma 0.35%); the pump alone (cp bench, extracted, 40 samples) gives 0.6 to 3.6% at ss_cold with IB an ideal 5 uA sink, against the 4.5 uA that the bias block sinks there.
 
+- **Standing DN pulse in lock, 1.86 ns before HOLD.** With the pump drawn and extracted, the widest pulse in the 0.3 us before HOLD was 1.86 ns at ss_cold and 1.5 V peak against 1 ns (pause bench), and in lock every UP pulse was 0.66 ns and every DN pulse 1.97 ns. The DN cascode gate GN rose to VCN through a 1 um switch with only 0.25 to 0.8 V of drive, while GP fell to IB through a strong NMOS, and the drawn tracks coupled GP to OUT (6.8 fF), GN to GP (5.5 fF) and UP to GN (5.5 fF). A pump-alone deck with 12 MHz pulse trains at ss_cold, not kept in the project, balanced UP against DN only with DN leading by 1.42 ns on the extraction and 0.72 ns on the schematic. Dump cascodes that hold np2 and nn2 at their on-state voltage were tried first: they cut the 1 ns pulse charge error but the loop still ran DN 1.28 ns longer (widest pulse 1.80 ns), so they were not kept. GN's switch is now 4 um and GP's 0.5 um, and the switched gate tracks sit between quiet nets at a 1.4 um pitch, under 1 fF from OUT. Over the six pause runs (tt, ss_cold, ff_hot at 0.6 and 1.5 V, pump and VCO extracted) the widest pulse before HOLD is now 0.61 to 0.85 ns.
+
 ## Slicer
 
 - **Slow first stage.** The 5 MOhm bias resistor hung on the first inverter output put about 80 fF on it. A half-size copy of the first inverter now drives the resistor.
