@@ -77,7 +77,7 @@ make signoff    # main job: every bench at every corner, then the pending list
 make test       # measurement tests (installs numpy and pytest)
 ```
 
-`make signoff` first draws the layouts (`make layout`), then signs off the charge pump alone (signoff/cp.toml), the VCO alone (signoff/vco.toml) and the whole circuit (signoff/gavel_hold.toml). `make layout` runs layout/cp.py and layout/vco.py in KLayout's Python, `$PYTHON_EXE` (default /opt/eda/bin/python3), and writes build/gds/cp.gds and build/gds/vco.gds; GDS is never committed. Each block's own sign-off runs the kit's DRC and LVS through `signoff`, extracts it with Magic, and judges one row on the block alone. Every whole-circuit bench then simulates the extracted pump and VCO with the other blocks' schematics.
+`make signoff` first draws the layouts (`make layout`), then signs off the charge pump alone (signoff/cp.toml), the VCO alone (signoff/vco.toml) and the whole circuit (signoff/gavel_hold.toml). `make layout` runs layout/cp.py and layout/vco.py in KLayout's Python, `$PYTHON_EXE` (default /opt/eda/bin/python3), and writes build/gds/cp.gds and build/gds/vco.gds; GDS is never committed. Each block's own sign-off runs the kit's DRC and LVS through `signoff`, extracts it with Magic, and judges one row on the block alone. The pictures doc/cp_layout.png and doc/vco_layout.png are made by the same scripts (`$PYTHON_EXE layout/cp.py --png doc/cp_layout.png`, and likewise for the VCO). Every whole-circuit bench then simulates the extracted pump and VCO with the other blocks' schematics.
 
 Two planted faults are patches that the sign-off applies to a copy of the project, each saying in its first lines that it is a deliberate test bug:
 
