@@ -17,6 +17,13 @@ from measure.bench import CARRIER_HZ, timing, waveforms  # noqa: E402
 from measure.edges import average_frequency, crossings  # noqa: E402
 
 
+def netlist_of(folder):
+    """Which cells the run simulated from a layout extraction, from its cells.spice."""
+    with open(os.path.join(folder, "cells.spice")) as cells:
+        drawn = [line.split()[1].rstrip(",") for line in cells if line.startswith("* ") and "extracted" in line]
+    return f"{' and '.join(drawn)} extracted" if drawn else "schematic"
+
+
 def frequency_plot(axis, wave, level, ton):
     edges = crossings(wave["time"], wave["clk"], level)
     begin, freq = average_frequency(edges)
@@ -43,7 +50,7 @@ def main(lock_folder, pause_folder):
     bottom.plot((lock["time"] - ton) * 1e6, lock["vctrl"], lw=0.8)
     bottom.set_ylabel("VCTRL (V)")
     bottom.set_xlabel("time from carrier start (us)")
-    top.set_title(f"Lock from a discharged filter, {os.path.basename(lock_folder.rstrip('/'))} (schematic)")
+    top.set_title(f"Lock from a discharged filter, {os.path.basename(lock_folder.rstrip('/'))} ({netlist_of(lock_folder)})")
     figure.tight_layout()
     figure.savefig(os.path.join(os.path.dirname(__file__), "lock.png"), dpi=90)
 
@@ -59,7 +66,7 @@ def main(lock_folder, pause_folder):
     bottom.legend(loc="center left")
     bottom.set_ylabel("V")
     bottom.set_xlabel("time (us)")
-    top.set_title(f"10 us pause, {os.path.basename(pause_folder.rstrip('/'))} (schematic)")
+    top.set_title(f"10 us pause, {os.path.basename(pause_folder.rstrip('/'))} ({netlist_of(pause_folder)})")
     top.set_xlim(pause_start * 1e6 - 6, None)
     figure.tight_layout()
     figure.savefig(os.path.join(os.path.dirname(__file__), "pause.png"), dpi=90)
