@@ -80,7 +80,7 @@ The plots are made by doc/plots.py (`make plots`) from the tt 1.5 V lock run and
 | measure/ | Python (numpy) measurement of frequency, lock, hold, gate lead and PFD pulses |
 | tests/ | pytest tests of the measurement on synthetic edge lists, and the planted faults (tests/faults) |
 | layout/ | KLayout Python scripts that draw the charge pump and the VCO core from the kit's PCells |
-| signoff/ | the whole-circuit sign-off configuration, the locked limits, one configuration each for the drawn pump and VCO, and the pending list |
+| signoff/ | the whole-circuit sign-off configuration, the locked limits, one configuration each for the drawn pump and VCO with their shared corners (signoff/blocks/corners.toml), and the pending list |
 | doc/ | design review, design failures, corner crossings, datasheet plots, layout pictures and their generators |
 
 ## Running
