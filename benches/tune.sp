@@ -5,35 +5,28 @@ gavel-hold tune: charge pump compliance and VCO frequency at both ends
 * Over that span the bench also finds the net hold current on VCTRL with the
 * pump off and the filter and running VCO attached.
 
+* VCTRL AS IN THE IP
+* The pump, the loop filter and the VCO share VCTRL, which an ideal source
+* holds. The pump current is the source current plus the VCO input current,
+* which Vsense measures; the filter carries no DC current.
 .param ibias=5u
 Vdd vdd 0 {vdd}
 Iref vdd ibias {ibias}
 Xbias ibias ib_slicer ib_envelope ib_cp ib_vco vdd 0 bias
 Vsl ib_slicer 0 {vddh}
 Ven ib_envelope 0 {vddh}
-
-* PUMP
 Vup up 0 0
 Vupb upb 0 {vdd}
 Vdn dn 0 0
 Vdnb dnb 0 {vdd}
-Xcp up upb dn dnb out vdd 0 ib_cp cp
-Vout out 0 {vdd/2}
-
-* VCTRL AS IN THE IP
-* A second pump, off, the loop filter and the VCO share VCTRL, which an ideal
-* source holds, while the first pump keeps its own source for the sweeps.
-Iref2 vdd ibias2 {ibias}
-Xbias2 ibias2 ib_slicer2 ib_envelope2 ib_cp2 ib_vco2 vdd 0 bias
-Vsl2 ib_slicer2 0 {vddh}
-Ven2 ib_envelope2 0 {vddh}
-Vvc2 ib_vco2 0 {vdd/2}
-Xcpoff 0 vdd 0 vdd vctrl vdd 0 ib_cp2 cp
+Xcp up upb dn dnb vctrl vdd 0 ib_cp cp
 Xlf vctrl 0 loop_filter
-Vctl vctrl 0 0
+* The DC value serves the sweeps. In the transient the source holds the low
+* end of the range, then steps to the high end (set by alter below).
+Vctl vctrl 0 DC 0 PWL(0 0 1u 0)
 
 * VCO, mid trim, loaded as in the IP
-* Its supply is zero through the DC sweeps and ramps up in the transients,
+* Its supply is zero through the DC sweeps and ramps up in the transient,
 * because the VCO has no full-supply operating point that converges.
 Vddv vddv 0 PWL(0 0 0.2u {vdd})
 Vsense vctrl ctrl 0  ; VCO input current
@@ -52,28 +45,25 @@ set num_threads=1
 * up current
 alter vup dc = $&vdd_val
 alter vupb dc = 0
-dc vout 0 $&vdd_val 0.01
-let iup = i(vout)
+dc vctl 0 $&vdd_val 0.01
+let iup = i(vctl) + i(vsense)
 let iup_mid = iup[floor(length(iup)/2)]
 * down current
 alter vup dc = 0
 alter vupb dc = $&vdd_val
 alter vdn dc = $&vdd_val
 alter vdnb dc = 0
-dc vout 0 $&vdd_val 0.01
-let idn = -i(vout)
+dc vctl 0 $&vdd_val 0.01
+let idn = -i(vctl) - i(vsense)
 let idn_mid = idn[floor(length(idn)/2)]
-* leakage, both off
+* leakage, both off: pump and filter on VCTRL, the unpowered VCO input taken out
 alter vdn dc = 0
 alter vdnb dc = $&vdd_val
-dc vout 0 $&vdd_val 0.01
-let ileak = i(vout)
-* pump and filter on VCTRL; the unpowered VCO input is taken out
 dc vctl 0 $&vdd_val 0.01
-let ipump_filter = -i(vctl) - i(vsense)
+let ileak = i(vctl) + i(vsense)
 
 * compliance window
-let vs = dc1.v(out)
+let vs = dc1.v(vctrl)
 let ok = (abs(dc1.iup/dc1.iup_mid - 1) lt 0.1) and (abs(dc2.idn/dc2.idn_mid - 1) lt 0.1)
 let mid = floor(length(vs)/2)
 let k = mid
@@ -132,42 +122,46 @@ set high_s = "$&vtune_high"
 echo "tune_low_v = $&vtune_low"
 echo "tune_high_v = $&vtune_high"
 
-* Five periods from 0.7 us, so a VCO down to 4 MHz gets a figure; the slowest
-* sample at 0.30 V and -20 C runs at 7.2 MHz.
+* One transient: the VCO starts at the low end, and VCTRL steps to the high
+* end at 1.7 us. Each end is timed over three periods, from 0.7 us at the low
+* end, which fits any VCO above 4 MHz (the slowest sample at 0.30 V and -20 C
+* runs at 7.2 MHz), and from 0.2 us after the step at the high end, which fits
+* any VCO above 8 MHz there. A low end that is not done by the step, or a
+* high end not done by the stop, fails the run.
 * The VCO input current is taken as its mean over whole periods, because
 * an unpowered VCO draws up to 140 nA through its input gate.
-alter vctl dc = $low_s
-tran 0.2n 2.2u
+alter @vctl[pwl] = [ 0 $low_s 1.7u $low_s 1.72u $high_s ]
+tran 0.2n 2.42u
 meas tran tlo1 when v(clk)=$half_s rise=1 td=0.7u
-meas tran tlo2 when v(clk)=$half_s rise=6 td=0.7u
+meas tran tlo2 when v(clk)=$half_s rise=4 td=0.7u
+meas tran thi1 when v(clk)=$half_s rise=1 td=1.92u
+meas tran thi2 when v(clk)=$half_s rise=4 td=1.92u
+if tlo2 gt 1.7e-6
+  echo "tune: the low end took longer than its window"
+  quit 1
+end
 meas tran qlo integ i(vsense) from=$&tlo1 to=$&tlo2
-let f_low_mhz = 5/(tlo2 - tlo1)/1e6
-let ivco_low = qlo/(tlo2 - tlo1)
-set flow_s = "$&f_low_mhz"
-set ivco_low_s = "$&ivco_low"
-alter vctl dc = $high_s
-tran 0.2n 2.2u
-meas tran thi1 when v(clk)=$half_s rise=1 td=0.7u
-meas tran thi2 when v(clk)=$half_s rise=6 td=0.7u
 meas tran qhi integ i(vsense) from=$&thi1 to=$&thi2
-let f_high_mhz = 5/(thi2 - thi1)/1e6
+let f_low_mhz = 3/(tlo2 - tlo1)/1e6
+let f_high_mhz = 3/(thi2 - thi1)/1e6
+let ivco_low = qlo/(tlo2 - tlo1)
 let ivco_high = qhi/(thi2 - thi1)
-let in_range = ($flow_s lt 10.8) and (f_high_mhz gt 13.2)
-echo "f_low_mhz = $flow_s"
+let in_range = (f_low_mhz lt 10.8) and (f_high_mhz gt 13.2)
+echo "f_low_mhz = $&f_low_mhz"
 echo "f_high_mhz = $&f_high_mhz"
 echo "in_range = $&in_range"
 
 * TOTAL VCTRL LEAKAGE
-* Pump and filter at each point of the compliance range, plus the VCO input
+* Pump and filter at each point of the compliance range, less the VCO input
 * current of whichever end gives the larger sum. That bounds the total as
 * long as the VCO input current rises with VCTRL.
-let vs = dc4.v(vctrl)
+let vs = dc3.v(vctrl)
 let leak_total = 0
 let k = 0
 while k lt length(vs)
   if (vs[k] ge $low_s) and (vs[k] le $high_s)
-    let at_low = abs(dc4.ipump_filter[k] + $ivco_low_s)
-    let at_high = abs(dc4.ipump_filter[k] + ivco_high)
+    let at_low = abs(dc3.ileak[k] - ivco_low)
+    let at_high = abs(dc3.ileak[k] - ivco_high)
     if at_low gt leak_total
       let leak_total = at_low
     end
@@ -177,7 +171,7 @@ while k lt length(vs)
   end
   let k = k + 1
 end
-let ivco_low_na = $ivco_low_s*1e9
+let ivco_low_na = ivco_low*1e9
 let ivco_high_na = ivco_high*1e9
 let leak_total_na = leak_total*1e9
 echo "vco_input_low_na = $&ivco_low_na"

@@ -14,9 +14,11 @@ Cfba OUTA 0 5f
 
 * INSTANCE STARTED FROM THE OPERATING POINT
 * Full supply and bias from the start and no initial condition, so the
-* transient begins at whatever balance the operating point finds.
-Vddb VDDB 0 {vdd}
-Iibb IBB 0 5u
+* transient begins at whatever balance the operating point finds. Its
+* frequency is timed from 2 us, and supply and bias then fall to zero at
+* 3.6 us, so the rest of the run simulates the ramped instance alone.
+Vddb VDDB 0 PWL(0 {vdd} 3.6u {vdd} 3.7u 0)
+Iibb IBB 0 PWL(0 5u 3.6u 5u 3.7u 0)
 Xop CTRL VDDB 0 0 OUTB VDDB 0 IBB vco
 Xbufb CLKB OUTB VDDB 0 sg13g2_buf_1
 Cclkb CLKB 0 20f
@@ -29,7 +31,10 @@ Vctrl CTRL 0 0.54
 .control
 set num_threads=1
 save v(outa) v(outb) v(vdda) v(vddb) v(xop.ramp) v(xramp.ramp)
-tran 0.2n 24u
+* A 0.5 ns step reads both instances about 0.5% fast against the 0.2 ns of
+* the vco bench; the verdicts compare them with each other and with a wide
+* window.
+tran 0.5n 24u
 
 let vh = 0.5 * v(vddb)[0]
 let na = length(time)
@@ -46,15 +51,16 @@ let early = tedge lt 2u
 let late = tedge gt 21u
 let edges_ramp = mean(risea * late) * (na - 1)
 let edges_op_early = mean(riseb * early) * (na - 1)
-let edges_op_late = mean(riseb * late) * (na - 1)
+let mid = (tedge gt 2u) and (tedge lt 3.6u)
+let edges_op_mid = mean(riseb * mid) * (na - 1)
 
 let f_op = 0
 let f_ramp = 0
 let t10_op = 24
 let vdd_first = 0
-if edges_op_late ge 11
-  meas tran tb1 when v(outb)=$&vh rise=1 td=21u
-  meas tran tb11 when v(outb)=$&vh rise=11 td=21u
+if edges_op_mid ge 11
+  meas tran tb1 when v(outb)=$&vh rise=1 td=2u
+  meas tran tb11 when v(outb)=$&vh rise=11 td=2u
   let f_op = 10e-6 / (tb11 - tb1)
 end
 if edges_op_early ge 10

@@ -140,9 +140,10 @@ that reading. The last column names the run or test that now covers each.
        its 4 um switch emptied the ramp in 0.1 ns. It is now a timer
        capacitor run down at a bias current, with a 1.5 um switch and long
        channels. The pump's switch nodes no longer float in tristate and
-       its bias nets carry 1.35 pF. The integration settings were chosen
-       last, by complete runs, and the coil bench holds them to the
-       analytic tank.
+       its bias nets carry 1.35 pF. The slicer's level-shifter latch
+       nodes carry 14 fF each, so their flip spans several steps. The
+       integration settings (reltol 1e-4, 0.5 ns) were chosen last, by
+       complete runs, and the coil bench holds them to the analytic tank.
      - Every ``lock`` and ``pause`` run at every corner and both
        amplitudes; ``coil`` bench rows ``coil_amplitude`` and
        ``coil_ring_down``.
@@ -160,7 +161,8 @@ that reading. The last column names the run or test that now covers each.
      - The pause reference need not be locked, and every pause run
        repeated the acquisition from another start.
      - serious
-     - The pause run locks from a discharged filter in the same run, and
+     - The pause run locks in the same run, from the filter at 0.49 V
+       (the lock bench judges the lock from a discharged filter), and
        fails unless every 8-cycle window of the 64 reference cycles is
        within 0.5% of the carrier.
      - ``pause`` bench; tests ``test_reference_offset_rejects_unlocked_reference``,
@@ -185,8 +187,10 @@ that reading. The last column names the run or test that now covers each.
      - The tune transient needed 7.33 MHz for a figure, and two samples
        were void.
      - minor
-     - Five periods timed from 0.7 us to 2.2 us, which fits any VCO above
-       4 MHz.
+     - One transient, VCTRL stepping from the low end to the high end at
+       1.7 us; three periods timed at each end, which fits any VCO above
+       4 MHz at the low end and 8 MHz at the high end, and a low end
+       slower than its window fails the run.
      - ``tune`` bench, row ``tuning_yield`` (40 samples at -20 and 85 C).
    * - F7
      - The PFD bench pushed current into the pump's IB, the divider output
@@ -202,9 +206,11 @@ that reading. The last column names the run or test that now covers each.
    * - F8
      - CI took 50 minutes against 30.
      - serious
-     - Shorter pause run (one acquisition, no second start), a 0.5 ns
-       maximum step, set minutes on the long benches. Three further ways
-       to shorten the whole-circuit runs are recorded in the design
-       failures; none is adopted, and the 30 minutes are not met yet.
+     - Shorter pause run (one acquisition from the filter at 0.49 V, 30
+       us), a 0.5 ns maximum step, a 12.5 us lock run, one
+       short transient in the tune bench with one pump, a shorter
+       vco_start run, the longest block runs ahead of the others, and
+       the drawn blocks signed off beside the whole circuit. The attempts
+       are recorded in the design failures.
      - CI wall time recorded in the README; rows ``run_budget`` and
        ``ci_time`` on the pending list.

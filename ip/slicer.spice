@@ -51,6 +51,12 @@ XMsha SHA Y2 VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.8
 XMshb SHB Y3 VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 XMsla SHA SHB VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u     ; weak latch
 XMslb SHB SHA VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* The bare latch flips in tens of picoseconds on its few femtofarads, inside
+* one time step, and Newton diverged on that flip when a slow first-stage
+* edge set it off (ff, -20 C, VDDH 3.0 V). 14 fF on each node spreads the
+* flip over several steps.
+XCsha SHA VSS cap_cmim w=3u l=3u                                                      ; 14 fF
+XCshb SHB VSS cap_cmim w=3u l=3u                                                      ; 14 fF
 
 * OUTPUT
 XMon OUT SHA VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; two inv_1 loads and wire

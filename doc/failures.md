@@ -19,6 +19,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Local rail collapse.** Low-gain stages with shorted-inverter loads drew heavy current at large swing and pulled the internal rail from 1.3 to 0.76 V. Plain inverters were restored.
 - **Wider temperature spread.** Removing the rail clamp and raising the mirror to 5 uA gave 1.33 ns shift at ff and -20 C. Both changes were reverted.
 
+- **Newton lost on the level-shifter flip.** At ff, -20 C and VDDH 3.0 V the slicer bench stopped with a collapsed time step at 8.42 us, and a 0.6 V pause run at tt and reltol 3e-4 stopped at 11.38 us in the ring-down, where the slicer sees about 0.1 V peak (that run was not taken apart; the whole-circuit runs are at 1e-4). In the slicer bench's last step before the stop the first stage fell slowly over 4 ns, the second stage then rose 0.86 V in one 0.5 ns step and set off the cross-coupled level shifter, whose nodes hold only a few femtofarads and flip in tens of picoseconds; Newton diverged on that flip and never recovered, however short the step. A 14 fF capacitor on each latch node (SHA, SHB) spreads the flip over several steps. Over the slicer bench at tt, ss_cold, ff_hot and the crossing ff, -20 C, VDDH 3.0 V, each at a 0.5, 0.7 and 1 ns maximum step and reltol 1e-3, 2 of the 12 runs stopped before and none after; the delay shifts stay at 0.12 to 0.69 ns. In the whole circuit at reltol 3e-4 the latch flip still stopped one lock run (tt, 0.6 V, at 2.46 us, with a VCO event starting in the same step).
+
 ## Envelope detector
 
 - **HOLD too late from 1.5 V.** The peak node fell at 0.44 V/us instead of 1.1 V/us because the filter capacitor shared the bleed, so HOLD came at 0.1 V peak. The filter capacitor is now small, behind a 700 kOhm rhigh, and the bleed is six units.
@@ -46,12 +48,14 @@ Each entry is a failure met while building the first cut, with its cause and the
 ## Whole circuit
 
 - **Timestep too small within the first microsecond.** With a 0.5 ns print step every whole-circuit run stopped with a collapsed time step, named at a bias node (ibias, ib_cp, ib_vco). The VCO bench failed the same way. `itl4=100` and `rshunt=1e12` were added. The shunt adds 1 pA/V on every node, which is 0.5 pA on VCTRL against the 250 pA budget.
-- **Time-step collapse in 9 of 12 runs.** The named node is only the first node in ngspice's order that fails the convergence test, so it says nothing about the cause. The failures sat at fast edges taken in one 0.2 to 0.5 ns step: the VCO comparator and its reset latch, the divider, and the slicer's first stage. The kit's MOS model has no voltage limiting, and once Newton diverges at such an edge ngspice retries from the diverged iterate, so cutting the step never recovers. The VCO pulse loop is now a timer capacitor with a sized reset switch, the divider is static with long channels, the pump's switch nodes no longer float and its bias nets carry 1.35 pF. With those fixes alone, runs at reltol 1e-3 still stopped at ff_hot (0.2 ns step) and at every corner (0.5 ns step), each time at another edge. The whole-circuit decks now run at reltol 1e-4 with a 0.5 ns maximum step, which shortens the steps into fast edges. All six lock runs complete. The coil bench holds the tank at these settings to 0.14% in amplitude and 0.005% in ring-down. A lock run of 16 us costs 8.5 minutes of one core at tt against 6.4 at reltol 3e-4.
+- **Time-step collapse in 9 of 12 runs.** The named node is only the first node in ngspice's order that fails the convergence test, so it says nothing about the cause. The failures sat at fast edges taken in one 0.2 to 0.5 ns step: the VCO comparator and its reset latch, the divider, and the slicer's first stage. The kit's MOS model has no voltage limiting, and once Newton diverges at such an edge ngspice retries from the diverged iterate, so cutting the step never recovers. The VCO pulse loop is now a timer capacitor with a sized reset switch, the divider is static with long channels, the pump's switch nodes no longer float and its bias nets carry 1.35 pF. With those fixes alone, runs at reltol 1e-3 still stopped at ff_hot (0.2 ns step) and at every corner (0.5 ns step), each time at another edge. The whole-circuit decks ran at reltol 1e-4 with a 0.5 ns maximum step, which shortens the steps into fast edges, and all twelve runs completed. A trial at reltol 3e-4 is recorded in the run-time entry below; they stay at 1e-4. The coil bench holds the tank at these settings to 0.14% in amplitude and 0.005% in ring-down.
 - **Run time over budget.** A pause run costs about 18 minutes of one core at tt against the 10 minutes that a whole-circuit run may take, and a lock run about 7.5. Three ways to shorten them were tried, the first two on the tt 1.5 V lock deck, and none is adopted:
   - A 1 ns maximum step completed the 14 us run in 7.2 minutes, no faster, because at reltol 1e-4 the truncation error sets the step (55,795 accepted and 21,954 rejected points, 0.25 ns on average). A 2 ns step stopped at 1.50 us.
   - trtol 25 and 60 cut the first 5 us from 154 s to 110 and 88 s, but trtol 60 stopped the whole run at 7.96 us. The truncation-error limit is what keeps the steps into the fast edges short.
   - The VCO alone, at the block benches' reltol 1e-3, stopped at 2.63 us at ff_hot once its bench step went from 0.2 to 0.5 ns (the same held for its start-up bench at 0.68 us). The VCO's edges still cannot be taken in a 0.5 ns step, and that is where the remaining cost sits.
   With the pump and the VCO drawn, the ff_hot 0.6 V pause deck took 22.1 minutes of one core in ngspice alone (157,305 accepted and 49,091 rejected points), with seven other runs on the machine, over the bench's 20-minute time-out. The extracted netlists are not the cause: the first 4 us of the same deck took 133 s with the extracted pump and VCO and 141 s with their schematics, side by side. The pause bench's time-out is now 30 minutes; the 10-minute budget stays open.
+  A fourth attempt, with the slicer latch fix (Slicer, above), is adopted in part: the shorter runs, not the looser tolerance. Points a microsecond were counted in a pause run at 1e-4 (commit 6e897fd, tt, 0.6 V): 4,050 in the pause and 4,800 locked, of which 2,000 are the 0.5 ns maximum step and most of the rest the VCO's events, each taking about 130 points at 0.02 to 0.1 ns over some 6 ns of comparator, reset pulse and divider activity, 24 million times a second. At reltol 1e-3, 4 of the 6 pause runs still stopped (tt 0.6 V at 11.42 us on the slicer's first stage and inverters flipping inside one 0.5 ns step, tt 1.5 V at 25.08 us, ss_cold 0.6 V at 30.58 us, ff_hot 1.5 V at 14.00 us). At 3e-4 all six pause and all six lock runs of that commit completed, in about three quarters of the time, with every pulse width within 0.05 ns and every hold figure within 0.05% of those at 1e-4. With the slicer latch fix and the shorter runs below they were run again at 3e-4: the tt 0.6 V lock run stopped at 2.46 us, on the slicer's level shifter flipping while a VCO event began, and the ff_hot 0.6 V pause run at 23.38 us, so the whole-circuit runs stay at 1e-4. The pause run now starts with the filter at 0.49 V, so it locks without the slew from zero that the lock bench judges, and is 30 us long instead of 34.5; the lock run is 12.5 us instead of 14, still long enough to print a lock up to 10.25 us. The 10-minute budget for one run is still not met.
+
 - **No operating point at ss_cold.** The full-supply operating point of the whole circuit, and of the VCO in the tune bench, did not converge. Supplies and the bench bias now ramp up from zero in 0.2 us, and the tune bench keeps the VCO unpowered through its DC sweeps.
 - **Lock slew-limited at ss_cold (10.41 us at 1.5 V).** At a fixed crossover and zero the slew rate Icp/C is fixed too. The loop now sits at the highest crossover f_ref/20 allows at the high-gain corner (R1 40 kOhm, C1 18 pF, C2 0.7 pF), which slews 1.6 times faster at 51 to 55 deg by hand analysis. With the envelope start-up fix the lock takes 3.7 to 7.0 us over the corners and both amplitudes.
 
@@ -59,7 +63,10 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - The pump bias in the PFD bench pushed 5 uA into the pump's IB pin. It now sinks it to VSS, as the bias block does.
 - The tune bench turned UP on by driving UPB alone. It now drives UP and UPB together.
-- The tune bench's VCO transient needed 7.33 MHz to give a figure, and two samples came out void. It now times five periods from 0.7 us to 2.2 us, which fits any VCO above 4 MHz.
+- The tune bench's VCO transient needed 7.33 MHz to give a figure, and two samples came out void. It then timed five periods from 0.7 us to 2.2 us, which fits any VCO above 4 MHz, in one transient for each end.
+- The tune bench took about a minute a sample, 80 core-minutes of CI, because its two 2.2 us transients ran every point at the 0.2 ns maximum step with a second pump and bias block idle beside the VCO. It now holds one pump, one bias block, the filter and the VCO on VCTRL, and runs one 2.42 us transient in which VCTRL steps from the low end to the high end at 1.7 us; each end is timed over three periods (above 4 MHz at the low end, above 8 MHz at the high end), and a low end slower than its window fails the run. A sample takes about 27 s.
+- The vco_start bench ran both VCOs for 24 us at a 0.2 ns maximum step, 5 to 6 minutes a corner, and its three runs trailed the rest of CI. The instance started from the operating point is now timed from 2 us and powered down at 3.6 us, and the step is 0.5 ns, which reads both instances' frequency about 0.5% high (against 0.2 ns in the vco bench) and leaves their 2% agreement and the 8 to 16 MHz window unchanged: 12.67 against 12.66 MHz at tt. A run takes 2.5 to 3.3 minutes.
+- The pfd bench ran at a 50 ps maximum step. At 0.1 ns every pulse width moves by under 3 ps (tt) and the run takes half as long; the fault that reruns it ends CI. Frequencies and pump currents agree with the old bench to 0.01%; the VCO input current at the high end, measured after the step instead of after a fresh start, is larger (0.075 against 0.056 nA at ff_hot), and the total VCTRL leakage at ff_hot reads 0.155 nA against 0.136 nA.
 
 - `pi` is not defined in ngspice `.param` expressions and `**` is not an operator there. The coil model uses a numeric 2 pi.
 - In the ngspice control language `<` and `>` are redirections. Comparisons use `lt` and `gt`.
