@@ -6,9 +6,12 @@ The CI corners pair the slow process with the cold end and the fast process with
 
 | Row | VDDH 3.0 V | VDDH 3.6 V | Limit |
 |---|---|---|---|
-| pfd_leave_error | 0.0422887 ns, met | 0.0422887 ns, met | at most 0.5 |
-| pfd_reset_pulse | 0.783338 ns, met | 0.783338 ns, met | at least 0.2, at most 1 |
-| pfd_hold_off | 0.842513 ns, met | 0.842513 ns, met | at most 2 |
+| vco_start_ramp | 1, met | 1, met | at least 1 |
+| vco_start_op | 1, met | 1, met | at least 1 |
+| vco_start_time | 0.833675 us, met | 0.833675 us, met | at most 2 |
+| pfd_leave_error | 0.0410484 ns, met | 0.0410484 ns, met | at most 0.5 |
+| pfd_reset_pulse | 0.80044 ns, met | 0.80044 ns, met | at least 0.2, at most 1 |
+| pfd_hold_off | 0.8674 ns, met | 0.8674 ns, met | at most 2 |
 | vco_low_end | 8.63565 MHz, met | 8.63565 MHz, met | at most 10.6 |
 | vco_high_end | 14.0647 MHz, met | 14.0647 MHz, met | at least 13.4 |
 | vco_kvco_min | 12.2373 MHz/V, met | 12.2373 MHz/V, met | at least 12 |
@@ -16,14 +19,11 @@ The CI corners pair the slow process with the cold end and the fast process with
 | vco_free_run | 5.35883 MHz, met | 5.35883 MHz, met | at least 3, at most 8 |
 | vco_current | 45.3095 uA, met | 45.3095 uA, met | at most 60 |
 | vco_duty | 49.4425 %, met | 49.4425 %, met | at least 45, at most 55 |
-| vco_start_ramp | 1, met | 1, met | at least 1 |
-| vco_start_op | 1, met | 1, met | at least 1 |
-| vco_start_time | 0.807755 us, met | 0.807755 us, met | at most 2 |
 | slicer_stability | 104.955 deg, met | 104.95 deg, met | at least 45 |
 | slicer_startup | 0.54975 us, met | 0.70475 us, met | at most 2 |
-| slicer_delay_shift | 0.806 ns, met | 0.807 ns, met | at most 1 |
-| slicer_delay_shift_low | 1.106 ns, missed | 1.097 ns, missed | at most 1 |
-| slicer_vddh_current | 6.00467 uA, met | 6.01374 uA, met | at most 8 |
+| slicer_delay_shift | 0.892 ns, met | 0.89 ns, met | at most 1 |
+| slicer_delay_shift_low | 1.162 ns, missed | 1.15 ns, missed | at most 1 |
+| slicer_vddh_current | 6.00466 uA, met | 6.01373 uA, met | at most 8 |
 | envelope_ripple | 11.5851 mV, met | 11.6231 mV, met | at most 40 |
 | envelope_delay | 0.249942 us, met | 0.247497 us, met | at most 0.3 |
 | envelope_transitions | 1, met | 1, met | at least 1 |
@@ -32,23 +32,23 @@ The CI corners pair the slow process with the cold end and the fast process with
 | envelope_start_lag | 0.259269 us, met | 0.258266 us, met | at most 0.3 |
 | envelope_start_hold | 0 ns, met | 0 ns, met | at most 0 |
 | pump_current | 4.57912 uA, met | 4.57912 uA, met | at least 3.75, at most 6.25 |
-| pump_mismatch | 0.0248592 %, met | 0.0248594 %, met | at most 5 |
+| pump_mismatch | 0.0250468 %, met | 0.0250472 %, met | at most 5 |
 | pump_compliance_low | 0.14 V, met | 0.14 V, met | at most 0.3 |
 | pump_compliance_high | 0.14 V, met | 0.14 V, met | at least 0 |
-| pump_leakage | 0.0143436 nA, met | 0.0143436 nA, met | at most 0.2 |
-| vctrl_leakage | 0.033418 nA, met | 0.0458091 nA, met | at most 0.25 |
+| pump_leakage | 0.0132263 nA, met | 0.0132263 nA, met | at most 0.2 |
+| vctrl_leakage | 0.0300531 nA, met | 0.0300524 nA, met | at most 0.25 |
 | envelope_assert | 0.28193 V (nominal run, no samples), met | 0.27783 V (nominal run, no samples), met | at least 0.2, at most 0.32 |
 | envelope_release | 0.4935 V (nominal run, no samples), met | 0.4935 V (nominal run, no samples), met | at least 0.42, at most 0.5 |
 | tuning_yield | 1 (nominal run, no samples), met | 1 (nominal run, no samples), met | at least 0.975 |
 | function_tt | 1, met | 1, met | at least 1 |
 | function | 1, met | 1, met | at least 1 |
-| gate_lead | 3316.841 ns, met | 3310.494 ns, met | at least 0 |
-| enter_pulse | 0.8316 ns, met | 0.8327 ns, met | at most 5 |
-| leave_pulse_error | 0.0488 ns, met | 0.0482 ns, met | at most 5 |
-| hold_10us | 0.061 %, met | 0.0625 %, met | at most 1 |
-| hold_10us_tight | 0.061 %, met | 0.0625 %, met | at most 0.5 |
-| relock | 2.4184 us, met | 2.4184 us, met | at most 3 |
-| pre_hold_pulse | 0.8316 ns, met | 0.8325 ns, met | at most 1 |
+| gate_lead | 3316.955 ns, met | 3310.601 ns, met | at least 0 |
+| enter_pulse | 0.8318 ns, met | 0.8258 ns, met | at most 5 |
+| leave_pulse_error | 0.0619 ns, met | 0.0627 ns, met | at most 5 |
+| hold_10us | 0.0495 %, met | 0.0531 %, met | at most 1 |
+| hold_10us_tight | 0.0495 %, met | 0.0531 %, met | at most 0.5 |
+| relock | 2.4187 us, met | 2.4187 us, met | at most 3 |
+| pre_hold_pulse | 0.8318 ns, met | 0.8245 ns, met | at most 1 |
 
 Not met here: slicer_delay_shift_low.
 
@@ -64,9 +64,12 @@ Runs (ss_cold with the temperature at 85 C):
 
 | Row | VDDH 3.0 V | VDDH 3.6 V | Limit |
 |---|---|---|---|
-| pfd_leave_error | 0.0197575 ns, met | 0.0197575 ns, met | at most 0.5 |
-| pfd_reset_pulse | 0.317552 ns, met | 0.317552 ns, met | at least 0.2, at most 1 |
-| pfd_hold_off | 0.353977 ns, met | 0.353977 ns, met | at most 2 |
+| vco_start_ramp | 1, met | 1, met | at least 1 |
+| vco_start_op | 1, met | 1, met | at least 1 |
+| vco_start_time | 0.657478 us, met | 0.657478 us, met | at most 2 |
+| pfd_leave_error | 0.0163655 ns, met | 0.0163655 ns, met | at most 0.5 |
+| pfd_reset_pulse | 0.323354 ns, met | 0.323354 ns, met | at least 0.2, at most 1 |
+| pfd_hold_off | 0.351954 ns, met | 0.351954 ns, met | at most 2 |
 | vco_low_end | 10.4317 MHz, met | 10.4317 MHz, met | at most 10.6 |
 | vco_high_end | 17.8475 MHz, met | 17.8475 MHz, met | at least 13.4 |
 | vco_kvco_min | 17.0097 MHz/V, met | 17.0097 MHz/V, met | at least 12 |
@@ -74,14 +77,11 @@ Runs (ss_cold with the temperature at 85 C):
 | vco_free_run | 6.46272 MHz, met | 6.46272 MHz, met | at least 3, at most 8 |
 | vco_current | 52.1611 uA, met | 52.1611 uA, met | at most 60 |
 | vco_duty | 49.727 %, met | 49.727 %, met | at least 45, at most 55 |
-| vco_start_ramp | 1, met | 1, met | at least 1 |
-| vco_start_op | 1, met | 1, met | at least 1 |
-| vco_start_time | 0.647267 us, met | 0.647267 us, met | at most 2 |
-| slicer_stability | time step collapsed at 8.42 us, not measured | 97.1181 deg, met | at least 45 |
-| slicer_startup | time step collapsed at 8.42 us, not measured | 0.34775 us, met | at most 2 |
-| slicer_delay_shift | time step collapsed at 8.42 us, not measured | 0.344 ns, met | at most 1 |
-| slicer_delay_shift_low | time step collapsed at 8.42 us, not measured | 0.524 ns, met | at most 1 |
-| slicer_vddh_current | time step collapsed at 8.42 us, not measured | 6.01837 uA, met | at most 8 |
+| slicer_stability | 97.1176 deg, met | 97.1181 deg, met | at least 45 |
+| slicer_startup | 0.25525 us, met | 0.34775 us, met | at most 2 |
+| slicer_delay_shift | 0.413 ns, met | 0.431 ns, met | at most 1 |
+| slicer_delay_shift_low | 0.573 ns, met | 0.571 ns, met | at most 1 |
+| slicer_vddh_current | 6.01001 uA, met | 6.01838 uA, met | at most 8 |
 | envelope_ripple | 26.2062 mV, met | 26.2443 mV, met | at most 40 |
 | envelope_delay | 0.193295 us, met | 0.189125 us, met | at most 0.3 |
 | envelope_transitions | 1, met | 1, met | at least 1 |
@@ -89,30 +89,26 @@ Runs (ss_cold with the temperature at 85 C):
 | envelope_current | 2.88743 uA, met | 2.89223 uA, met | at most 3 |
 | envelope_start_lag | 0.204383 us, met | 0.205632 us, met | at most 0.3 |
 | envelope_start_hold | 0 ns, met | 0 ns, met | at most 0 |
-| pump_current | 5.24708 uA, met | 5.24708 uA, met | at least 3.75, at most 6.25 |
-| pump_mismatch | 0.22816 %, met | 0.228159 %, met | at most 5 |
+| pump_current | 5.24707 uA, met | 5.24707 uA, met | at least 3.75, at most 6.25 |
+| pump_mismatch | 0.228375 %, met | 0.228375 %, met | at most 5 |
 | pump_compliance_low | 0.1 V, met | 0.1 V, met | at most 0.3 |
 | pump_compliance_high | 0.17 V, met | 0.17 V, met | at least 0 |
-| pump_leakage | 0.00122756 nA, met | 0.00122756 nA, met | at most 0.2 |
-| vctrl_leakage | 0.0446847 nA, met | 0.044687 nA, met | at most 0.25 |
+| pump_leakage | 0.0107349 nA, met | 0.0107349 nA, met | at most 0.2 |
+| vctrl_leakage | 0.0415206 nA, met | 0.069288 nA, met | at most 0.25 |
 | envelope_assert | 0.25256 V (nominal run, no samples), met | 0.24857 V (nominal run, no samples), met | at least 0.2, at most 0.32 |
 | envelope_release | 0.42686 V (nominal run, no samples), met | 0.42686 V (nominal run, no samples), met | at least 0.42, at most 0.5 |
 | tuning_yield | 1 (nominal run, no samples), met | 1 (nominal run, no samples), met | at least 0.975 |
 | function_tt | 1, met | 1, met | at least 1 |
 | function | 1, met | 1, met | at least 1 |
-| gate_lead | 2602.143 ns, met | 2596.225 ns, met | at least 0 |
-| enter_pulse | 0.6986 ns, met | 0.7009 ns, met | at most 5 |
-| leave_pulse_error | 0.0234 ns, met | 0.0232 ns, met | at most 5 |
-| hold_10us | 0.0919 %, met | 0.0934 %, met | at most 1 |
-| hold_10us_tight | 0.0919 %, met | 0.0934 %, met | at most 0.5 |
-| relock | 2.1677 us, met | 2.1677 us, met | at most 3 |
-| pre_hold_pulse | 0.6933 ns, met | 0.6913 ns, met | at most 1 |
+| gate_lead | 2602.416 ns, met | 2596.458 ns, met | at least 0 |
+| enter_pulse | 0.7068 ns, met | 0.7087 ns, met | at most 5 |
+| leave_pulse_error | 0.0284 ns, met | 0.0285 ns, met | at most 5 |
+| hold_10us | 0.0942 %, met | 0.0944 %, met | at most 1 |
+| hold_10us_tight | 0.0942 %, met | 0.0944 %, met | at most 0.5 |
+| relock | 2.1678 us, met | 2.1678 us, met | at most 3 |
+| pre_hold_pulse | 0.6936 ns, met | 0.6911 ns, met | at most 1 |
 
-Not met here: slicer_stability, slicer_startup, slicer_delay_shift, slicer_delay_shift_low, slicer_vddh_current.
-
-Runs that failed or printed no row:
-
-- slicer, envelope, envelope_pause, envelope_start, tune at VDDH 3.0 V: exit 1, 21 rows (log build/crossings/ff_m20_vddh_3.0.log)
+Not met here: none.
 
 Runs (ff_hot with the temperature at -20 C):
 
