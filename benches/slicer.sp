@@ -1,5 +1,10 @@
 slicer bench
 
+* The delay shifts are tenths of a nanosecond on slow small-amplitude edges.
+* At the block benches' reltol 1e-3 they moved by up to 0.4 ns with the
+* maximum step; at 1e-4 they agree with 1e-5 to 0.02 ns (tt and ss, 85 C).
+.option reltol=1e-4
+
 .param tcar=3u tseg=2.5u period={1/12e6}
 .csparam tcar={tcar}
 .csparam tseg={tseg}

@@ -15,12 +15,15 @@ XMclampn CLAMP CLAMP VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28
 XMclampp CLAMP CLAMP RAIL RAIL sg13_hv_pmos w=0.6u l=0.4u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 
 * INPUT COUPLING AND SELF-BIAS
-* Rbias*Cin (0.8 us) also sets the edge timing. Through the bias loop X
+* Rbias*Cin (0.65 us) also sets the edge timing. Through the bias loop X
 * follows the carrier slightly, which advances the edges at small amplitude
 * by about as much as the gain stages delay them. A longer resistor makes
-* small-amplitude edges later.
+* small-amplitude edges later. The gain stages are slowest at ss and 85 C
+* and fastest at ff and -20 C, so the length balances the delay shift down
+* to 0.137 V peak at those two crossings: 0.93 and 0.94 ns at 43 um, against
+* 1.14 and 0.64 ns at 50 um (slicer bench, reltol 1e-4).
 XCin IN X cap_cmim w=26u l=26u                                                        ; 1 pF, 20 times the X node load
-XRbias FB X VSS rhigh w=0.5u l=50u b=4                                                ; 0.75 MOhm
+XRbias FB X VSS rhigh w=0.5u l=43u b=4                                                ; 0.65 MOhm
 Cwx X VSS 2f                                                                          ; wire estimate
 
 * BIAS REPLICA
