@@ -19,11 +19,11 @@ The CI corners pair the slow process with the cold end and the fast process with
 | vco_free_run | 5.35883 MHz, met | 5.35883 MHz, met | at least 3, at most 8 |
 | vco_current | 45.3095 uA, met | 45.3095 uA, met | at most 60 |
 | vco_duty | 49.4425 %, met | 49.4425 %, met | at least 45, at most 55 |
-| slicer_stability | 104.955 deg, met | 104.95 deg, met | at least 45 |
-| slicer_startup | 0.54975 us, met | 0.70475 us, met | at most 2 |
-| slicer_delay_shift | 0.892 ns, met | 0.89 ns, met | at most 1 |
-| slicer_delay_shift_low | 1.162 ns, missed | 1.15 ns, missed | at most 1 |
-| slicer_vddh_current | 6.00466 uA, met | 6.01373 uA, met | at most 8 |
+| slicer_stability | 105.798 deg, met | 105.793 deg, met | at least 45 |
+| slicer_startup | 0.47075 us, met | 0.60075 us, met | at most 2 |
+| slicer_delay_shift | 0.698 ns, met | 0.7 ns, met | at most 1 |
+| slicer_delay_shift_low | 0.928 ns, met | 0.93 ns, met | at most 1 |
+| slicer_vddh_current | 6.00475 uA, met | 6.01379 uA, met | at most 8 |
 | envelope_ripple | 11.5851 mV, met | 11.6231 mV, met | at most 40 |
 | envelope_delay | 0.249942 us, met | 0.247497 us, met | at most 0.3 |
 | envelope_transitions | 1, met | 1, met | at least 1 |
@@ -42,15 +42,15 @@ The CI corners pair the slow process with the cold end and the fast process with
 | tuning_yield | 1 (nominal run, no samples), met | 1 (nominal run, no samples), met | at least 0.975 |
 | function_tt | 1, met | 1, met | at least 1 |
 | function | 1, met | 1, met | at least 1 |
-| gate_lead | 3316.955 ns, met | 3310.601 ns, met | at least 0 |
-| enter_pulse | 0.8318 ns, met | 0.8258 ns, met | at most 5 |
-| leave_pulse_error | 0.0619 ns, met | 0.0627 ns, met | at most 5 |
-| hold_10us | 0.0495 %, met | 0.0531 %, met | at most 1 |
-| hold_10us_tight | 0.0495 %, met | 0.0531 %, met | at most 0.5 |
-| relock | 2.4187 us, met | 2.4187 us, met | at most 3 |
-| pre_hold_pulse | 0.8318 ns, met | 0.8245 ns, met | at most 1 |
+| gate_lead | 3236.725 ns, met | 3230.355 ns, met | at least 0 |
+| enter_pulse | 0.8279 ns, met | 0.8256 ns, met | at most 5 |
+| leave_pulse_error | 0.063 ns, met | 0.0622 ns, met | at most 5 |
+| hold_10us | 0.0408 %, met | 0.0417 %, met | at most 1 |
+| hold_10us_tight | 0.0408 %, met | 0.0417 %, met | at most 0.5 |
+| relock | 2.4186 us, met | 2.4185 us, met | at most 3 |
+| pre_hold_pulse | 0.8248 ns, met | 0.8193 ns, met | at most 1 |
 
-Not met here: slicer_delay_shift_low.
+Not met here: none.
 
 Runs (ss_cold with the temperature at 85 C):
 
@@ -77,11 +77,11 @@ Runs (ss_cold with the temperature at 85 C):
 | vco_free_run | 6.46272 MHz, met | 6.46272 MHz, met | at least 3, at most 8 |
 | vco_current | 52.1611 uA, met | 52.1611 uA, met | at most 60 |
 | vco_duty | 49.727 %, met | 49.727 %, met | at least 45, at most 55 |
-| slicer_stability | 97.1176 deg, met | 97.1181 deg, met | at least 45 |
-| slicer_startup | 0.25525 us, met | 0.34775 us, met | at most 2 |
-| slicer_delay_shift | 0.413 ns, met | 0.431 ns, met | at most 1 |
-| slicer_delay_shift_low | 0.573 ns, met | 0.571 ns, met | at most 1 |
-| slicer_vddh_current | 6.01001 uA, met | 6.01838 uA, met | at most 8 |
+| slicer_stability | 98.4241 deg, met | 98.425 deg, met | at least 45 |
+| slicer_startup | 0.20025 us, met | 0.27475 us, met | at most 2 |
+| slicer_delay_shift | 0.694 ns, met | 0.699 ns, met | at most 1 |
+| slicer_delay_shift_low | 0.934 ns, met | 0.939 ns, met | at most 1 |
+| slicer_vddh_current | 6.01011 uA, met | 6.01845 uA, met | at most 8 |
 | envelope_ripple | 26.2062 mV, met | 26.2443 mV, met | at most 40 |
 | envelope_delay | 0.193295 us, met | 0.189125 us, met | at most 0.3 |
 | envelope_transitions | 1, met | 1, met | at least 1 |
@@ -100,13 +100,13 @@ Runs (ss_cold with the temperature at 85 C):
 | tuning_yield | 1 (nominal run, no samples), met | 1 (nominal run, no samples), met | at least 0.975 |
 | function_tt | 1, met | 1, met | at least 1 |
 | function | 1, met | 1, met | at least 1 |
-| gate_lead | 2602.416 ns, met | 2596.458 ns, met | at least 0 |
-| enter_pulse | 0.7068 ns, met | 0.7087 ns, met | at most 5 |
-| leave_pulse_error | 0.0284 ns, met | 0.0285 ns, met | at most 5 |
-| hold_10us | 0.0942 %, met | 0.0944 %, met | at most 1 |
-| hold_10us_tight | 0.0942 %, met | 0.0944 %, met | at most 0.5 |
-| relock | 2.1678 us, met | 2.1678 us, met | at most 3 |
-| pre_hold_pulse | 0.6936 ns, met | 0.6911 ns, met | at most 1 |
+| gate_lead | 2523.742 ns, met | 2517.804 ns, met | at least 0 |
+| enter_pulse | 0.7097 ns, met | 0.7067 ns, met | at most 5 |
+| leave_pulse_error | 0.0285 ns, met | 0.029 ns, met | at most 5 |
+| hold_10us | 0.0975 %, met | 0.0983 %, met | at most 1 |
+| hold_10us_tight | 0.0975 %, met | 0.0983 %, met | at most 0.5 |
+| relock | 2.1677 us, met | 2.1677 us, met | at most 3 |
+| pre_hold_pulse | 0.6953 ns, met | 0.6927 ns, met | at most 1 |
 
 Not met here: none.
 

@@ -21,6 +21,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Newton lost on the level-shifter flip.** At ff, -20 C and VDDH 3.0 V the slicer bench stopped with a collapsed time step at 8.42 us, and a 0.6 V pause run at tt and reltol 3e-4 stopped at 11.38 us in the ring-down, where the slicer sees about 0.1 V peak (that run was not taken apart; the whole-circuit runs are at 1e-4). In the slicer bench's last step before the stop the first stage fell slowly over 4 ns, the second stage then rose 0.86 V in one 0.5 ns step and set off the cross-coupled level shifter, whose nodes hold only a few femtofarads and flip in tens of picoseconds; Newton diverged on that flip and never recovered, however short the step. A 14 fF capacitor on each latch node (SHA, SHB) spreads the flip over several steps. Over the slicer bench at tt, ss_cold, ff_hot and the crossing ff, -20 C, VDDH 3.0 V, each at a 0.5, 0.7 and 1 ns maximum step and reltol 1e-3, 2 of the 12 runs stopped before and none after; the delay shifts stay at 0.12 to 0.69 ns. In the whole circuit at reltol 3e-4 the latch flip still stopped one lock run (tt, 0.6 V, at 2.46 us, with a VCO event starting in the same step).
 
+- **Delay shift 1.12 ns at ss, 1.08 V, 85 C.** With the bias resistor at 50 um the REF delay at 0.137 V peak trailed that at 1.5 V by 1.14 ns at the crossing ss, 85 C (limit 1 ns) and by 0.64 ns at ff, -20 C, because the gain stages slow with temperature and the slow process while the bias loop's advance at small amplitude does not. The slicer bench first judged it at reltol 1e-3, where the figure moved by up to 0.4 ns with the maximum step (1.106 ns at ss, 85 C in the crossings, 1.162 ns after the level-shifter capacitors); at 1e-4 and 1e-5 it settled at 1.12 to 1.14 ns, so the miss was the circuit's. Shortening the resistor advances small-amplitude edges at every corner: 35 um gave 0.61 ns at ss, 85 C but 1.37 ns at ff, -20 C, and 25 um overshot further. At 43 um the two crossings balance at 0.93 and 0.94 ns and the CI corners read 0.03 ns or less; the bench now runs at reltol 1e-4.
+
 ## Envelope detector
 
 - **HOLD too late from 1.5 V.** The peak node fell at 0.44 V/us instead of 1.1 V/us because the filter capacitor shared the bleed, so HOLD came at 0.1 V peak. The filter capacitor is now small, behind a 700 kOhm rhigh, and the bleed is six units.
