@@ -202,9 +202,9 @@ that reading. The last column names the run or test that now covers each.
      - ``pfd`` bench rows; ``vco`` row ``vco_duty``; ``envelope_pause`` row
        ``envelope_lv_max``; ``make crossings`` runs the block benches and a
        0.6 V pause run at both crossings and both VDDH ends, and writes
-       doc/crossings.md (outside CI; its misses are on the pending list).
+       doc/crossings.md (outside CI; every row met on commit 7d749a1).
    * - F8
-     - CI took 50 minutes against 30.
+     - CI took 50 minutes against 30 (44.6 with the core extracted).
      - serious
      - Shorter pause run (one acquisition from the filter at 0.49 V, 30
        us), a 0.5 ns maximum step, a 12.5 us lock run, one
@@ -212,5 +212,6 @@ that reading. The last column names the run or test that now covers each.
        vco_start run, the longest block runs ahead of the others, and
        the drawn blocks signed off beside the whole circuit. The attempts
        are recorded in the design failures.
-     - CI wall time recorded in the README; rows ``run_budget`` and
-       ``ci_time`` on the pending list.
+     - CI wall time recorded in the README: 29.2 minutes for the
+       ``.ci/run`` of commit 0007472. The 10-minute budget of one
+       whole-circuit run stays open (``run_budget`` on the pending list).

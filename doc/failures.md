@@ -56,7 +56,7 @@ Each entry is a failure met while building the first cut, with its cause and the
   - trtol 25 and 60 cut the first 5 us from 154 s to 110 and 88 s, but trtol 60 stopped the whole run at 7.96 us. The truncation-error limit is what keeps the steps into the fast edges short.
   - The VCO alone, at the block benches' reltol 1e-3, stopped at 2.63 us at ff_hot once its bench step went from 0.2 to 0.5 ns (the same held for its start-up bench at 0.68 us). The VCO's edges still cannot be taken in a 0.5 ns step, and that is where the remaining cost sits.
   With the pump and the VCO drawn, the ff_hot 0.6 V pause deck took 22.1 minutes of one core in ngspice alone (157,305 accepted and 49,091 rejected points), with seven other runs on the machine, over the bench's 20-minute time-out. The extracted netlists are not the cause: the first 4 us of the same deck took 133 s with the extracted pump and VCO and 141 s with their schematics, side by side. The pause bench's time-out is now 30 minutes; the 10-minute budget stays open.
-  A fourth attempt, with the slicer latch fix (Slicer, above), is adopted in part: the shorter runs, not the looser tolerance. Points a microsecond were counted in a pause run at 1e-4 (commit 6e897fd, tt, 0.6 V): 4,050 in the pause and 4,800 locked, of which 2,000 are the 0.5 ns maximum step and most of the rest the VCO's events, each taking about 130 points at 0.02 to 0.1 ns over some 6 ns of comparator, reset pulse and divider activity, 24 million times a second. At reltol 1e-3, 4 of the 6 pause runs still stopped (tt 0.6 V at 11.42 us on the slicer's first stage and inverters flipping inside one 0.5 ns step, tt 1.5 V at 25.08 us, ss_cold 0.6 V at 30.58 us, ff_hot 1.5 V at 14.00 us). At 3e-4 all six pause and all six lock runs of that commit completed, in about three quarters of the time, with every pulse width within 0.05 ns and every hold figure within 0.05% of those at 1e-4. With the slicer latch fix and the shorter runs below they were run again at 3e-4: the tt 0.6 V lock run stopped at 2.46 us, on the slicer's level shifter flipping while a VCO event began, and the ff_hot 0.6 V pause run at 23.38 us, so the whole-circuit runs stay at 1e-4. The pause run now starts with the filter at 0.49 V, so it locks without the slew from zero that the lock bench judges, and is 30 us long instead of 34.5; the lock run is 12.5 us instead of 14, still long enough to print a lock up to 10.25 us. The 10-minute budget for one run is still not met.
+  A fourth attempt, with the slicer latch fix (Slicer, above), is adopted in part: the shorter runs, not the looser tolerance. Points a microsecond were counted in a pause run at 1e-4 (commit 6e897fd, tt, 0.6 V): 4,050 in the pause and 4,800 locked, of which 2,000 are the 0.5 ns maximum step and most of the rest the VCO's events, each taking about 130 points at 0.02 to 0.1 ns over some 6 ns of comparator, reset pulse and divider activity, 24 million times a second. At reltol 1e-3, 4 of the 6 pause runs still stopped (tt 0.6 V at 11.42 us on the slicer's first stage and inverters flipping inside one 0.5 ns step, tt 1.5 V at 25.08 us, ss_cold 0.6 V at 30.58 us, ff_hot 1.5 V at 14.00 us). At 3e-4 all six pause and all six lock runs of that commit completed, in about three quarters of the time, with every pulse width within 0.05 ns and every hold figure within 0.05% of those at 1e-4. With the slicer latch fix and the shorter runs below they were run again at 3e-4: the tt 0.6 V lock run stopped at 2.46 us, on the slicer's level shifter flipping while a VCO event began, and the ff_hot 0.6 V pause run at 23.38 us, so the whole-circuit runs stay at 1e-4. The pause run now starts with the filter at 0.49 V, so it locks without the slew from zero that the lock bench judges, and is 30 us long instead of 34.5; the lock run is 12.5 us instead of 14, still long enough to print a lock up to 10.25 us. The tune bench, vco_start and pfd changes under Benches and the drawn blocks signed off beside the whole circuit brought one `.ci/run` from a clean clone (commit 0007472) to 29.2 minutes on 8 cores, against 44.6 before; its pause runs took 16.4 to 16.8 minutes of one core and its lock runs about 7. The 10-minute budget for one run is still not met.
 
 - **No operating point at ss_cold.** The full-supply operating point of the whole circuit, and of the VCO in the tune bench, did not converge. Supplies and the bench bias now ramp up from zero in 0.2 us, and the tune bench keeps the VCO unpowered through its DC sweeps.
 - **Lock slew-limited at ss_cold (10.41 us at 1.5 V).** At a fixed crossover and zero the slew rate Icp/C is fixed too. The loop now sits at the highest crossover f_ref/20 allows at the high-gain corner (R1 40 kOhm, C1 18 pF, C2 0.7 pF), which slews 1.6 times faster at 51 to 55 deg by hand analysis. With the envelope start-up fix the lock takes 3.7 to 7.0 us over the corners and both amplitudes.
