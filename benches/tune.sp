@@ -153,7 +153,7 @@ echo "in_range = $&in_range"
 
 * TOTAL VCTRL LEAKAGE
 * Pump and filter at each point of the compliance range, less the VCO input
-* current of whichever end gives the larger sum. That bounds the total as
+* current of whichever end gives the larger total. That bounds the total as
 * long as the VCO input current rises with VCTRL.
 let vs = dc3.v(vctrl)
 let leak_total = 0
