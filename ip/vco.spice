@@ -104,45 +104,43 @@ XCH VREF RSTB cap_cmim w=1.2u l=1.2u  ; 2.3 fF against 150 fF on VREF
 XMTP T CO VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XMTW T CO TS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XMTS TS NB VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u  ; about 5 uA run-down current
-XCT T VSS cap_cmim w=2.5u l=2.5u  ; 10 fF, with the run-down current sets about 2 ns of pulse
+XCT T VSS cap_cmim w=2.1u l=2.1u  ; 7 fF, with the run-down current and the RSTB driver sets about 2 ns of pulse
 
 * RESET DRIVE
-XMRBP RSTB T VDD VDD sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.7u pd=1.7u  ; long channels for defined edges
-XMRBN RSTB T VSS VSS sg13_lv_nmos w=0.3u l=0.3u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMRBP RSTB T VDD VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.7u pd=2.7u  ; long channels for defined edges, sized for the flop gates on RSTB
+XMRBN RSTB T VSS VSS sg13_lv_nmos w=0.6u l=0.3u as=0.2p ad=0.2p ps=1.9u pd=1.9u
 XMRP RST RSTB VDD VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XMRN RST RSTB VSS VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XMR RAMP RST VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.7u pd=3.7u  ; about 0.3 ns time constant at ss_cold, empties the ramp within the pulse
 
 * TOGGLE FLOP
-* Static master-slave flop clocked by RST through a local inverter pair. Each
-* storage node is held through a gate by an inverter that is always on, so
-* no node floats, not even inside a keeper. Long channels give every node a
-* few femtofarads of gate load and edges of 0.2 to 0.4 ns, so each event
-* spans several time steps. QB feeds back as D, so Q toggles on each RST rise.
-XMCKP CKB RST VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; local clock, long for defined edges
-XMCKN CKB RST VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMCDP CK CKB VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCDN CK CKB VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Static master-slave flop clocked by RST and RSTB. Each storage node is held
+* through a gate by an inverter that is always on, so no node floats, not
+* even inside a keeper. Long channels give every node a few femtofarads of
+* gate load and edges of 0.2 to 0.4 ns, so each event spans several time
+* steps. QB feeds back as D, so Q toggles on each RST rise.
+* The flop takes the reset drive's two phases directly, with no local clock
+* pair, so each VCO event has two fewer sequential edges to integrate.
 
-* master, open while CK is low
-XMG1N QB CKB M VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMG1P QB CK M VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* master, open while RST is low
+XMG1N QB RSTB M VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMG1P QB RST M VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMMP MB M VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMMN MB M VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMFP MF MB VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; weak feedback
 XMFN MF MB VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMK1N MF CK M VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMK1P MF CKB M VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMK1N MF RST M VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMK1P MF RSTB M VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* slave, open while CK is high
-XMG2N MB CK S VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMG2P MB CKB S VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* slave, open while RST is high
+XMG2N MB RST S VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMG2P MB RSTB S VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSP Q S VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN Q S VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSFP SF Q VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; weak feedback
 XMSFN SF Q VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMK2N SF CKB S VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMK2P SF CK S VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMK2N SF RSTB S VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMK2P SF RST S VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * OUTPUT BUFFER
 XMB1P QB Q VDD VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; also drives D
