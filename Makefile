@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/gavel_hold.toml
-BENCH ?= lock
+BENCH ?= pause
 CORNER ?= tt
 
 .PHONY: all setup test signoff sim plots crossings clean
@@ -28,7 +28,7 @@ clean:
 	rm -rf build spec
 
 # Datasheet plots from the runs that `make signoff` leaves behind.
-LOCK_RUN ?= build/signoff/gavel_hold/spec/lock/tt_amp_1.5
+LOCK_RUN ?= build/signoff/gavel_hold/spec/pause/tt_amp_1.5
 PAUSE_RUN ?= build/signoff/gavel_hold/spec/pause/ss_cold_amp_1.5
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib

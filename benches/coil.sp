@@ -20,7 +20,7 @@ Cin tank 0 {cin}
 .control
 set num_threads=1
 save v(tank)
-tran $&tstep_c 10u
+tran $&tstep_c 10u 0 $&tmax_c
 
 * STEADY AMPLITUDE, last 0.5 us before the pause
 let t1 = poff_c - 0.5u

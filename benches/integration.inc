@@ -5,5 +5,6 @@
 * voltage limiting, diverged at the block benches' 1e-3 (4 of 6 pause runs
 * stopped) and at 3e-4 (2 of 12 lock and pause runs stopped).
 .option reltol=1e-4
-.param tstep=0.5n
+.param tstep=0.5n tmax=0.5n
 .csparam tstep_c={tstep}
+.csparam tmax_c={tmax}

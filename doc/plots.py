@@ -1,8 +1,9 @@
-"""Datasheet plots from the waveforms of a lock run and a pause run.
+"""Datasheet plots from the waveforms of two pause runs: the lock before the
+pause of one, and the pause of the other.
 
 Usage: python3 doc/plots.py LOCK_RUN_FOLDER PAUSE_RUN_FOLDER
 The folders are the run folders that `signoff sim` leaves under
-build/signoff/, for example build/signoff/gavel_hold.sim.lock/spec/lock/tt_amp_0.6.
+build/signoff/, for example build/signoff/gavel_hold.sim.pause/spec/pause/tt_amp_0.6.
 """
 import os
 import sys
@@ -42,14 +43,15 @@ def supply_of(folder):
 
 def main(lock_folder, pause_folder):
     level = 0.5 * supply_of(lock_folder)
-    ton, _, _ = timing(lock_folder)
-    lock = waveforms(lock_folder, "lock.txt")
+    ton, lock_end, _ = timing(lock_folder)
+    lock = waveforms(lock_folder, "pause.txt")
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2))
     frequency_plot(top, lock, level, ton)
     top.set_ylim(-60, 20)
     bottom.plot((lock["time"] - ton) * 1e6, lock["vctrl"], lw=0.8)
     bottom.set_ylabel("VCTRL (V)")
     bottom.set_xlabel("time from carrier start (us)")
+    bottom.set_xlim(0, (lock_end - ton) * 1e6)
     top.set_title(f"Lock from a discharged filter, {os.path.basename(lock_folder.rstrip('/'))} ({netlist_of(lock_folder)})")
     figure.tight_layout()
     figure.savefig(os.path.join(os.path.dirname(__file__), "lock.png"), dpi=90)

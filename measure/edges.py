@@ -215,11 +215,11 @@ def leave_error(ref_edges, fb_edges, up, down, release, stop, period):
     return worst
 
 
-def duty_cycle(time, value, level, start):
-    """Mean high time over mean period, in percent, for edges after `start`."""
+def duty_cycle(time, value, level, start, stop=np.inf):
+    """Mean high time over mean period, in percent, for periods in [start, stop]."""
     rise = crossings(time, value, level, rising=True)
     fall = crossings(time, value, level, rising=False)
-    rise = rise[rise >= start]
+    rise = rise[(rise >= start) & (rise <= stop)]
     if rise.size < 3:
         raise MeasureError("fewer than three rising edges for the duty cycle")
     highs = []

@@ -1,18 +1,20 @@
-"""Figures of a pause run: gate lead, enter pulse, hold, leave error, relock."""
+"""Figures of a pause run: lock, duty, gate lead, enter pulse, hold, leave error, relock."""
 import sys
 
 from measure.bench import CARRIER_HZ, run_folder, supply, timing, waveforms
-from measure.edges import (MeasureError, crossings, first_missing_edge, hold_deviation,
-                           leave_error, lock_time, pulses, reference_offset, widest_pulse)
+from measure.edges import (MeasureError, crossings, duty_cycle, first_missing_edge,
+                           hold_deviation, leave_error, lock_time, pulses, reference_offset,
+                           widest_pulse)
 
 HOLD_LIMIT_PCT = 1.0
 PRE_HOLD = 0.3e-6
 
 
-def figures(wave, level, pause_start, pause_length):
-    """Pause figures from the waveforms of one run, and the reasons for any missing.
+def figures(wave, level, carrier_start, pause_start, pause_length):
+    """Lock and pause figures from the waveforms of one run, and the reasons for any missing.
 
     The run has no figure at all unless the 64 cycles before the pause are locked.
+    Lock time and duty are taken on the output before the pause.
     """
     time = wave["time"]
     period = 1 / CARRIER_HZ
@@ -30,6 +32,10 @@ def figures(wave, level, pause_start, pause_length):
         except MeasureError as error:
             missing[name] = str(error)
 
+    attempt("lock_time_us", lambda: lock_time(clk[clk <= pause_start], CARRIER_HZ, carrier_start) * 1e6)
+    if "lock_time_us" in result:
+        locked = carrier_start + result["lock_time_us"] * 1e-6
+        attempt("duty_pct", lambda: duty_cycle(time, wave["clk"], level, locked, pause_start))
     attempt("hold_assert", lambda: hold_assert(time, wave["hold"], level, pause_start, pause_end))
     attempt("release", lambda: reset_release(time, wave, level, pause_end))
     if "hold_assert" in result:
@@ -69,9 +75,9 @@ def reset_release(time, wave, level, pause_end):
 
 def main():
     folder = run_folder()
-    _, pause_start, pause_length = timing(folder)
+    carrier_start, pause_start, pause_length = timing(folder)
     wave = waveforms(folder, "pause.txt")
-    result, missing = figures(wave, supply() / 2, pause_start, pause_length)
+    result, missing = figures(wave, supply() / 2, carrier_start, pause_start, pause_length)
     gated = "hold_assert" in result and "release" in result
     for name in ("hold_assert", "release"):
         result.pop(name, None)

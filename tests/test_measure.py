@@ -57,6 +57,15 @@ def test_duty_cycle_known_value():
     assert duty_cycle(time, value, 0.5, 0) == pytest.approx(40, abs=0.05)
 
 
+@pytest.mark.parametrize("first, second", [(0.4, 0.6), (0.6, 0.4)])
+def test_duty_cycle_keeps_to_its_window(first, second):
+    ups = np.arange(40) * T
+    highs = np.where(ups < 20 * T, first, second) * T
+    time, value = square(ups, ups + highs, 40 * T)
+    assert duty_cycle(time, value, 0.5, 0, 19.5 * T) == pytest.approx(first * 100, abs=0.05)
+    assert duty_cycle(time, value, 0.5, 19.5 * T) == pytest.approx(second * 100, abs=0.05)
+
+
 # LOCK
 
 def test_lock_time_known_answer():
