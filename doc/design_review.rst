@@ -56,8 +56,9 @@ case in this project, and says where that run is not built yet.
      - The pause bench did not start locked, and 3 us of settling gave fewer
        cycles than the 64-cycle reference.
      - serious
-     - The pause run starts from the end state of a lock run and measures
-       against the 64 cycles before the pause, failing when fewer exist.
+     - The pause run locks in the same run from a discharged filter and
+       measures against the 64 cycles before the pause, failing when fewer
+       exist.
      - ``pause`` bench; tests ``test_hold_deviation_needs_64_cycles_before``
        and ``test_lock_time_rejects_truncated_record``.
    * - R6
@@ -72,9 +73,11 @@ case in this project, and says where that run is not built yet.
      - The tail after a pause was too short for a slow relock, and an ideal
        PFD reference repeats a wrong-way first pulse.
      - serious
-     - Run 10 us after the pause, and compare each pulse with the measured
-       phase error wrapped to half a period.
-     - ``pause`` bench (10 us tail); test
+     - Run long enough after the pause for the relock figure, and compare
+       each pulse with the measured phase error wrapped to half a period.
+       The tail is 5.5 us, which prints a relock of up to 4.25 us; a later
+       relock fails the run.
+     - ``pause`` bench; test
        ``test_leave_error_wrong_way_pulse_after_release_between_edges``.
    * - R8
      - The hold budget does not close at ff_hot (1.21% against 1.0%) once the
@@ -95,8 +98,7 @@ case in this project, and says where that run is not built yet.
      - minor
      - Set minutes on the long benches and keep tails no longer than the
        measurements need.
-     - ``minutes`` on the ``lock`` and ``pause`` benches; CI wall time in the
-       README.
+     - ``minutes`` on the ``pause`` bench; CI wall time in the README.
    * - S1
      - The envelope threshold depends on matching between follower, replica
        and comparator, but no bench applied mismatch to it. With 70 mV of
@@ -155,14 +157,13 @@ that reading. The last column names the run or test that now covers each.
        C1 18 pF, C2 0.7 pF), which slews 1.6 times faster at the same
        phase margin. The envelope bias now settles within a supply ramp,
        so HOLD releases with the ring-up instead of up to 6 us later.
-     - ``lock`` bench row ``lock_time`` at every corner and both
+     - ``pause`` bench row ``lock_time`` at every corner and both
        amplitudes; ``envelope_start`` row ``envelope_start_lag``.
    * - F3
      - The pause reference need not be locked, and every pause run
        repeated the acquisition from another start.
      - serious
-     - The pause run locks in the same run, from the filter at 0.49 V
-       (the lock bench judges the lock from a discharged filter), and
+     - The pause run locks in the same run, from a discharged filter, and
        fails unless every 8-cycle window of the 64 reference cycles is
        within 0.5% of the carrier.
      - ``pause`` bench; tests ``test_reference_offset_rejects_unlocked_reference``,
@@ -210,8 +211,43 @@ that reading. The last column names the run or test that now covers each.
        us), a 0.5 ns maximum step, a 12.5 us lock run, one
        short transient in the tune bench with one pump, a shorter
        vco_start run, the longest block runs ahead of the others, and
-       the drawn blocks signed off beside the whole circuit. The attempts
-       are recorded in the design failures.
+       the drawn blocks signed off beside the whole circuit (the lock and
+       pause runs were later merged, F14). The attempts are recorded in
+       the design failures.
      - CI wall time recorded in the README: 29.2 minutes for the
        ``.ci/run`` of commit 0007472. The 10-minute budget of one
        whole-circuit run stays open (``run_budget`` on the pending list).
+
+Review of the corners and the drawn core
+----------------------------------------
+
+The landed design, with the pump and VCO drawn and extracted, was read as
+netlists, benches, measurement code and sign-off configuration, and short
+decks were run on its extracted VCO and on the slicer. Findings F9 to F13 of
+that reading are not covered yet. F14 is below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - F14
+     - CI did not fit a 2-core machine. A clean-clone ``.ci/run`` used 293
+       CPU-minutes, two thirds of them in six 30 us pause runs and six
+       12.5 us lock runs, and 35% of a pause run's time points sat at the
+       0.5 ns maximum step.
+     - serious
+     - One whole-circuit run per corner and amplitude: the pause bench
+       locks from a discharged filter and gives the lock, duty and power
+       figures. The VCO's toggle flop is clocked from RST and RSTB, two
+       fewer sequential edges in each VCO event. Integration settings that
+       cut more points but moved the hold figure or slipped a cycle are
+       recorded in the design failures and were not kept.
+     - CPU-minutes and wall time of the clean-clone ``.ci/run`` in the
+       README. The 10-minute budget of one whole-circuit run stays open
+       (``run_budget`` on the pending list), and so does the 150
+       CPU-minute budget of CI (``ci_cpu``).

@@ -28,27 +28,35 @@ IBIAS --> bias: mirrors to every block
 
 ## Results
 
-The charge pump and the VCO core are drawn (layout/cp.py, layout/vco.py). Wherever a bench below holds the pump or the VCO, it simulates their Magic extractions of those layouts; the slicer, envelope detector, PFD, bias and loop filter are simulated from their schematics. The figures are from one `.ci/run` of commit 0007472 from a clean clone (CI=true, empty HOME). Its signoff/cp.toml and signoff/vco.toml ended SIGNOFF PASS, and its signoff/gavel_hold.toml met 46 of 49 rows; the three open rows are the model's. That `.ci/run` took 29.2 minutes (1751 s) of wall time on 8 cores, within the 30 minutes aimed at. Samples are fixed-seed mismatch runs.
+The charge pump and the VCO core are drawn (layout/cp.py, layout/vco.py). Wherever a bench below holds the pump or the VCO, it simulates their Magic extractions of those layouts; the slicer, envelope detector, PFD, bias and loop filter are simulated from their schematics. The figures are from one `.ci/run` of commit 3a09860 from a clean clone (CI=true, empty HOME). Its signoff/cp.toml and signoff/vco.toml ended SIGNOFF PASS, and its signoff/gavel_hold.toml met 46 of 49 rows; the three open rows are the model's. Samples are fixed-seed mismatch runs. One whole-circuit run a corner and amplitude (benches/pause.sp) starts at carrier start with the loop filter discharged, locks, holds through the 10 us pause and relocks, and gives every lock, duty, power and pause figure below.
+
+| Budget, clean-clone `.ci/run` of commit 3a09860 on 8 cores | Measured | Aim |
+|---|---|---|
+| wall time | 27.8 min (1666 s) | at most 30 min |
+| CPU, user plus system | 209.6 min | at most 150 min (open, ci_cpu) |
+| one whole-circuit run (31.2 us), of one core with eight runs on the machine | 18.8 to 20.0 min | at most 10 min (open, run_budget) |
+
+The six whole-circuit runs take 116 of the 210 CPU-minutes, the 83 tune runs about 40 and the 123 envelope runs about 28, by their run folders. On a 2-core machine the same CPU makes about 105 minutes of wall time, against the 120 that CI has.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | lock time from a discharged filter, 0.6 / 1.5 V peak | 5.33 / 4.00 us | 6.83 / 5.58 us | 4.33 / 3.25 us | at most 10 us |
-| duty cycle, locked | 49.6% | 49.5% | 49.7% | 45 to 55% |
-| power, locked | 113.8 uW | | | at most 400 uW |
+| duty cycle, locked | 49.8% | 49.8% | 49.9% | 45 to 55% |
+| power, locked | 112.5 uW | | | at most 400 uW |
 | function through a 10 us pause, both amplitudes | 1 | 1 | 1 | 1 |
-| hold through 10 us, worst amplitude | 0.077% | 0.110% | 0.047% | at most 1.0% (0.5% stretch) |
-| gate lead, worst amplitude | 2823 ns | 2460 ns | 3173 ns | at least 0 |
-| enter pulse, worst amplitude | 0.72 ns | 0.85 ns | 0.61 ns | at most 5 ns |
-| widest pulse in the 0.3 us before HOLD, worst amplitude | 0.71 ns | 0.85 ns | 0.61 ns | at most 1 ns |
-| leave error, worst amplitude | 0.037 ns | 0.055 ns | 0.042 ns | at most 5 ns |
-| relock after the pause, worst amplitude | 2.25 us | 2.33 us | 2.33 us | 3 us (stretch) |
+| hold through 10 us, worst amplitude | 0.068% | 0.109% | 0.058% | at most 1.0% (0.5% stretch) |
+| gate lead, worst amplitude | 2781 ns | 2421 ns | 3213 ns | at least 0 |
+| enter pulse, worst amplitude | 0.75 ns | 0.86 ns | 0.66 ns | at most 5 ns |
+| widest pulse in the 0.3 us before HOLD, worst amplitude | 0.71 ns | 0.84 ns | 0.62 ns | at most 1 ns |
+| leave error, worst amplitude | 0.036 ns | 0.055 ns | 0.042 ns | at most 5 ns |
+| relock after the pause, worst amplitude | 2.30 us | 2.30 us | 2.30 us | 3 us (stretch) |
 | pump current UP | 4.94 uA | 4.52 uA | 5.27 uA | 5 uA +-25% |
 | pump UP/DN mismatch, pump alone over 40 samples (signoff/cp.toml) | 1.0% worst | 3.2% worst | 1.8% worst | at most 5% |
-| VCTRL leakage, pump, filter and VCO attached | | | 0.155 nA | at most 0.25 nA |
-| VCO f(0.33 V) / f(0.75 V), -20 and 85 C | | 8.64 / 13.84 MHz (worst) | | at most 10.6 / at least 13.4 MHz |
-| VCO gain over 0.30 to 0.78 V | 14.6 to 15.4 MHz/V | 13.2 to 13.9 MHz/V | 15.2 to 16.5 MHz/V | 12 to 20 MHz/V |
+| VCTRL leakage, pump, filter and VCO attached | | | 0.135 nA | at most 0.25 nA |
+| VCO f(0.33 V) / f(0.75 V), -20 and 85 C | | 8.62 / 13.81 MHz (worst) | | at most 10.6 / at least 13.4 MHz |
+| VCO gain over 0.30 to 0.78 V | 14.4 to 15.3 MHz/V | 13.2 to 13.8 MHz/V | 15.0 to 16.4 MHz/V | 12 to 20 MHz/V |
 | tuning yield, 40 samples at -20 and at 85 C | | 40 of 40 at both | | at least 39 of 40 |
-| VCO start from a 20 us supply ramp and from the operating point | 0.73 us | 0.85 us | 0.65 us | starts within 2 us |
+| VCO start from a 20 us supply ramp and from the operating point | 0.69 us | 0.88 us | 0.61 us | starts within 2 us |
 | envelope assert / release over 40 samples a corner | 0.236 to 0.273 / 0.435 to 0.473 V | 0.232 to 0.269 / 0.444 to 0.481 V | 0.249 to 0.284 / 0.427 to 0.468 V | 0.20 to 0.32 / 0.42 to 0.50 V |
 | slicer delay shift, 1.5 V to 0.2 V / to 0.137 V peak | 0.023 / 0.023 ns | 0.020 / 0.030 ns | 0.037 / 0.003 ns | at most 1 ns |
 | slicer self-bias phase margin / start-up | 100.2 deg / 0.38 us | 97.3 deg / 0.47 us | 107.3 deg / 0.33 us | at least 45 deg / at most 2 us |
@@ -58,15 +66,15 @@ The charge pump and the VCO core are drawn (layout/cp.py, layout/vco.py). Wherev
 | Drawn block | Size | DRC (kit deck) | LVS | Own row, extracted, 3 corners |
 |---|---|---|---|---|
 | charge pump (doc/cp_layout.png) | 201.9 x 176.3 um, 35,595 um2 | clean | match | UP/DN mismatch, 40 samples a corner, worst 3.2% |
-| VCO core (doc/vco_layout.png) | 125.1 x 113.4 um, 14,182 um2 | clean | match | free-running frequency at VCTRL 0, 5.83 to 6.10 MHz |
+| VCO core (doc/vco_layout.png) | 119.7 x 116.4 um, 13,933 um2 | clean | match | free-running frequency at VCTRL 0, 5.82 to 6.09 MHz |
 
-`signoff` labels the whole-circuit rows "on the schematic" because five of the seven blocks are not drawn; its notes for the same run name the blocks simulated without layout, and every lock and pause run folder holds the pump's and the VCO's Magic extraction.
+`signoff` labels the whole-circuit rows "on the schematic" because five of the seven blocks are not drawn; its notes for the same run name the blocks simulated without layout, and every pause run folder holds the pump's and the VCO's Magic extraction.
 
-The corner crossings outside CI (doc/crossings.md, from `make crossings` on commit 7d749a1, whose netlists the CI run above also simulated) meet every row at ss, 1.08 V, 85 C and at ff, 1.32 V, -20 C, each at VDDH 3.0 and 3.6 V, the 0.6 V pause runs included. The slicer's delay shift down to 0.137 V peak, the row with least margin there, is 0.93 ns (ss, 85 C) and 0.94 ns (ff, -20 C); the envelope release is 0.494 V (ss, 85 C) and 0.427 V (ff, -20 C), nominal runs.
+The corner crossings outside CI (doc/crossings.md, from `make crossings` on commit 7d749a1, before the VCO's flop was clocked from its reset drive and the lock and pause runs were merged; not run again since) meet every row at ss, 1.08 V, 85 C and at ff, 1.32 V, -20 C, each at VDDH 3.0 and 3.6 V, the 0.6 V pause runs included. The slicer's delay shift down to 0.137 V peak, the row with least margin there, is 0.93 ns (ss, 85 C) and 0.94 ns (ff, -20 C); the envelope release is 0.494 V (ss, 85 C) and 0.427 V (ff, -20 C), nominal runs.
 
-The sign-off ends SIGNOFF OPEN while the pending list (signoff/pending) holds rows: the real-number model and its fault, and the run-time budget of one whole-circuit run. The whole-circuit runs need reltol 1e-4 to complete, which the design failures (doc/failures.md) explain, so a 30 us pause run costs about 16 to 17 minutes of one core and a 12.5 us lock run about 7 to 8.
+The sign-off ends SIGNOFF OPEN while the pending list (signoff/pending) holds rows: the real-number model and its fault, the run-time budget of one whole-circuit run and the CPU budget of CI. The whole-circuit runs need reltol 1e-4 to complete, which the design failures (doc/failures.md) explain, together with the integration settings that cut more time points but moved the hold figure or slipped a cycle.
 
-The plots are made by doc/plots.py (`make plots`) from the tt 1.5 V lock run and the ss_cold 1.5 V pause run of a sign-off; the two below are from the `.ci/run` of commit 0007472 named above, with the pump and VCO extracted.
+The plots are made by doc/plots.py (`make plots`) from the tt 1.5 V and the ss_cold 1.5 V pause runs of a sign-off; the two below are from the `.ci/run` of commit 3a09860 named above, with the pump and VCO extracted.
 
 ![lock](doc/lock.png)
 ![pause](doc/pause.png)

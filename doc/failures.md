@@ -47,6 +47,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **5% of frequency lost to the drawn wiring.** The first VCO layout, with its ramp capacitor at 16.6 um square, ran about 5% slower extracted than on the schematic with wire estimates, and f(0.75 V) at ss_cold fell to 13.10 MHz against at least 13.4 MHz. The wiring on the ramp and comparator nodes adds capacitance that the estimates did not hold. The ramp capacitor is now 16 um square in both the schematic and the layout, which gives 13.84 MHz at -20 C and 14.07 MHz at 85 C extracted (vco bench at ss_cold).
 
+- **Reset pulse 0.9 ns longer with the flop on the reset drive.** Clocking the toggle flop from RST and RSTB, without its local clock pair, put four more gates on RSTB, whose driver was sized for the RST inverter and CH alone. The time from the ramp crossing to the fall of RST grew from 4.9 to 5.8 ns at tt, the reset share of the ramp period from 11.4% to 14.2%, and f(0.75 V) at ss_cold and -20 C fell from 13.84 to 13.44 MHz against at least 13.4 MHz (vco bench, extracted). The RSTB driver is now twice as wide (1 and 0.6 um), which alone gave 13.5% and 13.62 MHz, and the timer capacitor CT is 2.1 um square instead of 2.5 um, which brings the reset share to 11.9% at tt and f(0.75 V) to 13.81 MHz (vco bench, extracted).
+
 ## Whole circuit
 
 - **Timestep too small within the first microsecond.** With a 0.5 ns print step every whole-circuit run stopped with a collapsed time step, named at a bias node (ibias, ib_cp, ib_vco). The VCO bench failed the same way. `itl4=100` and `rshunt=1e12` were added. The shunt adds 1 pA/V on every node, which is 0.5 pA on VCTRL against the 250 pA budget.
@@ -57,6 +59,13 @@ Each entry is a failure met while building the first cut, with its cause and the
   - The VCO alone, at the block benches' reltol 1e-3, stopped at 2.63 us at ff_hot once its bench step went from 0.2 to 0.5 ns (the same held for its start-up bench at 0.68 us). The VCO's edges still cannot be taken in a 0.5 ns step, and that is where the remaining cost sits.
   With the pump and the VCO drawn, the ff_hot 0.6 V pause deck took 22.1 minutes of one core in ngspice alone (157,305 accepted and 49,091 rejected points), with seven other runs on the machine, over the bench's 20-minute time-out. The extracted netlists are not the cause: the first 4 us of the same deck took 133 s with the extracted pump and VCO and 141 s with their schematics, side by side. The pause bench's time-out is now 30 minutes; the 10-minute budget stays open.
   A fourth attempt, with the slicer latch fix (Slicer, above), is adopted in part: the shorter runs, not the looser tolerance. Points a microsecond were counted in a pause run at 1e-4 (commit 6e897fd, tt, 0.6 V): 4,050 in the pause and 4,800 locked, of which 2,000 are the 0.5 ns maximum step and most of the rest the VCO's events, each taking about 130 points at 0.02 to 0.1 ns over some 6 ns of comparator, reset pulse and divider activity, 24 million times a second. At reltol 1e-3, 4 of the 6 pause runs still stopped (tt 0.6 V at 11.42 us on the slicer's first stage and inverters flipping inside one 0.5 ns step, tt 1.5 V at 25.08 us, ss_cold 0.6 V at 30.58 us, ff_hot 1.5 V at 14.00 us). At 3e-4 all six pause and all six lock runs of that commit completed, in about three quarters of the time, with every pulse width within 0.05 ns and every hold figure within 0.05% of those at 1e-4. With the slicer latch fix and the shorter runs below they were run again at 3e-4: the tt 0.6 V lock run stopped at 2.46 us, on the slicer's level shifter flipping while a VCO event began, and the ff_hot 0.6 V pause run at 23.38 us, so the whole-circuit runs stay at 1e-4. The pause run now starts with the filter at 0.49 V, so it locks without the slew from zero that the lock bench judges, and is 30 us long instead of 34.5; the lock run is 12.5 us instead of 14, still long enough to print a lock up to 10.25 us. The tune bench, vco_start and pfd changes under Benches and the drawn blocks signed off beside the whole circuit brought one `.ci/run` from a clean clone (commit 0007472) to 29.2 minutes on 8 cores, against 44.6 before; its pause runs took 16.4 to 16.8 minutes of one core and its lock runs about 7. The 10-minute budget for one run is still not met.
+  A fifth attempt counted where the points go before changing anything, on a 5 us deck cut from the tt 0.6 V pause run (commit 7b3800d, pump and VCO extracted, reltol 1e-4): 5,060 accepted points a microsecond once locked, 1,530 of them at the 0.5 ns maximum step and covering 77% of the time, and 2,870 inside VCO events, 117 points to each of 24.5 events a microsecond. Inside an event the step fell to 10 to 20 ps on each edge in turn, and each edge took some ten to twenty points whatever its speed, so the count follows the number of edges that happen one after another. The edges of an event were the comparator, T, RSTB, RST, the flop's local clock pair CKB and CK, the slave, Q, QB and CLK_OUT with its bench buffer, then the same chain back at the end of the pulse; REF edges and the PFD's reset added the rest. The changes tried, each on the same deck:
+  - The toggle flop clocked from RST and RSTB, which removes two sequential edges from each end of the pulse: 8% fewer Newton iterations (105,195 against 114,385, both with the VCO schematic in the deck) and 7% fewer points. Adopted, with the RSTB driver resized (VCO, above). In the merged tt runs the points fell from 142,129 to 131,887 (0.6 V).
+  - chgtol 3e-14, which loosens the truncation limit on nodes holding less than 30 fC: 22% fewer iterations, but in a whole tt run the hold figure moved from 0.071% to 0.096% (0.6 V) and from 0.054% to 0.077% (1.5 V), and the 8-cycle scatter of the locked reference from 0.0016% to 0.0069%. The integration then adds jitter of its own to the VCO, so it was not kept. At 1e-13 the VCO hysteresis kick, about 3 fC on CH, was no longer resolved and the loop went astray.
+  - trtol 14: 17% fewer iterations. A 1 ns maximum step: 7.5% fewer iterations, more rejected points. Both together: the PFD registered one REF edge twice 2.8 us into the run and the loop slipped a cycle, so neither was kept.
+  - reltol 1e-3 with trtol 0.7, which keeps the truncation limit and loosens only the Newton test: the same points and 6% fewer iterations, too little to set aside the runs that stopped at 1e-3.
+  - `.option bypass=1`: no change, since the kit's OSDI models are evaluated at every iteration.
+  The lock runs are gone. The pause run now starts at carrier start with the filter discharged, so one run per corner and amplitude gives the lock, duty, power and pause figures; it is 31.2 us long (15.7 us to the pause, 10 us of pause, 5.5 us after). In the tt runs of this change it took about 16 minutes of one core with seven other runs on the machine. Against the same bench on the old VCO the hold figures moved by 0.003% or less, the pulse figures by 0.004 ns or less, lock and relock not at all, the duty from 49.64% to 49.83% and the power from 113.8 to 112.5 uW. In the clean-clone `.ci/run` of commit 3a09860 the six runs took 18.8 to 20.0 minutes each with eight runs on the machine, and the whole `.ci/run` 209.6 CPU-minutes and 27.8 minutes of wall time. The 10-minute budget for one run and the 150 CPU-minutes of CI are still not met.
 
 - **No operating point at ss_cold.** The full-supply operating point of the whole circuit, and of the VCO in the tune bench, did not converge. Supplies and the bench bias now ramp up from zero in 0.2 us, and the tune bench keeps the VCO unpowered through its DC sweeps.
 - **Lock slew-limited at ss_cold (10.41 us at 1.5 V).** At a fixed crossover and zero the slew rate Icp/C is fixed too. The loop now sits at the highest crossover f_ref/20 allows at the high-gain corner (R1 40 kOhm, C1 18 pF, C2 0.7 pF), which slews 1.6 times faster at 51 to 55 deg by hand analysis. With the envelope start-up fix the lock takes 3.7 to 7.0 us over the corners and both amplitudes.
