@@ -214,9 +214,10 @@ that reading. The last column names the run or test that now covers each.
        the drawn blocks signed off beside the whole circuit (the lock and
        pause runs were later merged, F14). The attempts are recorded in
        the design failures.
-     - CI wall time recorded in the README: 29.2 minutes for the
-       ``.ci/run`` of commit 0007472. The 10-minute budget of one
-       whole-circuit run stays open (``run_budget`` on the pending list).
+     - CI wall time, 29.2 minutes for the ``.ci/run`` of commit 0007472,
+       since replaced in the README by the figures of F14. The 10-minute
+       budget of one whole-circuit run stays open (``run_budget`` on the
+       pending list).
 
 Review of the corners and the drawn core
 ----------------------------------------
