@@ -123,27 +123,28 @@ echo "tune_low_v = $&vtune_low"
 echo "tune_high_v = $&vtune_high"
 
 * One transient: the VCO starts at the low end, and VCTRL steps to the high
-* end at 1.7 us. Each end is timed over three periods, from 0.7 us at the low
-* end, which fits any VCO above 4 MHz (the slowest sample at 0.30 V and -20 C
-* runs at 7.2 MHz), and from 0.2 us after the step at the high end, which fits
-* any VCO above 8 MHz there. A low end that is not done by the step, or a
-* high end not done by the stop, fails the run.
+* end at 1.1 us. Each end is timed over two periods, from 0.5 us at the low
+* end, which fits any VCO above 5 MHz (the slowest sample at 0.30 V and -20 C
+* runs at 7.2 MHz; the period settles within 0.02% from the third cycle after
+* the 0.2 us supply ramp), and from 0.2 us after the step at the high end,
+* which fits any VCO above 8 MHz there. A low end that is not done by the
+* step, or a high end not done by the stop, fails the run.
 * The VCO input current is taken as its mean over whole periods, because
 * an unpowered VCO draws up to 140 nA through its input gate.
-alter @vctl[pwl] = [ 0 $low_s 1.7u $low_s 1.72u $high_s ]
-tran 0.2n 2.42u
-meas tran tlo1 when v(clk)=$half_s rise=1 td=0.7u
-meas tran tlo2 when v(clk)=$half_s rise=4 td=0.7u
-meas tran thi1 when v(clk)=$half_s rise=1 td=1.92u
-meas tran thi2 when v(clk)=$half_s rise=4 td=1.92u
-if tlo2 gt 1.7e-6
+alter @vctl[pwl] = [ 0 $low_s 1.1u $low_s 1.12u $high_s ]
+tran 0.2n 1.7u
+meas tran tlo1 when v(clk)=$half_s rise=1 td=0.5u
+meas tran tlo2 when v(clk)=$half_s rise=3 td=0.5u
+meas tran thi1 when v(clk)=$half_s rise=1 td=1.32u
+meas tran thi2 when v(clk)=$half_s rise=3 td=1.32u
+if tlo2 gt 1.1e-6
   echo "tune: the low end took longer than its window"
   quit 1
 end
 meas tran qlo integ i(vsense) from=$&tlo1 to=$&tlo2
 meas tran qhi integ i(vsense) from=$&thi1 to=$&thi2
-let f_low_mhz = 3/(tlo2 - tlo1)/1e6
-let f_high_mhz = 3/(thi2 - thi1)/1e6
+let f_low_mhz = 2/(tlo2 - tlo1)/1e6
+let f_high_mhz = 2/(thi2 - thi1)/1e6
 let ivco_low = qlo/(tlo2 - tlo1)
 let ivco_high = qhi/(thi2 - thi1)
 let in_range = (f_low_mhz lt 10.8) and (f_high_mhz gt 13.2)
