@@ -5,7 +5,9 @@ slicer bench
 * maximum step; at 1e-4 they agree with 1e-5 to 0.02 ns (tt and ss, 85 C).
 .option reltol=1e-4
 
-.param tcar=3u tseg=2.5u period={1/12e6}
+* The carrier starts 7 us in: 1 us of supply ramp, then 6 us idle, three
+* times the 2 us start-up limit.
+.param tcar=7u tseg=2.5u period={1/12e6}
 .csparam tcar={tcar}
 .csparam tseg={tseg}
 .csparam period={period}
@@ -54,6 +56,14 @@ Vffb FFB 0 dc 0 ac 0
 .control
 set num_threads=1
 
+* FULL-SUPPLY OPERATING POINT
+* The start-up figure judges the transient against it.
+op
+let x_op = v(xdut.x)
+let rail_op = v(xdut.rail)
+echo "x_op_v = $&x_op"
+echo "rail_op_v = $&rail_op"
+
 * LOOP GAIN
 ac dec 20 1k 1g
 let y11 = -i(vfx)
@@ -91,13 +101,20 @@ echo "cin_ff = $&cin_ff"
 echo "gin_us = $&gin_us"
 
 * TRANSIENT
-tran 0.5n 15.5u
+tran 0.5n 19.5u
 
-* start-up, carrier absent
-meas tran xfinal avg v(xdut.x) from=2.4u to=2.9u
-let settle = abs(v(xdut.x) - xfinal) gt 0.01
+* START-UP, CARRIER ABSENT
+* X and RAIL are judged against the full-supply operating point, within
+* 10 mV, over the 6 us idle window. The figure is the last time either is
+* outside it, less the 1 us ramp; a node still unsettled when the carrier
+* starts gives 6 us, above the limit.
+let xerr = abs(v(xdut.x) - op1.x_op)
+let railerr = abs(v(xdut.rail) - op1.rail_op)
+let settle = (xerr gt 0.01) or (railerr gt 0.01)
 let lastout = vecmax(settle*(time lt tcar)*time)
 let startup = (lastout - 1e-6)*1e6
+meas tran x_idle find v(xdut.x) at=6.9u
+meas tran rail_idle find v(xdut.rail) at=6.9u
 
 * REF edge delay at the end of each amplitude segment
 let tw = tcar + tseg - 2*period
@@ -136,8 +153,8 @@ let delay_shift_low = abs(delay_high - delay_lowest)
 let duty = (tfall2 - tref2)/period*100
 
 * supply currents without carrier, and over the last 12 cycles at 0.6 V peak
-meas tran ivddh_idle avg i(vmeash) from=2u to=3u
-meas tran ivdd_idle avg i(vmeas) from=2u to=3u
+meas tran ivddh_idle avg i(vmeash) from=6u to=7u
+meas tran ivdd_idle avg i(vmeas) from=6u to=7u
 let ivddh_idle_ua = ivddh_idle*1e6
 let ivdd_idle_ua = ivdd_idle*1e6
 let tw = tcar + 2*tseg - 12*period
@@ -148,6 +165,8 @@ let ivddh_ua = ivddh*1e6
 let ivdd_ua = ivdd*1e6
 
 echo "startup_us = $&startup"
+echo "x_idle_v = $&x_idle"
+echo "rail_idle_v = $&rail_idle"
 echo "delay_1v5_ns = $&delay_high"
 echo "delay_0v6_ns = $&delay_mid"
 echo "delay_0v2_ns = $&delay_low"
