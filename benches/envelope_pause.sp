@@ -56,6 +56,7 @@ let assert_v = (as_hi - as_lo)/2
 echo "assert_v = $&assert_v"
 set assert_level = $&assert_v
 set half_level = $&half
+set vdd_s = "$&vdd_level"
 set middle_level = $&middle
 
 * PAUSE FROM 0.6 V
@@ -136,6 +137,9 @@ meas tran mida_max max v(xenv.mida)
 meas tran midb_max max v(xenv.midb)
 let lv_max_v = max(max(max(lsa_max, lsb_max), max(hold_max, holdb_max)), max(mida_max, midb_max))
 print lv_max_v
+* the same against the corner's own VDD, none below it counted
+let lv_above_vdd_mv = 1000*max(lv_max_v - $vdd_s, 0)
+echo "lv_above_vdd_mv = $&lv_above_vdd_mv"
 .endc
 
 .end

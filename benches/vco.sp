@@ -154,6 +154,37 @@ echo "reset_share_pct = $&dead_pct"
 echo "trim_lsb_pct = $&trim_lsb_pct"
 echo "ctrl_leak_pa = $&leak_top"
 print freq ctrlv duty ivdd kvco
+
+* SUPPLY PUSHING AT THE LOCKED CONTROL VOLTAGE
+* A second transient holds CTRL at the 12 MHz crossing and steps VDD, with
+* the loads' supply, 1% down at 1.0 us. Three periods are timed from
+* 0.5 us at full VDD and from 1.25 us at 0.99 VDD. The figure is the
+* frequency change in % per % of VDD change.
+set vnom_s = "$&vh"
+let vdd_top = 2*vh
+let vdd_low = 0.99*vdd_top
+set vtop_s = "$&vdd_top"
+set vlow_s = "$&vdd_low"
+set ctrl_s = "$&ctrl_12m"
+alter @vdd[pwl] = [ 0 0 0.2u $vtop_s 1.0u $vtop_s 1.02u $vlow_s ]
+alter @vload[pwl] = [ 0 0 0.2u $vtop_s 1.0u $vtop_s 1.02u $vlow_s ]
+alter @vctrl[pwl] = [ 0 $ctrl_s 1u $ctrl_s ]
+tran 0.2n 1.8u
+meas tran pa when v(out)=$vnom_s rise=1 td=0.5u
+meas tran pb when v(out)=$vnom_s rise=4 td=0.5u
+let vlow_half = $vlow_s/2
+meas tran pc when v(out)=$&vlow_half rise=1 td=1.25u
+meas tran pd when v(out)=$&vlow_half rise=4 td=1.25u
+if pb gt 1e-6
+  echo "vco: the full-supply window ran past the supply step"
+  quit 1
+end
+let f_top = 3/(pb - pa)/1e6
+let f_droop = 3/(pd - pc)/1e6
+let pushing = 100*(f_droop/f_top - 1)/(-1)
+echo "push_f_mhz = $&f_top"
+echo "push_f_droop_mhz = $&f_droop"
+echo "pushing_pct_per_pct = $&pushing"
 .endc
 
 .end

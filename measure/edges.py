@@ -143,11 +143,12 @@ def hold_deviation(edges, pause_start, pause_end, cycles=8, reference=64):
     return float(np.max(np.abs(freq[inside] / f_ref - 1)) * 100), f_ref
 
 
-def first_missing_edge(ref_edges, period, pause_start):
+def first_missing_edge(ref_edges, period, pause_start, pause_end):
     """Expected time of the first reference edge that does not come in a pause.
 
     Edges are expected one carrier period apart from the last edge before the
     pause; an edge counts if it lies within half a period of its expected time.
+    A pause in which no edge goes missing has no such time, and raises.
     """
     ref_edges = np.asarray(ref_edges, float)
     before = ref_edges[ref_edges <= pause_start]
@@ -156,6 +157,8 @@ def first_missing_edge(ref_edges, period, pause_start):
     expected = before[-1]
     while True:
         expected += period
+        if expected >= pause_end:
+            raise MeasureError("no reference edge goes missing in the pause")
         near = np.abs(ref_edges - expected) < period / 2
         if not np.any(near):
             return expected

@@ -40,7 +40,7 @@ def figures(wave, level, carrier_start, pause_start, pause_length):
     attempt("release", lambda: reset_release(time, wave, level, pause_end))
     if "hold_assert" in result:
         asserted = result["hold_assert"]
-        attempt("gate_lead_ns", lambda: (first_missing_edge(ref, period, pause_start) - asserted) * 1e9)
+        attempt("gate_lead_ns", lambda: (first_missing_edge(ref, period, pause_start, pause_end) - asserted) * 1e9)
         result["enter_pulse_ns"] = widest_pulse((up, down), pause_start, asserted) * 1e9
         result["pre_hold_pulse_ns"] = widest_pulse((up, down), asserted - PRE_HOLD, asserted) * 1e9
     attempt("hold_dev_pct", lambda: hold_deviation(clk, pause_start, pause_end)[0])

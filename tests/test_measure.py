@@ -171,7 +171,14 @@ def test_first_missing_edge():
     ref = np.arange(100) * T + 3e-9
     pause_start = 50 * T
     kept = ref[ref < pause_start + 20 * T]
-    assert first_missing_edge(kept, T, pause_start) == pytest.approx(ref[70], rel=1e-9)
+    assert first_missing_edge(kept, T, pause_start, pause_start + 120 * T) == pytest.approx(ref[70], rel=1e-9)
+
+
+def test_first_missing_edge_raises_when_none_is_missing():
+    ref = np.arange(300) * T + 3e-9
+    pause_start = 50 * T
+    with pytest.raises(MeasureError):
+        first_missing_edge(ref, T, pause_start, pause_start + 120 * T)
 
 
 # LEAVE ERROR
