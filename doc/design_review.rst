@@ -67,8 +67,10 @@ case in this project, and says where that run is not built yet.
      - serious
      - Crossover at most f_ref/20 at the high-gain corner, and a phase margin
        that includes the sampling delay.
-     - Loop filter sized for it (R1 30 kOhm, C1 29.4 pF, C2 1.18 pF). Row
-       ``loop_stability`` needs the model bench, not built yet (pending).
+     - Loop filter as landed (R1 40 kOhm, C1 18 pF, C2 0.7 pF, ip/loop_filter.spice),
+       placed by hand analysis at 51 to 55 deg with the sampling delay and
+       1 ns of pump delay over the corners. Row ``loop_stability`` needs the
+       model bench, not built yet (pending).
    * - R7
      - The tail after a pause was too short for a slow relock, and an ideal
        PFD reference repeats a wrong-way first pulse.
@@ -189,8 +191,8 @@ that reading. The last column names the run or test that now covers each.
        were void.
      - minor
      - One transient, VCTRL stepping from the low end to the high end at
-       1.7 us; three periods timed at each end, which fits any VCO above
-       4 MHz at the low end and 8 MHz at the high end, and a low end
+       1.1 us; two periods timed at each end, which fits any VCO above
+       5 MHz at the low end and 8 MHz at the high end, and a low end
        slower than its window fails the run.
      - ``tune`` bench, row ``tuning_yield`` (40 samples at -20 and 85 C).
    * - F7
@@ -224,8 +226,11 @@ Review of the corners and the drawn core
 
 The landed design, with the pump and VCO drawn and extracted, was read as
 netlists, benches, measurement code and sign-off configuration, and short
-decks were run on its extracted VCO and on the slicer. Findings F9 to F13 of
-that reading are not covered yet. F14 is below.
+decks were run on its extracted VCO and on the slicer. F10 (the crossings
+that the specification names, and the VCO window at the passive corners)
+and F11 (the slicer's delay shift over mismatch) are not covered yet, and
+neither are the pause runs with a VDD droop of F12 and the envelope
+thresholds over samples at the ss, 1.08 V, 85 C crossing of F13.
 
 .. list-table::
    :header-rows: 1
@@ -236,6 +241,35 @@ that reading are not covered yet. F14 is below.
      - Severity
      - Fix
      - Covering test or run
+   * - F9
+     - The slicer start-up row could not fail. The bench took X's own
+       mean just before the carrier as settled, so the figure stayed below
+       the 2 us limit whatever X did.
+     - serious
+     - X and RAIL are judged within 10 mV of the full-supply operating
+       point over a 6 us idle window, three times the limit. A node still
+       unsettled when the carrier starts gives 6 us.
+     - ``slicer`` bench row ``slicer_startup``; planted fault
+       ``slicer_bias_resistor_long`` (bias resistor ten times longer) must
+       fail it, and prints 5.49 us at tt.
+   * - F12
+     - Hold had no supply budget. The VCO threshold follows VDD, so a
+       supply droop in a pause moves the held frequency.
+     - serious
+     - The ``vco`` bench prints the supply pushing at the 12 MHz control
+       voltage at every corner (``pushing_pct_per_pct``).
+     - ``vco`` bench figure ``pushing_pct_per_pct``, extracted VCO. The
+       pause runs with VDD falling 1% through the pause are not run yet.
+   * - F13
+     - Smaller faults: row R6 gave the first filter, the lv maximum was
+       held to 1.32 V at every corner, and a pause with no missing
+       reference edge gave a gate lead of many microseconds.
+     - minor
+     - R6 gives the landed filter. The lv maximum is also judged against
+       the corner's own VDD. The gate-lead measurement raises when no
+       reference edge goes missing inside the pause.
+     - Row R6 above; ``envelope_pause`` row ``envelope_lv_above_vdd``;
+       pytest case ``test_first_missing_edge_raises_when_none_is_missing``.
    * - F14
      - CI did not fit a 2-core machine. A clean-clone ``.ci/run`` used 293
        CPU-minutes, two thirds of them in six 30 us pause runs and six

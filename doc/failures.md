@@ -23,6 +23,10 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Delay shift 1.12 ns at ss, 1.08 V, 85 C.** With the bias resistor at 50 um the REF delay at 0.137 V peak trailed that at 1.5 V by 1.14 ns at the crossing ss, 85 C (limit 1 ns) and by 0.64 ns at ff, -20 C, because the gain stages slow with temperature and the slow process while the bias loop's advance at small amplitude does not. The slicer bench first judged it at reltol 1e-3, where the figure moved by up to 0.4 ns with the maximum step (1.106 ns at ss, 85 C in the crossings, 1.162 ns after the level-shifter capacitors); at 1e-4 and 1e-5 it settled at 1.12 to 1.14 ns, so the miss was the circuit's. Shortening the resistor advances small-amplitude edges at every corner: 35 um gave 0.61 ns at ss, 85 C but 1.37 ns at ff, -20 C, and 25 um overshot further. At 43 um the two crossings balance at 0.93 and 0.94 ns and the CI corners read 0.03 ns or less; the bench now runs at reltol 1e-4.
 
+- **Delay shift over mismatch, not yet repaired.** The half-size bias replica and the first stage are separate small hv devices, and their trip-point offset moves the small-amplitude edges by about 1 ns per 10 mV. On a short delay deck started from the operating point (tt, seeds 1 to 10) the shift to 0.137 V peak reached 2.0 ns, four of ten over 1 ns, with a sigma of 0.85 ns for the 0.137 V delay. Two repairs were tried on that deck and not kept:
+  - Replica and first stage at four times the area (W and L doubled, and W quadrupled with L doubled): the sigma fell to 0.32 to 0.34 ns, but the larger first stage delayed the small-amplitude edges, and the nominal shift to 0.137 V peak rose to 1.6 to 2.3 ns.
+  - The first stage self-biased through Rbias, with no replica: the sigma of the signed shift fell from 0.80 to 0.08 to 0.10 ns, but the balance between the stage delay and the bias loop's advance then rests steeply on the resistor. At tt the mean shift to 0.137 V peak was +1.09 ns at 43 um, +0.24 at 34 um, -0.25 at 30 um and -2.01 at 20 um. At 34 um it was +0.70 ns at ss_cold and -0.66 ns at ff_hot, and the loop-gain measurement of the slicer bench found no unity crossing at ff_hot.
+
 ## Envelope detector
 
 - **HOLD too late from 1.5 V.** The peak node fell at 0.44 V/us instead of 1.1 V/us because the filter capacitor shared the bleed, so HOLD came at 0.1 V peak. The filter capacitor is now small, behind a 700 kOhm rhigh, and the bleed is six units.
@@ -66,6 +70,21 @@ Each entry is a failure met while building the first cut, with its cause and the
   - reltol 1e-3 with trtol 0.7, which keeps the truncation limit and loosens only the Newton test: the same points and 6% fewer iterations, too little to set aside the runs that stopped at 1e-3.
   - `.option bypass=1`: no change, since the kit's OSDI models are evaluated at every iteration.
   The lock runs are gone. The pause run now starts at carrier start with the filter discharged, so one run per corner and amplitude gives the lock, duty, power and pause figures; it is 31.2 us long (15.7 us to the pause, 10 us of pause, 5.5 us after). In the tt runs of this change it took about 16 minutes of one core with seven other runs on the machine. Against the same bench on the old VCO the hold figures moved by 0.003% or less, the pulse figures by 0.004 ns or less, lock and relock not at all, the duty from 49.64% to 49.83% and the power from 113.8 to 112.5 uW. In the clean-clone `.ci/run` of commit 3a09860 the six runs took 18.8 to 20.0 minutes each with eight runs on the machine, and the whole `.ci/run` 209.6 CPU-minutes and 27.8 minutes of wall time. The 10-minute budget for one run and the 150 CPU-minutes of CI are still not met.
+  A sixth attempt was aimed at the CPU of CI, on the largest costs that remained. Each change was tried on a 5 us deck cut from the tt 0.6 V pause run (pump and VCO extracted) and then on whole runs:
+  - The tune transient was shortened (Benches, below), from 30 to 21 s a run. Adopted.
+  - Parallel unit devices merged into one multi-finger device each, of the same total width, so that the kit's mismatch goes with the total area. Every Newton iteration evaluates every MOS device, and the envelope and bias blocks held 50 of the 325 as separate units. On the 5 us deck the same points and iterations took 155 s instead of 173 s, and an envelope bench run 8.3 s instead of 14.8 s. The envelope's 120 mismatch samples then drew new values, and 2 of them stopped with a collapsed step at a flip of the HOLD latch (ss_cold sample 19 at 13.43 us, ff_hot sample 40 at 13.29 us); with trapezoidal integration two others stopped at the release. The ss_cold sample completed with trapezoidal integration and with a 1 ns largest step, so the stop comes from the latch edge meeting the step sequence. The envelope keeps its separate units. The bias block's units (13 devices at DC) are merged.
+  - Trapezoidal integration in the whole-circuit runs: 20% fewer iterations and 19% fewer points on the 5 us deck (127 s against 155 s). All six whole runs completed, in 12.0 to 12.6 minutes each with eight runs on the machine. In the tt 0.6 V run the hold figure read 0.1044%, against 0.0683% with gear. Two tighter runs of each method showed that gear had not converged at the 0.5 ns largest step:
+
+    | tt 0.6 V pause run | hold | widest pulse before HOLD | relock |
+    |---|---|---|---|
+    | gear, reltol 1e-4, 0.5 ns | 0.0683% | 0.715 ns | 2.30 us |
+    | gear, reltol 3e-5, 0.5 ns | 0.0709% | 0.713 ns | 2.30 us |
+    | gear, reltol 1e-4, 0.2 ns | 0.1030% | 0.726 ns | 2.38 us |
+    | trap, reltol 1e-4, 0.5 ns | 0.1044% | 0.729 ns | 2.38 us |
+    | trap, reltol 3e-5, 0.5 ns | 0.0996% | 0.721 ns | 2.30 us |
+    | trap, reltol 1e-4, 0.2 ns | 0.1081% | 0.728 ns | 2.38 us |
+
+    The relock figure moves in whole carrier cycles. The coil bench at these settings gives 0.021% in amplitude and 0.010% in ring-down. Adopted.
 
 - **No operating point at ss_cold.** The full-supply operating point of the whole circuit, and of the VCO in the tune bench, did not converge. Supplies and the bench bias now ramp up from zero in 0.2 us, and the tune bench keeps the VCO unpowered through its DC sweeps.
 - **Lock slew-limited at ss_cold (10.41 us at 1.5 V).** At a fixed crossover and zero the slew rate Icp/C is fixed too. The loop now sits at the highest crossover f_ref/20 allows at the high-gain corner (R1 40 kOhm, C1 18 pF, C2 0.7 pF), which slews 1.6 times faster at 51 to 55 deg by hand analysis. With the envelope start-up fix the lock takes 3.7 to 7.0 us over the corners and both amplitudes.
@@ -76,6 +95,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - The tune bench turned UP on by driving UPB alone. It now drives UP and UPB together.
 - The tune bench's VCO transient needed 7.33 MHz to give a figure, and two samples came out void. It then timed five periods from 0.7 us to 2.2 us, which fits any VCO above 4 MHz, in one transient for each end.
 - The tune bench took about a minute a sample, 80 core-minutes of CI, because its two 2.2 us transients ran every point at the 0.2 ns maximum step with a second pump and bias block idle beside the VCO. It now holds one pump, one bias block, the filter and the VCO on VCTRL, and runs one 2.42 us transient in which VCTRL steps from the low end to the high end at 1.7 us; each end is timed over three periods (above 4 MHz at the low end, above 8 MHz at the high end), and a low end slower than its window fails the run. A sample takes about 27 s.
+- The tune transient still took 30 s a run at ff_hot (2.42 us, every point at the 0.2 ns maximum step), and its 83 runs were about 40 CPU-minutes of CI. In the tt run the period at the low end had settled to within 0.02% from the third cycle after the supply ramp, 0.3 us in, and at the high end from the first cycle after the step. The low end is now timed over two periods from 0.5 us, VCTRL steps at 1.1 us, the high end is timed over two periods from 1.32 us, and the run stops at 1.7 us: 21 s a run at ff_hot alone. Over six fixed-seed samples at ss_cold and -20 C the frequencies agree with the 2.42 us bench to 0.015%. The VCO input current, integrated over fewer periods, moved by up to 20% a sample, and the ff_hot VCTRL leakage figure from 0.135 to 0.154 nA against 0.25 nA.
 - The vco_start bench ran both VCOs for 24 us at a 0.2 ns maximum step, 5 to 6 minutes a corner, and its three runs trailed the rest of CI. The instance started from the operating point is now timed from 2 us and powered down at 3.6 us, and the step is 0.5 ns, which reads both instances' frequency about 0.5% high (against 0.2 ns in the vco bench) and leaves their 2% agreement and the 8 to 16 MHz window unchanged: 12.67 against 12.66 MHz at tt. A run takes 2.5 to 3.3 minutes.
 - The pfd bench ran at a 50 ps maximum step. At 0.1 ns every pulse width moves by under 3 ps (tt) and the run takes half as long; the fault that reruns it ends CI. Frequencies and pump currents agree with the old bench to 0.01%; the VCO input current at the high end, measured after the step instead of after a fresh start, is larger (0.075 against 0.056 nA at ff_hot), and the total VCTRL leakage at ff_hot reads 0.155 nA against 0.136 nA.
 
