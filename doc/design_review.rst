@@ -279,9 +279,11 @@ thresholds over samples at the ss, 1.08 V, 85 C crossing of F13.
      - One whole-circuit run per corner and amplitude: the pause bench
        locks from a discharged filter and gives the lock, duty and power
        figures. The VCO's toggle flop is clocked from RST and RSTB, two
-       fewer sequential edges in each VCO event. Integration settings that
-       cut more points but moved the hold figure or slipped a cycle are
-       recorded in the design failures and were not kept.
+       fewer sequential edges in each VCO event. The whole-circuit runs use
+       trapezoidal integration, and the tune transient is shorter.
+       Integration settings that cut more points but moved the hold figure
+       or slipped a cycle are recorded in the design failures and were not
+       kept.
      - CPU-minutes and wall time of the clean-clone ``.ci/run`` in the
        README. The 10-minute budget of one whole-circuit run stays open
        (``run_budget`` on the pending list), and so does the 150

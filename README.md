@@ -28,40 +28,42 @@ IBIAS --> bias: mirrors to every block
 
 ## Results
 
-The charge pump and the VCO core are drawn (layout/cp.py, layout/vco.py). Wherever a bench below holds the pump or the VCO, it simulates their Magic extractions of those layouts; the slicer, envelope detector, PFD, bias and loop filter are simulated from their schematics. The figures are from one `.ci/run` of commit 3a09860 from a clean clone (CI=true, empty HOME). Its signoff/cp.toml and signoff/vco.toml ended SIGNOFF PASS, and its signoff/gavel_hold.toml met 46 of 49 rows; the three open rows are the model's. Samples are fixed-seed mismatch runs. One whole-circuit run a corner and amplitude (benches/pause.sp) starts at carrier start with the loop filter discharged, locks, holds through the 10 us pause and relocks, and gives every lock, duty, power and pause figure below.
+The charge pump and the VCO core are drawn (layout/cp.py, layout/vco.py). Wherever a bench below holds the pump or the VCO, it simulates their Magic extractions of those layouts; the slicer, envelope detector, PFD, bias and loop filter are simulated from their schematics. The figures are from one `.ci/run` of commit 69aa9da from a clean clone (CI=true, empty HOME). Its signoff/cp.toml and signoff/vco.toml ended SIGNOFF PASS, and its signoff/gavel_hold.toml met 47 of 50 rows; the three open rows are the model's. Both planted faults of the whole circuit were caught. Samples are fixed-seed mismatch runs. One whole-circuit run a corner and amplitude (benches/pause.sp) starts at carrier start with the loop filter discharged, locks, holds through the 10 us pause and relocks, and gives every lock, duty, power and pause figure below.
 
-| Budget, clean-clone `.ci/run` of commit 3a09860 on 8 cores | Measured | Aim |
+| Budget, clean-clone `.ci/run` of commit 69aa9da on 8 cores | Measured | Aim |
 |---|---|---|
-| wall time | 27.8 min (1666 s) | at most 30 min |
-| CPU, user plus system | 209.6 min | at most 150 min (open, ci_cpu) |
-| one whole-circuit run (31.2 us), of one core with eight runs on the machine | 18.8 to 20.0 min | at most 10 min (open, run_budget) |
+| wall time | 22.4 min (1342 s) | at most 30 min |
+| CPU, user plus system | 165.4 min | at most 150 min (open, ci_cpu) |
+| one whole-circuit run (31.2 us), of one core with eight runs on the machine | 14.1 to 14.9 min | at most 10 min (open, run_budget) |
 
-The six whole-circuit runs take 116 of the 210 CPU-minutes, the 83 tune runs about 40 and the 123 envelope runs about 28, by their run folders. On a 2-core machine the same CPU makes about 105 minutes of wall time, against the 120 that CI has.
+The six whole-circuit runs take 86.5 of the 165 CPU-minutes, the 83 tune runs 25.9 and the 123 envelope runs 25.7, by their run folders. On a 2-core machine the same CPU makes about 83 minutes of wall time, against the 120 that CI has.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | lock time from a discharged filter, 0.6 / 1.5 V peak | 5.33 / 4.00 us | 6.83 / 5.58 us | 4.33 / 3.25 us | at most 10 us |
 | duty cycle, locked | 49.8% | 49.8% | 49.9% | 45 to 55% |
-| power, locked | 112.5 uW | | | at most 400 uW |
+| power, locked | 112.6 uW | | | at most 400 uW |
 | function through a 10 us pause, both amplitudes | 1 | 1 | 1 | 1 |
-| hold through 10 us, worst amplitude | 0.068% | 0.109% | 0.058% | at most 1.0% (0.5% stretch) |
-| gate lead, worst amplitude | 2781 ns | 2421 ns | 3213 ns | at least 0 |
-| enter pulse, worst amplitude | 0.75 ns | 0.86 ns | 0.66 ns | at most 5 ns |
-| widest pulse in the 0.3 us before HOLD, worst amplitude | 0.71 ns | 0.84 ns | 0.62 ns | at most 1 ns |
-| leave error, worst amplitude | 0.036 ns | 0.055 ns | 0.042 ns | at most 5 ns |
-| relock after the pause, worst amplitude | 2.30 us | 2.30 us | 2.30 us | 3 us (stretch) |
+| hold through 10 us, worst amplitude | 0.104% | 0.137% | 0.072% | at most 1.0% (0.5% stretch) |
+| gate lead, worst amplitude | 2779 ns | 2420 ns | 3211 ns | at least 0 |
+| enter pulse, worst amplitude | 0.76 ns | 0.88 ns | 0.67 ns | at most 5 ns |
+| widest pulse in the 0.3 us before HOLD, worst amplitude | 0.73 ns | 0.85 ns | 0.62 ns | at most 1 ns |
+| leave error, worst amplitude | 0.039 ns | 0.058 ns | 0.044 ns | at most 5 ns |
+| relock after the pause, worst amplitude | 2.38 us | 2.30 us | 2.30 us | 3 us (stretch) |
 | pump current UP | 4.94 uA | 4.52 uA | 5.27 uA | 5 uA +-25% |
 | pump UP/DN mismatch, pump alone over 40 samples (signoff/cp.toml) | 1.0% worst | 3.2% worst | 1.8% worst | at most 5% |
-| VCTRL leakage, pump, filter and VCO attached | | | 0.135 nA | at most 0.25 nA |
+| VCTRL leakage, pump, filter and VCO attached | | | 0.154 nA | at most 0.25 nA |
 | VCO f(0.33 V) / f(0.75 V), -20 and 85 C | | 8.62 / 13.81 MHz (worst) | | at most 10.6 / at least 13.4 MHz |
 | VCO gain over 0.30 to 0.78 V | 14.4 to 15.3 MHz/V | 13.2 to 13.8 MHz/V | 15.0 to 16.4 MHz/V | 12 to 20 MHz/V |
 | tuning yield, 40 samples at -20 and at 85 C | | 40 of 40 at both | | at least 39 of 40 |
 | VCO start from a 20 us supply ramp and from the operating point | 0.69 us | 0.88 us | 0.61 us | starts within 2 us |
 | envelope assert / release over 40 samples a corner | 0.236 to 0.273 / 0.435 to 0.473 V | 0.232 to 0.269 / 0.444 to 0.481 V | 0.249 to 0.284 / 0.427 to 0.468 V | 0.20 to 0.32 / 0.42 to 0.50 V |
-| slicer delay shift, 1.5 V to 0.2 V / to 0.137 V peak | 0.023 / 0.023 ns | 0.020 / 0.030 ns | 0.037 / 0.003 ns | at most 1 ns |
-| slicer self-bias phase margin / start-up | 100.2 deg / 0.38 us | 97.3 deg / 0.47 us | 107.3 deg / 0.33 us | at least 45 deg / at most 2 us |
+| slicer delay shift, 1.5 V to 0.2 V / to 0.137 V peak, nominal | 0.011 / 0.031 ns | 0.028 / 0.028 ns | 0.040 / 0.000 ns | at most 1 ns |
+| slicer self-bias phase margin / start-up against the full-supply operating point | 100.2 deg / 0.40 us | 97.3 deg / 0.48 us | 107.3 deg / 0.44 us | at least 45 deg / at most 2 us |
 | envelope release lag after a supply ramp | 0.227 us | 0.262 us | 0.210 us | at most 0.3 us |
-| coil amplitude / ring-down at the whole-circuit settings | 0.14% / 0.005% | | | at most 1% |
+| coil amplitude / ring-down at the whole-circuit settings | 0.021% / 0.010% | | | at most 1% |
+| envelope lv nodes above the corner's own VDD, 1.5 V peak | 0 mV | 0 mV | 0 mV | at most 0.1 mV |
+| VCO supply pushing at the 12 MHz control voltage (no limit) | -0.66%/% | -0.48%/% (-20 C), -0.56%/% (85 C) | -0.74%/% | |
 
 | Drawn block | Size | DRC (kit deck) | LVS | Own row, extracted, 3 corners |
 |---|---|---|---|---|
@@ -72,9 +74,9 @@ The six whole-circuit runs take 116 of the 210 CPU-minutes, the 83 tune runs abo
 
 The corner crossings outside CI (doc/crossings.md, from `make crossings` on commit 7d749a1, before the VCO's flop was clocked from its reset drive and the lock and pause runs were merged; not run again since) meet every row at ss, 1.08 V, 85 C and at ff, 1.32 V, -20 C, each at VDDH 3.0 and 3.6 V, the 0.6 V pause runs included. The slicer's delay shift down to 0.137 V peak, the row with least margin there, is 0.93 ns (ss, 85 C) and 0.94 ns (ff, -20 C); the envelope release is 0.494 V (ss, 85 C) and 0.427 V (ff, -20 C), nominal runs.
 
-The sign-off ends SIGNOFF OPEN while the pending list (signoff/pending) holds rows: the real-number model and its fault, the run-time budget of one whole-circuit run and the CPU budget of CI. The whole-circuit runs need reltol 1e-4 to complete, which the design failures (doc/failures.md) explain, together with the integration settings that cut more time points but moved the hold figure or slipped a cycle.
+The sign-off ends SIGNOFF OPEN while the pending list (signoff/pending) holds rows: the real-number model and its fault, the run-time budget of one whole-circuit run and the CPU budget of CI. The whole-circuit runs need reltol 1e-4 to complete. They run in trapezoidal integration, because gear at their 0.5 ns largest step had not converged on the hold figure. The design failures (doc/failures.md) give both, together with the settings that cut more time points but moved the hold figure or slipped a cycle. The slicer's delay shift is judged on the nominal slicer only. Over mismatch it exceeds 1 ns in four of ten samples at tt (design review F11), which is not repaired yet. Nor are the VCO window at the passive-corner crossings (F10) and the pause runs with a VDD droop (F12).
 
-The plots are made by doc/plots.py (`make plots`) from the tt 1.5 V and the ss_cold 1.5 V pause runs of a sign-off; the two below are from the `.ci/run` of commit 3a09860 named above, with the pump and VCO extracted.
+The plots are made by doc/plots.py (`make plots`) from the tt 1.5 V and the ss_cold 1.5 V pause runs of a sign-off; the two below are from the `.ci/run` of commit 69aa9da named above, with the pump and VCO extracted.
 
 ![lock](doc/lock.png)
 ![pause](doc/pause.png)
@@ -102,9 +104,10 @@ make test       # measurement tests (installs numpy and pytest)
 
 `make signoff` first draws the layouts (`make layout`), then signs off the charge pump alone (signoff/cp.toml), the VCO alone (signoff/vco.toml) and the whole circuit (signoff/gavel_hold.toml). `make layout` runs layout/cp.py and layout/vco.py in KLayout's Python, `$PYTHON_EXE` (default /opt/eda/bin/python3), and writes build/gds/cp.gds and build/gds/vco.gds; GDS is never committed. Each block's own sign-off runs the kit's DRC and LVS through `signoff`, extracts it with Magic, and judges one row on the block alone. The pictures doc/cp_layout.png and doc/vco_layout.png are made by the same scripts (`$PYTHON_EXE layout/cp.py --png doc/cp_layout.png`, and likewise for the VCO). Every whole-circuit bench then simulates the extracted pump and VCO with the other blocks' schematics.
 
-Two planted faults are patches that the sign-off applies to a copy of the project, each saying in its first lines that it is a deliberate test bug:
+Three planted faults are patches that the sign-off applies to a copy of the project, each saying in its first lines that it is a deliberate test bug:
 
 - tests/faults/pfd_release_unretimed.patch bypasses the PFD's HOLD retiming; the pfd bench's leave-error row must catch it.
+- tests/faults/slicer_bias_resistor_long.patch draws the slicer's bias resistor ten times too long; the slicer bench's start-up row must catch it.
 - tests/faults/cp_source_unit_miswired.patch draws one of the pump's four UP source units on the wrong drain net; LVS must catch it.
 
 `make sim BENCH=pause CORNER=tt` runs one bench at one corner while designing, and `make plots` remakes the two PNG plots in doc/ from a sign-off run. `make crossings` runs the block benches and one 0.6 V pause run at the corner crossings outside CI (ss, 1.08 V, 85 C and ff, 1.32 V, -20 C, each at VDDH 3.0 and 3.6 V) and writes doc/crossings.md, failures included; CI does not run it.

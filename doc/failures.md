@@ -85,6 +85,7 @@ Each entry is a failure met while building the first cut, with its cause and the
     | trap, reltol 1e-4, 0.2 ns | 0.1081% | 0.728 ns | 2.38 us |
 
     The relock figure moves in whole carrier cycles. The coil bench at these settings gives 0.021% in amplitude and 0.010% in ring-down. Adopted.
+  In the clean-clone `.ci/run` of commit 69aa9da, with all three adopted, the six whole runs took 14.1 to 14.9 minutes each with eight runs on the machine, and the whole `.ci/run` 165.4 CPU-minutes and 22.4 minutes of wall time. The 10-minute budget for one run and the 150 CPU-minutes of CI are still not met. What remains in each run is the VCO's events and the evaluation of 312 MOS devices at every iteration.
 
 - **No operating point at ss_cold.** The full-supply operating point of the whole circuit, and of the VCO in the tune bench, did not converge. Supplies and the bench bias now ramp up from zero in 0.2 us, and the tune bench keeps the VCO unpowered through its DC sweeps.
 - **Lock slew-limited at ss_cold (10.41 us at 1.5 V).** At a fixed crossover and zero the slew rate Icp/C is fixed too. The loop now sits at the highest crossover f_ref/20 allows at the high-gain corner (R1 40 kOhm, C1 18 pF, C2 0.7 pF), which slews 1.6 times faster at 51 to 55 deg by hand analysis. With the envelope start-up fix the lock takes 3.7 to 7.0 us over the corners and both amplitudes.
