@@ -25,7 +25,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Delay shift over mismatch, not yet repaired.** The half-size bias replica and the first stage are separate small hv devices, and their trip-point offset moves the small-amplitude edges by about 1 ns per 10 mV. On a short delay deck started from the operating point (tt, seeds 1 to 10) the shift to 0.137 V peak reached 2.0 ns, four of ten over 1 ns, with a sigma of 0.85 ns for the 0.137 V delay. Two repairs were tried on that deck and not kept:
   - Replica and first stage at four times the area (W and L doubled, and W quadrupled with L doubled): the sigma fell to 0.32 to 0.34 ns, but the larger first stage delayed the small-amplitude edges, and the nominal shift to 0.137 V peak rose to 1.6 to 2.3 ns.
-  - The first stage self-biased through Rbias, with no replica: the sigma of the signed shift fell from 0.80 to 0.08 to 0.10 ns, but the balance between the stage delay and the bias loop's advance then rests steeply on the resistor. At tt the mean shift to 0.137 V peak was +1.09 ns at 43 um, +0.24 at 34 um, -0.25 at 30 um and -2.01 at 20 um. At 34 um it was +0.70 ns at ss_cold and -0.66 ns at ff_hot, and the loop-gain measurement of the slicer bench found no unity crossing at ff_hot.
+  - The first stage self-biased through Rbias, with no replica: the sigma of the signed shift fell from 0.80 to 0.08 to 0.10 ns, but the balance between the stage delay and the bias loop's advance then rests steeply on the resistor. At tt the mean shift to 0.137 V peak was +1.09 ns at 43 um, +0.24 at 34 um, -0.25 at 30 um and -2.01 at 20 um. At 34 um it was +0.70 ns at ss_cold and -0.66 ns at ff_hot, and the loop-gain measurement of the slicer bench found no unity crossing at ff_hot. A wider first stage narrows the spread over the corners, and a shorter resistor lowers the shift: with the first stage at 6/0.45 and 12/0.4 um and the resistor at 30 um, the nominal shift to 0.137 V peak was +0.09 ns at tt, +0.40 ns at ss_cold and +0.09 ns at ff_hot. At the crossings it was +1.13 ns at ss, 1.08 V, 85 C and -1.03 ns at ff, 1.32 V, -20 C, against 0.93 and 0.94 ns for the landed slicer, so the balance then follows temperature and the repair is not kept.
 
 ## Envelope detector
 
