@@ -35,7 +35,7 @@ plots:
 	$(PYTHON) doc/plots.py $(LOCK_RUN) $(PAUSE_RUN)
 
 # Block benches and one pause run at the corner crossings outside CI, into
-# doc/crossings.md. About 27 minutes with JOBS=6.
+# doc/crossings.md. About 31 minutes with JOBS=7.
 JOBS ?= 4
 crossings:
 	$(PYTHON) doc/crossings.py $(JOBS)

@@ -2,10 +2,11 @@
 
 Usage: python3 doc/crossings.py [JOBS]
        python3 doc/crossings.py --page   (rewrites the page from the last runs' logs)
-Each crossing is a CI corner with its temperature moved to the other end,
-run at both VDDH ends. Every bench runs with no mismatch samples, on the
-drawn blocks' extracted netlists and the other blocks' schematics, and the
-pause bench runs once at 0.6 V peak.
+The crossings are those the specification names: each CI corner with its
+temperature moved to the other end, fast and hot at low supply, and each
+process against the other passive corner. Block benches run with no
+mismatch samples unless a column says so, on the drawn blocks' extracted
+netlists and the other blocks' schematics; pause runs are at 0.6 V peak.
 """
 import os
 import re
@@ -14,53 +15,94 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-CONFIG = "signoff/gavel_hold.toml"
+CONFIG = "signoff/crossings/gavel_hold.toml"
 OUT = "build/crossings"
 PAGE = "doc/crossings.md"
 
-CROSSINGS = [
-    ("ss_85", "ss_cold", 85, "ss, 1.08 V, 85 C"),
-    ("ff_m20", "ff_hot", -20, "ff, 1.32 V, -20 C"),
-]
-VDDH = [3.0, 3.6]
 VDDH_BENCHES = ["slicer", "envelope", "envelope_pause", "envelope_start", "tune"]
-VDD_BENCHES = ["pfd", "vco", "vco_start"]  # their decks do not use VDDH, so they run once a crossing
+VDD_BENCHES = ["pfd", "vco", "vco_start"]  # their decks do not use VDDH
+BLOCK_BENCHES = VDDH_BENCHES + VDD_BENCHES
 
-ROW = re.compile(r"^row (\S+), ([^:]+?): (.*)$")
-JUDGED = re.compile(r"^(\w+) on the (\w+)$")
-FIGURE = re.compile(r"^(.*?) \((.*)\) at (.*)$")
-COLLAPSE = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
+# Each crossing: key, title, corner, and its columns as (label, --at options,
+# benches, sampled). A sampled column runs the configured mismatch samples.
+CROSSINGS = [
+    ("ss_85", "ss, 1.08 V, 85 C", "ss_cold", [
+        ("VDDH 3.0 V", ["temp=85", "vddh=3.0"], VDDH_BENCHES + ["pause"], False),
+        ("VDDH 3.6 V", ["temp=85", "vddh=3.6"], VDDH_BENCHES + ["pause"], False),
+        ("VDDH not used", ["temp=85"], VDD_BENCHES, False),
+        ("40 samples, VDDH 3.0 V", ["temp=85", "vddh=3.0"], ["envelope"], True)]),
+    ("ff_m20", "ff, 1.32 V, -20 C", "ff_hot", [
+        ("VDDH 3.0 V", ["temp=-20", "vddh=3.0"], VDDH_BENCHES + ["pause"], False),
+        ("VDDH 3.6 V", ["temp=-20", "vddh=3.6"], VDDH_BENCHES + ["pause"], False),
+        ("VDDH not used", ["temp=-20"], VDD_BENCHES, False)]),
+    ("ff_low", "ff, 1.08 V, 85 C, fast passives", "ff_low", [
+        ("VDDH 3.0 V", ["vddh=3.0"], VDDH_BENCHES + ["pause"], False),
+        ("VDDH 3.6 V", ["vddh=3.6"], VDDH_BENCHES, False),
+        ("VDDH not used", [], VDD_BENCHES, False)]),
+    ("ss_bcs", "ss MOS with fast passives, 1.08 V, VDDH 3.0 V", "ss_bcs", [
+        ("-20 C", ["temp=-20"], BLOCK_BENCHES, False),
+        ("85 C", ["temp=85"], BLOCK_BENCHES, False),
+        ("40 samples, -20 C", ["temp=-20"], ["tune"], True),
+        ("40 samples, 85 C", ["temp=85"], ["tune"], True)]),
+    ("ff_wcs", "ff MOS with slow passives, 1.32 V, VDDH 3.6 V", "ff_wcs", [
+        ("-20 C", ["temp=-20"], BLOCK_BENCHES, False),
+        ("85 C", ["temp=85"], BLOCK_BENCHES, False)]),
+    ("droop", "VDD falling by 1% through the pause, 0.6 V peak", None, [
+        ("tt", ["droop=0.01"], ["pause"], False),
+        ("ff_hot", ["droop=0.01"], ["pause"], False)]),
+]
 
 
 def runs():
-    """(name, crossing, VDDH or None, benches, corner, --at options) of every run."""
-    for key, corner, temp, _ in CROSSINGS:
-        yield f"{key}_vdd", key, None, VDD_BENCHES, corner, ["--at", f"temp={temp}"]
-        for vddh in VDDH:
-            at = ["--at", f"temp={temp}", "--at", f"vddh={vddh}"]
-            name = f"{key}_vddh_{vddh}"
-            yield name, key, vddh, VDDH_BENCHES, corner, at
-            yield name + "_pause", key, vddh, ["pause"], corner, at + ["--at", "amp=0.6"]
+    """(name, crossing, column, benches, corner, --at options, sampled) of every run."""
+    for key, _, corner, columns in CROSSINGS:
+        for index, (label, at, benches, sampled) in enumerate(columns):
+            where = corner or label
+            options = [item for value in at for item in ("--at", value)]
+            block = [b for b in benches if b != "pause"]
+            if block:
+                yield f"{key}_{index}", key, label, block, where, options, sampled
+            if "pause" in benches:
+                yield f"{key}_{index}_pause", key, label, ["pause"], where, options + ["--at", "amp=0.6"], sampled
 
 
-def command(name, benches, corner, at):
+def command(name, benches, corner, at, sampled):
+    samples = [] if sampled else ["--samples", "0"]
     return (["signoff", "sim", CONFIG, *benches, "--corner", corner, *at,
-             "--samples", "0", "-j", "1", "--out", os.path.join(OUT, name)])
+             *samples, "-j", "1", "--out", os.path.join(OUT, name)])
+
+
+def specs():
+    with open(CONFIG, "rb") as config:
+        data = tomllib.load(config)
+    found = []
+    pending = [data]
+    while pending:
+        item = pending.pop()
+        found += item.get("spec", [])
+        if "include" in item:
+            with open(item["include"], "rb") as included:
+                pending.append(tomllib.load(included))
+    return found
 
 
 def sampled_rows():
     """Rows judged over mismatch samples, which signoff sim leaves out with
     --samples 0: (name, bench, figure, min, max, unit)."""
-    with open(CONFIG, "rb") as config:
-        data = tomllib.load(config)
-    specs = list(data.get("spec", []))
-    if "include" in data:
-        with open(data["include"], "rb") as included:
-            specs += tomllib.load(included).get("spec", [])
-    for spec in specs:
+    for spec in specs():
         if spec.get("samples"):
             bench, figure = spec["figure"].split(".")
             yield spec["name"], bench, figure, spec.get("min"), spec.get("max"), spec.get("unit", "")
+
+
+def row_benches():
+    return {spec["name"]: spec["figure"].split(".")[0] for spec in specs()}
+
+
+ROW = re.compile(r"^row (\S+), ([^:]+?): (.*)$")
+JUDGED = re.compile(r"^(\w+) on the (\w+)$")
+FIGURE = re.compile(r"^(.*?) \((.*)\) at (.*)$")
+COLLAPSE = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 
 
 def nominal(stdout, rows):
@@ -85,8 +127,8 @@ def nominal(stdout, rows):
 
 
 def execute(run):
-    name, _, _, benches, corner, at = run
-    cmd = command(name, benches, corner, at)
+    name, _, _, benches, corner, at, sampled = run
+    cmd = command(name, benches, corner, at, sampled)
     result = subprocess.run(cmd, capture_output=True, text=True)
     with open(os.path.join(OUT, name + ".log"), "w") as log:
         log.write(result.stdout)
@@ -97,19 +139,19 @@ def execute(run):
 
 def judge(run, cmd, code, stdout):
     rows = [parse(line.strip()) for line in stdout.splitlines() if line.startswith("row ")]
-    if rows:
+    if rows and not run[6]:
         rows += nominal(stdout, rows)
     return run, cmd, code, rows
 
 
 def from_log(run):
     """A run read back from its log; code None when the log has no exit line."""
-    name, _, _, benches, corner, at = run
+    name, _, _, benches, corner, at, sampled = run
     path = os.path.join(OUT, name + ".log")
     text = open(path).read() if os.path.exists(path) else ""
     exits = re.findall(r"^signoff sim exit (\d+)$", text, re.M)
     code = int(exits[-1]) if exits else (None if text else 2)
-    return judge(run, command(name, benches, corner, at), code, text)
+    return judge(run, command(name, benches, corner, at, sampled), code, text)
 
 
 def parse(line):
@@ -163,48 +205,56 @@ def page(results):
     lines = [
         "# Corner crossings",
         "",
-        "The CI corners pair the slow process with the cold end and the fast process with the hot end. "
-        "The crossings below move each to the other temperature and run it at both ends of VDDH. "
-        "Every figure is from the `signoff sim` run named under its table, with no mismatch samples "
+        "The CI corners pair the slow process and slow passives with the cold end, and the fast process and fast passives with the hot end. "
+        "The crossings below are those the specification names: each CI corner at the other temperature and at both ends of VDDH, "
+        "the fast process hot at the low supply, each process against the other passive corner at both temperature ends, "
+        "and a pause through which VDD falls by 1%. "
+        "Every figure is from the `signoff sim` run named under its table "
         f"({netlists(results)}). "
-        "The pfd, vco and vco_start benches do not use VDDH; they run once a crossing and their figure stands in both columns. "
-        "The rows that CI judges over mismatch samples are judged here on the nominal run, from the figure that the bench prints. "
+        "Columns without samples are nominal runs, and the rows that CI judges over mismatch samples are judged there from the figure that the bench prints. "
+        "A cell is empty where its column did not run that row's bench. "
         "This page is generated by doc/crossings.py (`make crossings`), failures included, and is not judged by CI.",
         "",
     ]
-    for key, corner, temp, title in CROSSINGS:
-        table = {}
-        limits = {}
-        commands = []
-        failures = []
+    benches_of = row_benches()
+    for key, title, _, columns in CROSSINGS:
+        labels = [column[0] for column in columns]
+        ran_benches = {column[0]: set(column[2]) for column in columns}
+        table, limits, commands, failures = {}, {}, [], []
         for run, cmd, code, rows in results:
-            name, run_key, vddh, benches, _, _ = run
+            name, run_key, label, benches, _, _, _ = run
             if run_key != key:
                 continue
             commands.append("`" + " ".join(cmd) + "`")
-            where = f"at VDDH {vddh} V" if vddh is not None else "(VDDH not used)"
             if not ran(code, rows):
                 exit = f"exit {code}" if code is not None else "exit not recorded"
-                failures.append(f"{', '.join(benches)} {where}: {exit}, "
+                failures.append(f"{', '.join(benches)} ({label}): {exit}, "
                                 f"{len(rows)} rows (log {OUT}/{name}.log)")
             for row in rows:
-                for column in ([vddh] if vddh is not None else VDDH):
-                    table.setdefault(row[0], {})[column] = cell(row)
+                table.setdefault(row[0], {})[label] = cell(row)
                 if row[4]:
                     limits[row[0]] = row[4]
+        used = [label for label in labels if any(label in cells for cells in table.values())]
         lines += [f"## {title}", "",
-                  "| Row | VDDH 3.0 V | VDDH 3.6 V | Limit |", "|---|---|---|---|"]
-        for row_name in table:
-            values = [table[row_name].get(v, "no figure") for v in VDDH]
-            lines.append(f"| {row_name} | {values[0]} | {values[1]} | {limits.get(row_name, '')} |")
-        missed = [r for r in table if any(not v.endswith(", met") for v in table[r].values())
-                  or len(table[r]) < len(VDDH)]
+                  "| Row | " + " | ".join(used) + " | Limit |",
+                  "|---|" + "---|" * len(used) + "---|"]
+        missed = []
+        for row_name, cells in table.items():
+            values = []
+            for label in used:
+                expected = benches_of.get(row_name) in ran_benches[label]
+                value = cells.get(label, "no figure" if expected else "")
+                values.append(value)
+                if value and not value.endswith(", met"):
+                    missed.append(row_name)
+            lines.append(f"| {row_name} | " + " | ".join(values) + f" | {limits.get(row_name, '')} |")
+        missed = list(dict.fromkeys(missed))
         lines += ["", "Not met here: " + (", ".join(missed) if missed else "none") + ".", ""]
         if failures:
             lines += ["Runs that failed or printed no row:", ""]
             lines += [f"- {f}" for f in failures]
             lines.append("")
-        lines += [f"Runs ({corner} with the temperature at {temp} C):", ""]
+        lines += ["Runs:", ""]
         lines += [f"- {c}" for c in commands]
         lines.append("")
     return "\n".join(lines)
@@ -219,7 +269,8 @@ def main():
         os.makedirs(OUT, exist_ok=True)
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             results = list(pool.map(execute, planned))
-    results.sort(key=lambda r: (r[0][1], r[0][2] or 0, r[0][3] == ["pause"]))
+    order = {run[0]: index for index, run in enumerate(runs())}
+    results.sort(key=lambda r: order[r[0][0]])
     with open(PAGE, "w") as out:
         out.write(page(results))
     failed = [r for r in results if not ran(r[2], r[3])]
