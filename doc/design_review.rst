@@ -226,11 +226,10 @@ Review of the corners and the drawn core
 
 The landed design, with the pump and VCO drawn and extracted, was read as
 netlists, benches, measurement code and sign-off configuration, and short
-decks were run on its extracted VCO and on the slicer. F10 (the crossings
-that the specification names, and the VCO window at the passive corners)
-and F11 (the slicer's delay shift over mismatch) are not covered yet, and
-neither are the pause runs with a VDD droop of F12 and the envelope
-thresholds over samples at the ss, 1.08 V, 85 C crossing of F13.
+decks were run on its extracted VCO and on the slicer. The crossings of
+F10 are run, and they show the VCO window, the slicer shift and the
+envelope release off at some of them; the repairs of F10 and F11 are not
+made yet.
 
 .. list-table::
    :header-rows: 1
@@ -252,14 +251,32 @@ thresholds over samples at the ss, 1.08 V, 85 C crossing of F13.
      - ``slicer`` bench row ``slicer_startup``; planted fault
        ``slicer_bias_resistor_long`` (bias resistor ten times longer) must
        fail it, and prints 5.49 us at tt.
+   * - F10
+     - The crossings run were not the ones the specification names, and the
+       tuning row's worst case lies at one of them.
+     - serious
+     - ``make crossings`` runs fast and hot at low supply and each process
+       against the other passive corner at both temperature ends, the tune
+       bench with 40 samples at slow MOS with fast passives. The VCO window
+       is not mended yet.
+     - doc/crossings.md (commit 21d7ccc): 24 of 40 tune samples in range at
+       slow MOS, fast passives, 85 C, and f(0.33 V) 12.57 MHz at ff,
+       1.08 V, 85 C. Open on the pending list (``crossing_vco_window``).
+   * - F11
+     - The slicer's delay-shift rows were judged without mismatch.
+     - serious
+     - Not repaired. A larger replica and first stage, and a self-biased
+       first stage, are recorded in the design failures.
+     - Open on the pending list (``crossing_slicer_shift``).
    * - F12
      - Hold had no supply budget. The VCO threshold follows VDD, so a
        supply droop in a pause moves the held frequency.
      - serious
      - The ``vco`` bench prints the supply pushing at the 12 MHz control
        voltage at every corner (``pushing_pct_per_pct``).
-     - ``vco`` bench figure ``pushing_pct_per_pct``, extracted VCO. The
-       pause runs with VDD falling 1% through the pause are not run yet.
+     - ``vco`` bench figure ``pushing_pct_per_pct``, extracted VCO (-0.48
+       to -0.74% per %). Pause runs with VDD falling 1% through the pause
+       in doc/crossings.md: hold 0.63% at tt and 0.68% at ff_hot.
    * - F13
      - Smaller faults: row R6 gave the first filter, the lv maximum was
        held to 1.32 V at every corner, and a pause with no missing
@@ -269,7 +286,10 @@ thresholds over samples at the ss, 1.08 V, 85 C crossing of F13.
        the corner's own VDD. The gate-lead measurement raises when no
        reference edge goes missing inside the pause.
      - Row R6 above; ``envelope_pause`` row ``envelope_lv_above_vdd``;
-       pytest case ``test_first_missing_edge_raises_when_none_is_missing``.
+       pytest case ``test_first_missing_edge_raises_when_none_is_missing``;
+       envelope thresholds over 40 samples at ss, 1.08 V, 85 C in
+       doc/crossings.md, where the release reaches 0.506 V (open,
+       ``crossing_envelope_release``).
    * - F14
      - CI did not fit a 2-core machine. A clean-clone ``.ci/run`` used 293
        CPU-minutes, two thirds of them in six 30 us pause runs and six

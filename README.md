@@ -72,7 +72,17 @@ The six whole-circuit runs take 86.5 of the 165 CPU-minutes, the 83 tune runs 25
 
 `signoff` labels the whole-circuit rows "on the schematic" because five of the seven blocks are not drawn; its notes for the same run name the blocks simulated without layout, and every pause run folder holds the pump's and the VCO's Magic extraction.
 
-The corner crossings outside CI (doc/crossings.md, from `make crossings` on commit 7d749a1, before the VCO's flop was clocked from its reset drive and the lock and pause runs were merged; not run again since) meet every row at ss, 1.08 V, 85 C and at ff, 1.32 V, -20 C, each at VDDH 3.0 and 3.6 V, the 0.6 V pause runs included. The slicer's delay shift down to 0.137 V peak, the row with least margin there, is 0.93 ns (ss, 85 C) and 0.94 ns (ff, -20 C); the envelope release is 0.494 V (ss, 85 C) and 0.427 V (ff, -20 C), nominal runs.
+The corner crossings that the specification names run outside CI (doc/crossings.md, from `make crossings` on the sources of commit 21d7ccc). Several rows are not met there, which the design review's F10 to F13 predicted:
+
+- At ff, 1.08 V, 85 C with fast passives the VCO runs at 12.57 MHz at 0.33 V, so the tuning row fails, and the VCTRL leakage is 0.307 nA against 0.25 nA. The 0.6 V pause run still locks (3.92 us) and holds (0.068%).
+- With slow MOS and fast passives at 85 C, 24 of 40 tune samples tune below 10.8 MHz (0.6 against at least 0.975); at -20 C all 40 do. With fast MOS and slow passives f(0.75 V) is 13.31 MHz against 13.4 MHz, and the gain at 85 C falls to 11.3 MHz/V.
+- The VCO start from its full-supply operating point fails at ss, 85 C with both passive corners: the operating point does not converge.
+- The slicer's nominal delay shift to 0.137 V peak reaches 1.14 ns (slow MOS, fast passives, -20 C) and 1.10 ns (fast MOS, slow passives, 85 C).
+- The envelope release reaches 0.506 V over 40 samples at ss, 1.08 V, 85 C against at most 0.50 V.
+- The ff, 1.32 V, -20 C pause run at VDDH 3.0 V stopped with a collapsed time step at 29.54 us, after the relock. At VDDH 3.6 V it completed (hold 0.127%).
+- With VDD falling by 1% through the pause the hold figure is 0.63% at tt and 0.68% at ff_hot, which meets the 1% row and misses the 0.5% stretch. The VCO's supply pushing is -0.48 to -0.74% per % of VDD at the CI corners (vco bench, extracted).
+
+These items stand on the pending list.
 
 The sign-off ends SIGNOFF OPEN while the pending list (signoff/pending) holds rows: the real-number model and its fault, the run-time budget of one whole-circuit run and the CPU budget of CI. The whole-circuit runs need reltol 1e-4 to complete. They run in trapezoidal integration, because gear at their 0.5 ns largest step had not converged on the hold figure. The design failures (doc/failures.md) give both, together with the settings that cut more time points but moved the hold figure or slipped a cycle. The slicer's delay shift is judged on the nominal slicer only. Over mismatch it exceeds 1 ns in four of ten samples at tt (design review F11), which is not repaired yet. Nor are the VCO window at the passive-corner crossings (F10) and the pause runs with a VDD droop (F12).
 
@@ -110,6 +120,6 @@ Three planted faults are patches that the sign-off applies to a copy of the proj
 - tests/faults/slicer_bias_resistor_long.patch draws the slicer's bias resistor ten times too long; the slicer bench's start-up row must catch it.
 - tests/faults/cp_source_unit_miswired.patch draws one of the pump's four UP source units on the wrong drain net; LVS must catch it.
 
-`make sim BENCH=pause CORNER=tt` runs one bench at one corner while designing, and `make plots` remakes the two PNG plots in doc/ from a sign-off run. `make crossings` runs the block benches and one 0.6 V pause run at the corner crossings outside CI (ss, 1.08 V, 85 C and ff, 1.32 V, -20 C, each at VDDH 3.0 and 3.6 V) and writes doc/crossings.md, failures included; CI does not run it.
+`make sim BENCH=pause CORNER=tt` runs one bench at one corner while designing, and `make plots` remakes the two PNG plots in doc/ from a sign-off run. `make crossings` runs the crossings of signoff/crossings/gavel_hold.toml outside CI and writes doc/crossings.md, failures included. It takes about 31 minutes with JOBS=7.
 
 The sign-off needs `signoff`, the project's sign-off command, installed on the machine; it runs the benches in ngspice and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (signoff/pending), which CI prints. The lock copy signoff/gavel_hold.limits.toml is never edited here.

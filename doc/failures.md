@@ -53,6 +53,9 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Reset pulse 0.9 ns longer with the flop on the reset drive.** Clocking the toggle flop from RST and RSTB, without its local clock pair, put four more gates on RSTB, whose driver was sized for the RST inverter and CH alone. The time from the ramp crossing to the fall of RST grew from 4.9 to 5.8 ns at tt, the reset share of the ramp period from 11.4% to 14.2%, and f(0.75 V) at ss_cold and -20 C fell from 13.84 to 13.44 MHz against at least 13.4 MHz (vco bench, extracted). The RSTB driver is now twice as wide (1 and 0.6 um), which alone gave 13.5% and 13.62 MHz, and the timer capacitor CT is 2.1 um square instead of 2.5 um, which brings the reset share to 11.9% at tt and f(0.75 V) to 13.81 MHz (vco bench, extracted).
 
+- **No full-supply operating point at ss, 85 C, not repaired yet.** At the crossings of commit 21d7ccc the vco_start bench's instance without an initial condition found no operating point at ss, 1.08 V, 85 C with either passive corner, so the run gave no figure. On commit 7d749a1, before the toggle flop was clocked from RST and RSTB, the same crossing started in 0.83 us.
+- **Tuning window off at the passive crossings, not repaired yet.** The frequency goes as 1/(R1 C), and the fast passives are about 0.82 of the slow ones, so the window moves with the passive corner against the transistors. At ss MOS with fast passives and 85 C, 24 of 40 tune samples tuned below 10.8 MHz; at ff, 1.08 V, 85 C with fast passives f(0.33 V) was 12.57 MHz; at ff MOS with slow passives f(0.75 V) was 13.31 MHz.
+
 ## Whole circuit
 
 - **Timestep too small within the first microsecond.** With a 0.5 ns print step every whole-circuit run stopped with a collapsed time step, named at a bias node (ibias, ib_cp, ib_vco). The VCO bench failed the same way. `itl4=100` and `rshunt=1e12` were added. The shunt adds 1 pA/V on every node, which is 0.5 pA on VCTRL against the 250 pA budget.
@@ -87,6 +90,7 @@ Each entry is a failure met while building the first cut, with its cause and the
     The relock figure moves in whole carrier cycles. The coil bench at these settings gives 0.021% in amplitude and 0.010% in ring-down. Adopted.
   In the clean-clone `.ci/run` of commit 69aa9da, with all three adopted, the six whole runs took 14.1 to 14.9 minutes each with eight runs on the machine, and the whole `.ci/run` 165.4 CPU-minutes and 22.4 minutes of wall time. The 10-minute budget for one run and the 150 CPU-minutes of CI are still not met. What remains in each run is the VCO's events and the evaluation of 312 MOS devices at every iteration.
 
+- **Collapsed step in trapezoidal integration at a crossing, not repaired yet.** The 0.6 V pause run at ff, 1.32 V, -20 C and VDDH 3.0 V stopped at 29.54 us, 2 us after the relock, on a VCO output edge next to a REF edge; the last points showed the alternating sign of trapezoidal ringing on HOLD and UP. The same deck in gear completed (hold 0.094%, relock 2.22 us) in 16.9 minutes. The six CI runs complete in trapezoidal integration.
 - **No operating point at ss_cold.** The full-supply operating point of the whole circuit, and of the VCO in the tune bench, did not converge. Supplies and the bench bias now ramp up from zero in 0.2 us, and the tune bench keeps the VCO unpowered through its DC sweeps.
 - **Lock slew-limited at ss_cold (10.41 us at 1.5 V).** At a fixed crossover and zero the slew rate Icp/C is fixed too. The loop now sits at the highest crossover f_ref/20 allows at the high-gain corner (R1 40 kOhm, C1 18 pF, C2 0.7 pF), which slews 1.6 times faster at 51 to 55 deg by hand analysis. With the envelope start-up fix the lock takes 3.7 to 7.0 us over the corners and both amplitudes.
 
