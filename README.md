@@ -28,15 +28,15 @@ IBIAS --> bias: mirrors to every block
 
 ## Results
 
-The charge pump and the VCO core are drawn (layout/cp.py, layout/vco.py). Wherever a bench below holds the pump or the VCO, it simulates their Magic extractions of those layouts; the slicer, envelope detector, PFD, bias and loop filter are simulated from their schematics. The figures are from one `.ci/run` of commit 69aa9da from a clean clone (CI=true, empty HOME). Its signoff/cp.toml and signoff/vco.toml ended SIGNOFF PASS, and its signoff/gavel_hold.toml met 47 of 50 rows; the three open rows are the model's. Both planted faults of the whole circuit were caught. Samples are fixed-seed mismatch runs. One whole-circuit run a corner and amplitude (benches/pause.sp) starts at carrier start with the loop filter discharged, locks, holds through the 10 us pause and relocks, and gives every lock, duty, power and pause figure below.
+The charge pump and the VCO core are drawn (layout/cp.py, layout/vco.py). Wherever a bench below holds the pump or the VCO, it simulates their Magic extractions of those layouts; the slicer, envelope detector, PFD, bias and loop filter are simulated from their schematics. The figures are from one `.ci/run` of commit 0e76847 from a clean clone (CI=true, empty HOME), and every row's figure equals that of the run of commit 69aa9da before it. Its signoff/cp.toml and signoff/vco.toml ended SIGNOFF PASS, and its signoff/gavel_hold.toml met 47 of 50 rows; the three open rows are the model's. Both planted faults of the whole circuit were caught. Samples are fixed-seed mismatch runs. One whole-circuit run a corner and amplitude (benches/pause.sp) starts at carrier start with the loop filter discharged, locks, holds through the 10 us pause and relocks, and gives every lock, duty, power and pause figure below.
 
-| Budget, clean-clone `.ci/run` of commit 69aa9da on 8 cores | Measured | Aim |
+| Budget, clean-clone `.ci/run` of commit 0e76847 on 8 cores | Measured | Aim |
 |---|---|---|
-| wall time | 22.4 min (1342 s) | at most 30 min |
-| CPU, user plus system | 165.4 min | at most 150 min (open, ci_cpu) |
-| one whole-circuit run (31.2 us), of one core with eight runs on the machine | 14.1 to 14.9 min | at most 10 min (open, run_budget) |
+| wall time | 20.5 min (1228 s) | at most 30 min |
+| CPU, user plus system | 151.6 min | at most 150 min (open, ci_cpu) |
+| one whole-circuit run (31.2 us), of one core with eight runs on the machine | 13.0 to 13.6 min | at most 10 min (open, run_budget) |
 
-The six whole-circuit runs take 86.5 of the 165 CPU-minutes, the 83 tune runs 25.9 and the 123 envelope runs 25.7, by their run folders. On a 2-core machine the same CPU makes about 83 minutes of wall time, against the 120 that CI has.
+The six whole-circuit runs take 79.7 of the 152 CPU-minutes, the 83 tune runs 24.9 and the 123 envelope runs 21.8, by their run folders. The clean-clone run of commit 69aa9da, with the same benches and figures, took 165.4 CPU-minutes and 22.4 minutes, and its whole-circuit runs 14.1 to 14.9 minutes each, so the CPU of one run varies by about 9%. On a 2-core machine 152 CPU-minutes make about 76 minutes of wall time, against the 120 that CI has.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|

@@ -88,7 +88,7 @@ Each entry is a failure met while building the first cut, with its cause and the
     | trap, reltol 1e-4, 0.2 ns | 0.1081% | 0.728 ns | 2.38 us |
 
     The relock figure moves in whole carrier cycles. The coil bench at these settings gives 0.021% in amplitude and 0.010% in ring-down. Adopted.
-  In the clean-clone `.ci/run` of commit 69aa9da, with all three adopted, the six whole runs took 14.1 to 14.9 minutes each with eight runs on the machine, and the whole `.ci/run` 165.4 CPU-minutes and 22.4 minutes of wall time. The 10-minute budget for one run and the 150 CPU-minutes of CI are still not met. What remains in each run is the VCO's events and the evaluation of 312 MOS devices at every iteration.
+  In the clean-clone `.ci/run` of commit 69aa9da, with all three adopted, the six whole runs took 14.1 to 14.9 minutes each with eight runs on the machine, and the whole `.ci/run` 165.4 CPU-minutes and 22.4 minutes of wall time. A second clean-clone run, of commit 0e76847 with the same figures, took 13.0 to 13.6 minutes a run and 151.6 CPU-minutes. The 10-minute budget for one run and the 150 CPU-minutes of CI are still not met. What remains in each run is the VCO's events and the evaluation of 312 MOS devices at every iteration.
 
 - **Collapsed step in trapezoidal integration at a crossing, not repaired yet.** The 0.6 V pause run at ff, 1.32 V, -20 C and VDDH 3.0 V stopped at 29.54 us, 2 us after the relock, on a VCO output edge next to a REF edge; the last points showed the alternating sign of trapezoidal ringing on HOLD and UP. The same deck in gear completed (hold 0.094%, relock 2.22 us) in 16.9 minutes. The six CI runs complete in trapezoidal integration.
 - **No operating point at ss_cold.** The full-supply operating point of the whole circuit, and of the VCO in the tune bench, did not converge. Supplies and the bench bias now ramp up from zero in 0.2 us, and the tune bench keeps the VCO unpowered through its DC sweeps.
