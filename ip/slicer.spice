@@ -15,28 +15,33 @@ XMclampn CLAMP CLAMP VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28
 XMclampp CLAMP CLAMP RAIL RAIL sg13_hv_pmos w=0.6u l=0.4u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 
 * INPUT COUPLING AND SELF-BIAS
-* Rbias*Cin (0.65 us) also sets the edge timing. Through the bias loop X
-* follows the carrier slightly, which advances the edges at small amplitude
-* by about as much as the gain stages delay them. A longer resistor makes
-* small-amplitude edges later. The gain stages are slowest at ss and 85 C
-* and fastest at ff and -20 C, so the length balances the delay shift down
-* to 0.137 V peak at those two crossings: 0.93 and 0.94 ns at 43 um, against
-* 1.14 and 0.64 ns at 50 um (slicer bench, reltol 1e-4).
-XCin IN X cap_cmim w=26u l=26u                                                        ; 1 pF, 20 times the X node load
-XRbias FB X VSS rhigh w=0.5u l=43u b=4                                                ; 0.65 MOhm
+* The replica output reaches X through a T network, so that X takes the DC
+* of FB and almost none of its 12 MHz square wave. With the resistor alone
+* that square wave rippled X by some tens of millivolts and advanced the
+* small-amplitude edges by an amount that followed the resistor and
+* capacitor corners. The timing balance is now set by the replica ratio.
+XCin IN X cap_cmim w=26u l=26u                                                        ; 1 pF, about 14 times the X node load
+XRbias1 FB FBMID VSS rhigh w=0.5u l=43u b=4                                           ; 0.65 MOhm
+XCbias FBMID VSS cap_cmim w=6u l=6u                                                   ; 55 fF, a 9 MHz pole, 60 to 73 deg margin left
+XRbias2 FBMID X VSS rhigh w=0.5u l=43u b=4                                            ; 0.65 MOhm
 Cwx X VSS 2f                                                                          ; wire estimate
+Cwmid FBMID VSS 1f                                                                    ; wire estimate
 
-* BIAS REPLICA
-* Half-size copy of the first stage that drives Rbias, because the resistor
-* puts some 12 fF on the node that drives it.
-XMnf FB X VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpf FB X RAIL RAIL sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* FIRST STAGE
-* PMOS twice the NMOS width for equal gate-source drops at 2 uA, so that
-* the trip point sits near RAIL/2 and the output stays symmetric.
-XMn1 Y1 X VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMp1 Y1 X RAIL RAIL sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* BIAS REPLICA AND FIRST STAGE
+* Both are drawn from the same unit devices, interleaved in common centroid
+* (NMOS ABBA in two fingers each, PMOS ABA). The replica carries two PMOS
+* units against one in the first stage, so without carrier X sits some
+* 30 mV above the first-stage trip point (tt). This advances the rising
+* edges at small amplitude by about as much as the gain stages delay them,
+* and it needs no passive to hold it. The units are as large as the 1 ns
+* delay-shift rows need over mismatch, with the area in NMOS length because
+* NMOS mismatch dominates and length, unlike width, adds no drain load on
+* Y1.
+XMnf FB X VSS VSS sg13_hv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u          ; NMOS unit, 6 um2 for matching
+XMpf1 FB X RAIL RAIL sg13_hv_pmos w=4u l=0.8u as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; PMOS unit, wide for the trip point
+XMpf2 FB X RAIL RAIL sg13_hv_pmos w=4u l=0.8u as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; second unit sets the offset
+XMn1 Y1 X VSS VSS sg13_hv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u          ; same unit as XMnf
+XMp1 Y1 X RAIL RAIL sg13_hv_pmos w=4u l=0.8u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; same unit as XMpf1
 Cwy1 Y1 VSS 1f                                                                        ; wire estimate
 
 * SECOND STAGE

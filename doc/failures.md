@@ -23,9 +23,15 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Delay shift 1.12 ns at ss, 1.08 V, 85 C.** With the bias resistor at 50 um the REF delay at 0.137 V peak trailed that at 1.5 V by 1.14 ns at the crossing ss, 85 C (limit 1 ns) and by 0.64 ns at ff, -20 C, because the gain stages slow with temperature and the slow process while the bias loop's advance at small amplitude does not. The slicer bench first judged it at reltol 1e-3, where the figure moved by up to 0.4 ns with the maximum step (1.106 ns at ss, 85 C in the crossings, 1.162 ns after the level-shifter capacitors); at 1e-4 and 1e-5 it settled at 1.12 to 1.14 ns, so the miss was the circuit's. Shortening the resistor advances small-amplitude edges at every corner: 35 um gave 0.61 ns at ss, 85 C but 1.37 ns at ff, -20 C, and 25 um overshot further. At 43 um the two crossings balance at 0.93 and 0.94 ns and the CI corners read 0.03 ns or less; the bench now runs at reltol 1e-4.
 
-- **Delay shift over mismatch, not yet repaired.** The half-size bias replica and the first stage are separate small hv devices, and their trip-point offset moves the small-amplitude edges by about 1 ns per 10 mV. On a short delay deck started from the operating point (tt, seeds 1 to 10) the shift to 0.137 V peak reached 2.0 ns, four of ten over 1 ns, with a sigma of 0.85 ns for the 0.137 V delay. Two repairs were tried on that deck and not kept:
+- **Delay shift over mismatch.** The half-size bias replica and the first stage are separate small hv devices, and their trip-point offset moves the small-amplitude edges by about 1 ns per 10 mV. On a short delay deck started from the operating point (tt, seeds 1 to 10) the shift to 0.137 V peak reached 2.0 ns, four of ten over 1 ns, with a sigma of 0.85 ns for the 0.137 V delay. The repairs below were tried on that deck, now the slicer_delay bench, on the schematic. The first two come from before the kept repair.
   - Replica and first stage at four times the area (W and L doubled, and W quadrupled with L doubled): the sigma fell to 0.32 to 0.34 ns, but the larger first stage delayed the small-amplitude edges, and the nominal shift to 0.137 V peak rose to 1.6 to 2.3 ns.
   - The first stage self-biased through Rbias, with no replica: the sigma of the signed shift fell from 0.80 to 0.08 to 0.10 ns, but the balance between the stage delay and the bias loop's advance then rests steeply on the resistor. At tt the mean shift to 0.137 V peak was +1.09 ns at 43 um, +0.24 at 34 um, -0.25 at 30 um and -2.01 at 20 um. At 34 um it was +0.70 ns at ss_cold and -0.66 ns at ff_hot, and the loop-gain measurement of the slicer bench found no unity crossing at ff_hot. A wider first stage narrows the spread over the corners, and a shorter resistor lowers the shift: with the first stage at 6/0.45 and 12/0.4 um and the resistor at 30 um, the nominal shift to 0.137 V peak was +0.09 ns at tt, +0.40 ns at ss_cold and +0.09 ns at ff_hot. At the crossings it was +1.13 ns at ss, 1.08 V, 85 C and -1.03 ns at ff, 1.32 V, -20 C, against 0.93 and 0.94 ns for the landed slicer, so the balance then follows temperature and the repair is not kept.
+  - A replica identical to the first stage, both at four times the length (1/1.8 and 2/1.6 um), with the resistor alone: the long devices drew 0.71 uA each against 2.18 uA in the landed first stage, the delay at 1.5 V peak rose from 0.85 to 2.3 ns and the shift to 0.137 V peak to +2.62 ns at tt, and X had not settled within the start-up window.
+  - A replica identical to the landed first stage (1/0.45 and 2/0.4 um), with the resistor alone: the nominal shift to 0.137 V peak ran from -0.59 ns at ss, 1.08 V, -20 C with fast passives to +1.43 ns at ff, 1.32 V, 85 C with slow passives. The landed half-size replica had held X about 5 mV above the first-stage trip point, an offset that came from its narrower devices, and that offset had been part of the timing balance.
+  - The replica output fed to X through a T network (two 43 um resistors with 150 fF between them), and a replica with two PMOS units against one in the first stage at the landed unit sizes: over the five corners tried the nominal shift to 0.137 V peak stayed within -0.59 to -0.09 ns, against a 2.2 ns spread with the resistor alone. With the resistor alone the replica's square wave rippled X, and the advance that the ripple gave followed the passive corners. The sigma over seeds 1 to 9 at tt was still 0.49 ns.
+  - NMOS units of 2/1 um and PMOS units of 2/0.8 um, three PMOS units in the replica against two in the first stage: too little advance, +0.96 ns at tt and +1.35 ns at ff_hot.
+  - NMOS units of 2/2 um and PMOS units of 4/0.8 um, two PMOS units against one, and 55 fF in the T network: over 40 samples the largest shift to 0.137 V peak was 0.845 ns at ss_cold, too close to the 1 ns row to keep.
+  The kept repair has NMOS units of 3/2 um and PMOS units of 4/0.8 um, two PMOS units in the replica against one, and 55 fF in the T network. Over 40 samples the largest shift is 0.48, 0.54 and 0.66 ns to 0.2 V peak and 0.54, 0.80 and 0.56 ns to 0.137 V peak at tt, ss_cold and ff_hot, with a sigma of 0.24 ns at 0.137 V. The nominal crossings read -0.16 to +0.29 ns at 0.137 V and +0.07 to +0.35 ns at 0.2 V. The REF delay at 1.5 V peak is now about 2.0 ns instead of 0.85 ns, and start-up at ff with slow passives takes 1.41 to 1.63 us against 0.83 to 0.93 us before (slicer bench, schematic).
 
 ## Envelope detector
 
