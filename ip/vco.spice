@@ -5,13 +5,17 @@ XMPB IB IB VDD VDD sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u  ; 
 XMPR G2 IB VDD VDD sg13_lv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; 1.5 uA into the replica stack
 XMPN NB IB VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.7u pd=8.7u  ; 2 uA into the NMOS bias diode
 XMNB NB NB VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.7u pd=8.7u  ; NMOS bias diode
-XMNF PD NB VSS VSS sg13_lv_nmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; 1.25 uA floor, keeps f(0) above 3 MHz at ff_hot
+XMNF PD NB VSS VSS sg13_lv_nmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; 0.75 uA floor, keeps f(0) above 3 MHz at every corner
 XMNT TAIL NB VSS VSS sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.7u pd=40.7u  ; comparator tail, about 20 uA for a short delay on the slow ramp
 
 * REPLICA VGS
 * The stack puts 2 Vgs on G2, so M2 drives one Vgs across R2 and adds Vgs/R2
-* to the input current. The threshold of M1 then cancels to first order. R2 is
-* 1.4 times R1 because body effect scales the threshold term of M1 by 1/n.
+* to the input current, which cancels the threshold of M1 to first order.
+* R2 is 1.06 times R1, shorter than the 1.4 that the body effect of M1 asks
+* for, so the replica adds more current than the threshold takes away. That
+* current falls with temperature and offsets the rise of M1's current near
+* 0.30 V, where M1 is in weak inversion, which holds the low end at 85 C with
+* fast passives inside the tuning window.
 XM4A N4 N4 VSS VSS sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.7u pd=32.7u  ; replica of M1
 XM4B N4 N4 VSS VSS sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.7u pd=32.7u
 XM3A G2 G2 N4 VSS sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.7u pd=32.7u  ; level shift, matches M2
@@ -19,14 +23,14 @@ XM3B G2 G2 N4 VSS sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.7u pd=32.7u
 XM2A PD G2 S2 VSS sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.7u pd=32.7u  ; replica follower
 XM2B PD G2 S2 VSS sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.7u pd=32.7u
 * Each half is drawn as four straight segments that interleave with those of R1.
-XR2A1 S2 R2A1 VSS rppd w=0.5u l=29.5u  ; 1.4 R1, the body-effect slope factor of M1
-XR2A2 R2A1 R2A2 VSS rppd w=0.5u l=29.5u
-XR2A3 R2A2 R2A3 VSS rppd w=0.5u l=29.5u
-XR2A4 R2A3 R2M VSS rppd w=0.5u l=29.5u
-XR2B1 R2M R2B1 VSS rppd w=0.5u l=29.5u
-XR2B2 R2B1 R2B2 VSS rppd w=0.5u l=29.5u
-XR2B3 R2B2 R2B3 VSS rppd w=0.5u l=29.5u
-XR2B4 R2B3 VSS VSS rppd w=0.5u l=29.5u
+XR2A1 S2 R2A1 VSS rppd w=0.5u l=22u  ; 1.06 R1
+XR2A2 R2A1 R2A2 VSS rppd w=0.5u l=22u
+XR2A3 R2A2 R2A3 VSS rppd w=0.5u l=22u
+XR2A4 R2A3 R2M VSS rppd w=0.5u l=22u
+XR2B1 R2M R2B1 VSS rppd w=0.5u l=22u
+XR2B2 R2B1 R2B2 VSS rppd w=0.5u l=22u
+XR2B3 R2B2 R2B3 VSS rppd w=0.5u l=22u
+XR2B4 R2B3 VSS VSS rppd w=0.5u l=22u
 
 * VOLTAGE TO CURRENT
 * M1 is wide and long for a low Vgs in weak inversion, yet small enough in
@@ -34,12 +38,12 @@ XR2B4 R2B3 VSS VSS rppd w=0.5u l=29.5u
 XM1A PD CTRL S1 VSS sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.7u pd=32.7u  ; input
 XM1B PD CTRL S1 VSS sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.7u pd=32.7u
 * Each half is drawn as three straight segments between those of R2.
-XR1A1 S1 R1A1 VSS rppd w=0.5u l=28u  ; degeneration, sets Kvco
-XR1A2 R1A1 R1A2 VSS rppd w=0.5u l=28u
-XR1A3 R1A2 R1M VSS rppd w=0.5u l=28u
-XR1B1 R1M R1B1 VSS rppd w=0.5u l=28u
-XR1B2 R1B1 R1B2 VSS rppd w=0.5u l=28u
-XR1B3 R1B2 VSS VSS rppd w=0.5u l=28u
+XR1A1 S1 R1A1 VSS rppd w=0.5u l=27.75u  ; degeneration, sets Kvco
+XR1A2 R1A1 R1A2 VSS rppd w=0.5u l=27.75u
+XR1A3 R1A2 R1M VSS rppd w=0.5u l=27.75u
+XR1B1 R1M R1B1 VSS rppd w=0.5u l=27.75u
+XR1B2 R1B1 R1B2 VSS rppd w=0.5u l=27.75u
+XR1B3 R1B2 VSS VSS rppd w=0.5u l=27.75u
 
 * MIRROR AND TRIM
 XMD1 PD PD VDD VDD sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u  ; input diode, 4 units

@@ -297,8 +297,8 @@ ALIGN_BIAS = 1.0
 # R1 and R2 segments interleave, mirrored about the centre; the divider units follow
 r1 = ["S1", "R1A1", "R1A2", "R1M", "R1B1", "R1B2", "VSS"]
 r2 = ["S2", "R2A1", "R2A2", "R2A3", "R2M", "R2B1", "R2B2", "R2B3", "VSS"]
-r1_segments = [Resistor(f"R1_{k}", "rppd", r1[k], r1[k + 1], 28) for k in range(6)]
-r2_segments = [Resistor(f"R2_{k}", "rppd", r2[k], r2[k + 1], 29.5) for k in range(8)]
+r1_segments = [Resistor(f"R1_{k}", "rppd", r1[k], r1[k + 1], 27.75) for k in range(6)]
+r2_segments = [Resistor(f"R2_{k}", "rppd", r2[k], r2[k + 1], 22) for k in range(8)]
 interleave = [2, 1, 2, 1, 2, 1, 2, 2, 1, 2, 1, 2, 1, 2]
 segments = {1: iter(r1_segments), 2: iter(r2_segments)}
 divider_nets = ["VDD", "RT1", "RT2", "RT3", "RT4", "VREF", "RB1", "RB2", "RB3", "VSS"]
@@ -313,7 +313,7 @@ analog_nmos = [ptap(16), nmos_dummy(16, 1),
                n("M2B", "PD", "G2", "S2", 16, 1), n("M1B", "PD", "CTRL", "S1", 16, 1),
                nmos_dummy(16, 1), ptap(16), Gap(ALIGN_BIAS),
                n("MNT", "TAIL", "NB", "VSS", 20, 2), ptap(16), n("MTS", "TS", "NB", "VSS", 8, 2),
-               n("MNB", "NB", "NB", "VSS", 4, 2), n("MNF", "PD", "NB", "VSS", 2.5, 2), ptap(16)]
+               n("MNB", "NB", "NB", "VSS", 4, 2), n("MNF", "PD", "NB", "VSS", 1.5, 2), ptap(16)]
 
 # trim inverters, ramp capacitor and reset switch, comparator pair, pulse timer, flop
 logic_nmos = [ptap(),

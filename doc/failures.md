@@ -54,7 +54,11 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Reset pulse 0.9 ns longer with the flop on the reset drive.** Clocking the toggle flop from RST and RSTB, without its local clock pair, put four more gates on RSTB, whose driver was sized for the RST inverter and CH alone. The time from the ramp crossing to the fall of RST grew from 4.9 to 5.8 ns at tt, the reset share of the ramp period from 11.4% to 14.2%, and f(0.75 V) at ss_cold and -20 C fell from 13.84 to 13.44 MHz against at least 13.4 MHz (vco bench, extracted). The RSTB driver is now twice as wide (1 and 0.6 um), which alone gave 13.5% and 13.62 MHz, and the timer capacitor CT is 2.1 um square instead of 2.5 um, which brings the reset share to 11.9% at tt and f(0.75 V) to 13.81 MHz (vco bench, extracted).
 
 - **No full-supply operating point at ss, 85 C, not repaired yet.** At the crossings of commit 21d7ccc the vco_start bench's instance without an initial condition found no operating point at ss, 1.08 V, 85 C with either passive corner, so the run gave no figure. On commit 7d749a1, before the toggle flop was clocked from RST and RSTB, the same crossing started in 0.83 us.
-- **Tuning window off at the passive crossings, not repaired yet.** The frequency goes as 1/(R1 C), and the fast passives are about 0.82 of the slow ones, so the window moves with the passive corner against the transistors. At ss MOS with fast passives and 85 C, 24 of 40 tune samples tuned below 10.8 MHz; at ff, 1.08 V, 85 C with fast passives f(0.33 V) was 12.57 MHz; at ff MOS with slow passives f(0.75 V) was 13.31 MHz.
+- **Tuning window off at the passive crossings.** The frequency goes as 1/(R1 C), and the fast passives are about 0.82 of the slow ones, so the window moves with the passive corner against the transistors. At ss MOS with fast passives and 85 C, 24 of 40 tune samples tuned below 10.8 MHz (worst 11.04 MHz); at ff, 1.08 V, 85 C with fast passives f(0.33 V) was 12.57 MHz; at ff MOS with slow passives f(0.75 V) was 13.31 MHz. The low end also rose 6% from -20 to 85 C, against 1.5% for the high end, because M1 is near weak inversion at 0.30 V. The budgets that bind are f(0.30 V) at ss with fast passives and 85 C (tune bench, over samples), f(0.75 V) at ss_cold at either temperature (at least 13.4 MHz) and Kvco at ff, 1.08 V, 85 C (at most 20 MHz/V). The attempts below ran on a short transfer deck with the extracted VCO and an ideal 5 uA IB, not kept in the project:
+  - The floor current alone cut by 0.37 uA moves both ends together, so the margin that the low end gains the high end at ss_cold loses.
+  - R2 at 0.8 times its length with the floor at 1.8 um: the larger replica current falls with temperature and took the low end at ss with fast passives and 85 C from 10.61 to 10.27 MHz, but the high end at ss_cold and 85 C then fell to 13.70 MHz and the tune figure at the crossing still had no margin for the sample spread.
+  - R2 at 22 um segments, the floor at 1.4 um and R1 at 27.5 um segments (1.8% shorter, for more gain): the crossing's worst tune sample came to 10.50 MHz, but Kvco at ff, 1.08 V, 85 C rose from 19.14 to 19.88 MHz/V (vco bench), too close to 20.
+  - Kept: R2 at 22 um segments (1.06 R1), R1 at 27.75 um segments and the floor device at 1.5 um (0.75 uA). Over 40 tune samples the worst low end at ss with fast passives is 10.49 MHz at 85 C and 10.41 MHz at -20 C, and the worst high end at ss_cold 13.87 MHz at -20 C and 13.81 MHz at 85 C, all 40 in the window at each. The vco bench gives f(0.75 V) 13.62 MHz at ss_cold and 85 C and Kvco 19.67 MHz/V at ff, 1.08 V, 85 C (extracted VCO, redrawn, DRC and LVS clean).
 
 ## Whole circuit
 
