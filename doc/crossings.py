@@ -19,12 +19,13 @@ CONFIG = "signoff/crossings/gavel_hold.toml"
 OUT = "build/crossings"
 PAGE = "doc/crossings.md"
 
-VDDH_BENCHES = ["slicer", "envelope", "envelope_pause", "envelope_start", "tune"]
+VDDH_BENCHES = ["slicer", "slicer_delay", "envelope", "envelope_pause", "envelope_start", "tune"]
 VDD_BENCHES = ["pfd", "vco", "vco_start"]  # their decks do not use VDDH
 BLOCK_BENCHES = VDDH_BENCHES + VDD_BENCHES
 
 # Each crossing: key, title, corner, and its columns as (label, --at options,
-# benches, sampled). A sampled column runs the configured mismatch samples.
+# benches, sampled, and a seed if any). A sampled column runs the configured
+# mismatch samples, of another draw where a seed is given.
 CROSSINGS = [
     ("ss_85", "ss, 1.08 V, 85 C", "ss_cold", [
         ("VDDH 3.0 V", ["temp=85", "vddh=3.0"], VDDH_BENCHES + ["pause"], False),
@@ -47,6 +48,8 @@ CROSSINGS = [
     ("ff_wcs", "ff MOS with slow passives, 1.32 V, VDDH 3.6 V", "ff_wcs", [
         ("-20 C", ["temp=-20"], BLOCK_BENCHES, False),
         ("85 C", ["temp=85"], BLOCK_BENCHES, False)]),
+    ("slicer_worst", "ff_hot, 0.6 V peak, with the slicer's worst mismatch sample", "ff_hot", [
+        ("seed 4, 2 samples", [], ["pause"], True, 4)]),
     ("droop", "VDD falling by 1% through the pause, 0.6 V peak", None, [
         ("tt", ["droop=0.01"], ["pause"], False),
         ("ff_hot", ["droop=0.01"], ["pause"], False)]),
@@ -56,9 +59,10 @@ CROSSINGS = [
 def runs():
     """(name, crossing, column, benches, corner, --at options, sampled) of every run."""
     for key, _, corner, columns in CROSSINGS:
-        for index, (label, at, benches, sampled) in enumerate(columns):
+        for index, (label, at, benches, sampled, *seed) in enumerate(columns):
             where = corner or label
             options = [item for value in at for item in ("--at", value)]
+            options += [item for value in seed for item in ("--seed", str(value))]
             block = [b for b in benches if b != "pause"]
             if block:
                 yield f"{key}_{index}", key, label, block, where, options, sampled
