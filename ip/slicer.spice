@@ -20,10 +20,13 @@ XMclampp CLAMP CLAMP RAIL RAIL sg13_hv_pmos w=0.6u l=0.4u as=0.2p ad=0.2p ps=1.8
 * that square wave rippled X by some tens of millivolts and advanced the
 * small-amplitude edges by an amount that followed the resistor and
 * capacitor corners. The timing balance is now set by the replica ratio.
+* The loop's time constant, the two resistors times Cin (about 0.8 us), is
+* kept short because X must follow the falling carrier in a pause. At 1.3 us
+* it lagged enough to widen the UP pulses before HOLD past 1 ns at ss_cold.
 XCin IN X cap_cmim w=26u l=26u                                                        ; 1 pF, about 14 times the X node load
-XRbias1 FB FBMID VSS rhigh w=0.5u l=43u b=4                                           ; 0.65 MOhm
-XCbias FBMID VSS cap_cmim w=6u l=6u                                                   ; 55 fF, a 9 MHz pole, 60 to 73 deg margin left
-XRbias2 FBMID X VSS rhigh w=0.5u l=43u b=4                                            ; 0.65 MOhm
+XRbias1 FB FBMID VSS rhigh w=0.5u l=21.5u b=4                                         ; 0.33 MOhm
+XCbias FBMID VSS cap_cmim w=8.5u l=8.5u                                               ; 110 fF, an 8 MHz pole, 61 to 76 deg margin left
+XRbias2 FBMID X VSS rhigh w=0.5u l=30u b=4                                            ; 0.46 MOhm
 Cwx X VSS 2f                                                                          ; wire estimate
 Cwmid FBMID VSS 1f                                                                    ; wire estimate
 

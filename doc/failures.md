@@ -33,6 +33,8 @@ Each entry is a failure met while building the first cut, with its cause and the
   - NMOS units of 2/2 um and PMOS units of 4/0.8 um, two PMOS units against one, and 55 fF in the T network: over 40 samples the largest shift to 0.137 V peak was 0.845 ns at ss_cold, too close to the 1 ns row to keep.
   The kept repair has NMOS units of 3/2 um and PMOS units of 4/0.8 um, two PMOS units in the replica against one, and 55 fF in the T network. Over 40 samples the largest shift is 0.48, 0.54 and 0.66 ns to 0.2 V peak and 0.54, 0.80 and 0.56 ns to 0.137 V peak at tt, ss_cold and ff_hot, with a sigma of 0.24 ns at 0.137 V. The nominal crossings read -0.16 to +0.29 ns at 0.137 V and +0.07 to +0.35 ns at 0.2 V. The REF delay at 1.5 V peak is now about 2.0 ns instead of 0.85 ns, and start-up at ff with slow passives takes 1.41 to 1.63 us against 0.83 to 0.93 us before (slicer bench, schematic).
 
+- **UP pulses before HOLD past 1 ns with the matched replica.** With both T-network resistors at 0.65 MOhm the bias loop's time constant was about 1.3 us, twice that of the slicer before, and X lagged the falling carrier in a pause. On a deck that lets a 1.5 V carrier ring down with the tank's 0.8 us time constant, REF came 1.40 ns early at 0.25 V peak at ss_cold against 1.11 ns for the old slicer, and in the ss_cold 1.5 V pause run the widest pulse in the 0.3 us before HOLD was 1.011 ns against the 1 ns budget, with hold at 0.31% (pause bench, VCO extracted). The resistors are now 0.33 and 0.46 MOhm with 110 fF between them, which gives 0.98 ns early at 0.25 V, a widest pulse of 0.91 ns and hold at 0.18% in the same run. Equal resistors of 0.33 MOhm gave 0.85 ns early but a nominal shift to 0.137 V peak of 0.54 ns at ff_hot, and a 0.11 MOhm resistor into a 320 fF capacitor left 42 deg of loop margin at ss_cold. Over 40 samples the kept network's largest shift is 0.54, 0.43 and 0.43 ns to 0.2 V peak and 0.55, 0.58 and 0.84 ns to 0.137 V peak at tt, ss_cold and ff_hot (slicer_delay bench, schematic).
+
 ## Envelope detector
 
 - **HOLD too late from 1.5 V.** The peak node fell at 0.44 V/us instead of 1.1 V/us because the filter capacitor shared the bleed, so HOLD came at 0.1 V peak. The filter capacitor is now small, behind a 700 kOhm rhigh, and the bleed is six units.
