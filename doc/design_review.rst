@@ -227,9 +227,8 @@ Review of the corners and the drawn core
 The landed design, with the pump and VCO drawn and extracted, was read as
 netlists, benches, measurement code and sign-off configuration, and short
 decks were run on its extracted VCO and on the slicer. The crossings of
-F10 are run, and they show the VCO window, the slicer shift and the
-envelope release off at some of them; the repairs of F10 and F11 are not
-made yet.
+F10 are run. The VCO window and the slicer are repaired, and the envelope
+release at ss, 1.08 V, 85 C over mismatch is still off (F13).
 
 .. list-table::
    :header-rows: 1
@@ -257,17 +256,31 @@ made yet.
      - serious
      - ``make crossings`` runs fast and hot at low supply and each process
        against the other passive corner at both temperature ends, the tune
-       bench with 40 samples at slow MOS with fast passives. The VCO window
-       is not mended yet.
-     - doc/crossings.md (commit 21d7ccc): 24 of 40 tune samples in range at
-       slow MOS, fast passives, 85 C, and f(0.33 V) 12.57 MHz at ff,
-       1.08 V, 85 C. Open on the pending list (``crossing_vco_window``).
+       bench with 40 samples at slow MOS with fast passives. The VCO's
+       replica resistor R2 is now 1.06 times R1, so the replica current,
+       which falls with temperature, offsets the rise of the input device's
+       current near 0.30 V at 85 C. The floor is 0.75 uA and R1 0.9%
+       shorter. The VCO is redrawn, DRC and LVS clean.
+     - Tune bench, 40 samples, slow MOS with fast passives: 40 of 40 at -20
+       and at 85 C, worst low end 10.41 and 10.49 MHz. CI tuning rows at
+       ss_cold: worst high end 13.87 and 13.81 MHz. Kvco at ff, 1.08 V,
+       85 C 19.67 MHz/V (vco bench), and the loop filter's hand analysis
+       gives at least 49.9 deg at every corner and crossing.
+       doc/crossings.md has every figure.
    * - F11
      - The slicer's delay-shift rows were judged without mismatch.
      - serious
-     - Not repaired. A larger replica and first stage, and a self-biased
-       first stage, are recorded in the design failures.
-     - Open on the pending list (``crossing_slicer_shift``).
+     - The bias replica and the first stage are built from the same 3/2 um
+       NMOS and 4/0.8 um PMOS units, with two PMOS units in the replica
+       against one, and the replica reaches the input node through a T
+       network (0.33 and 0.46 MOhm with 110 fF), so that the timing balance
+       rests on a device ratio rather than on the passives, and the bias
+       still follows a carrier falling into a pause.
+     - ``slicer_delay`` bench rows ``slicer_delay_shift`` and
+       ``slicer_delay_shift_low`` over 40 samples at tt, ss_cold and
+       ff_hot in CI. doc/crossings.md gives the nominal shift at every
+       crossing and one ff_hot pause draw that holds the worst of 40
+       slicer samples.
    * - F12
      - Hold had no supply budget. The VCO threshold follows VDD, so a
        supply droop in a pause moves the held frequency.
