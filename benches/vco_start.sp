@@ -1,5 +1,10 @@
 vco start-up from a slow supply ramp and from the full-supply operating point
 
+* The extracted VCO's full-supply operating point converges only with a
+* shunt of 10 GOhm on every node instead of the usual 1 TOhm. It draws
+* 0.1 nA per volt, against microamperes in every VCO branch.
+.option rshunt=1e10
+
 * RAMPED INSTANCE
 * Supply and bias rise together over 20 us, so the VCO passes slowly
 * through every supply at which its balance point could hold.

@@ -6,11 +6,9 @@ The CI corners pair the slow process and slow passives with the cold end, and th
 
 | Row | VDDH 3.0 V | VDDH 3.6 V | VDDH not used | 40 samples, VDDH 3.0 V | Limit |
 |---|---|---|---|---|---|
-| slicer_stability | 105.798 deg, met | 105.793 deg, met |  |  | at least 45 |
-| slicer_startup | 0.55275 us, met | 0.68425 us, met |  |  | at most 2 |
-| slicer_delay_shift | 0.711 ns, met | 0.71 ns, met |  |  | at most 1 |
-| slicer_delay_shift_low | 0.941 ns, met | 0.93 ns, met |  |  | at most 1 |
-| slicer_vddh_current | 6.00475 uA, met | 6.01379 uA, met |  |  | at most 8 |
+| slicer_stability | 68.1647 deg, met | 68.1498 deg, met |  |  | at least 45 |
+| slicer_startup | 0.40725 us, met | 0.58875 us, met |  |  | at most 2 |
+| slicer_vddh_current | 6.0056 uA, met | 6.01439 uA, met |  |  | at most 8 |
 | envelope_ripple | 11.5851 mV, met | 11.6231 mV, met |  | 11.5851 mV, met | at most 40 |
 | envelope_delay | 0.249942 us, met | 0.247497 us, met |  |  | at most 0.3 |
 | envelope_transitions | 1, met | 1, met |  | 1, met | at least 1 |
@@ -20,39 +18,46 @@ The CI corners pair the slow process and slow passives with the cold end, and th
 | envelope_start_lag | 0.259269 us, met | 0.258266 us, met |  |  | at most 0.3 |
 | envelope_start_hold | 0 ns, met | 0 ns, met |  |  | at most 0 |
 | pump_current | 4.57912 uA, met | 4.57912 uA, met |  |  | at least 3.75, at most 6.25 |
-| pump_mismatch | 0.025038 %, met | 0.0250384 %, met |  |  | at most 5 |
+| pump_mismatch | 0.0250377 %, met | 0.0250378 %, met |  |  | at most 5 |
 | pump_compliance_low | 0.14 V, met | 0.14 V, met |  |  | at most 0.3 |
 | pump_compliance_high | 0.14 V, met | 0.14 V, met |  |  | at least 0 |
 | pump_leakage | 0.0132263 nA, met | 0.0132263 nA, met |  |  | at most 0.2 |
-| vctrl_leakage | 0.0474186 nA, met | 0.0348403 nA, met |  |  | at most 0.25 |
+| vctrl_leakage | 0.049677 nA, met | 0.0545091 nA, met |  |  | at most 0.25 |
+| slicer_delay_shift | 0.371 ns (nominal run, no samples), met | 0.355 ns (nominal run, no samples), met |  |  | at most 1 |
+| slicer_delay_shift_low | 0.141 ns (nominal run, no samples), met | 0.117 ns (nominal run, no samples), met |  |  | at most 1 |
 | envelope_assert | 0.28193 V (nominal run, no samples), met | 0.27783 V (nominal run, no samples), met |  | 0.290395 V, met | at least 0.2, at most 0.32 |
 | envelope_release | 0.4935 V (nominal run, no samples), met | 0.4935 V (nominal run, no samples), met |  | 0.505991 V, missed | at least 0.42, at most 0.5 |
 | tuning_yield | 1 (nominal run, no samples), met | 1 (nominal run, no samples), met |  |  | at least 0.975 |
 | function_tt | 1, met | 1, met |  |  | at least 1 |
 | function | 1, met | 1, met |  |  | at least 1 |
-| lock_time | 6.1681 us, met | 6.1681 us, met |  |  | at most 10 |
-| duty | 49.7527 %, met | 49.7527 %, met |  |  | at least 45, at most 55 |
-| power | 94.3974 uW, met | 99.824 uW, met |  |  | at most 400 |
-| gate_lead | 3274.601 ns, met | 3268.254 ns, met |  |  | at least 0 |
-| enter_pulse | 0.8556 ns, met | 0.8529 ns, met |  |  | at most 5 |
-| leave_pulse_error | 0.0627 ns, met | 0.0597 ns, met |  |  | at most 5 |
-| hold_10us | 0.0758 %, met | 0.081 %, met |  |  | at most 1 |
-| hold_10us_tight | 0.0758 %, met | 0.081 %, met |  |  | at most 0.5 |
-| relock | 2.3851 us, met | 2.3851 us, met |  |  | at most 3 |
-| pre_hold_pulse | 0.8518 ns, met | 0.8421 ns, met |  |  | at most 1 |
+| lock_time | 6.4193 us, met | 6.9195 us, met |  |  | at most 10 |
+| duty | 49.7456 %, met | 49.7403 %, met |  |  | at least 45, at most 55 |
+| power | 94.4116 uW, met | 99.8378 uW, met |  |  | at most 400 |
+| gate_lead | 1192.237 ns, met | 1185.882 ns, met |  |  | at least 0 |
+| enter_pulse | 0.8932 ns, met | 0.8905 ns, met |  |  | at most 5 |
+| leave_pulse_error | 0.0639 ns, met | 0.0653 ns, met |  |  | at most 5 |
+| hold_10us | 0.1886 %, met | 0.1897 %, met |  |  | at most 1 |
+| hold_10us_tight | 0.1886 %, met | 0.1897 %, met |  |  | at most 0.5 |
+| relock | 2.4698 us, met | 2.4698 us, met |  |  | at most 3 |
+| pre_hold_pulse | 0.8932 ns, met | 0.8905 ns, met |  |  | at most 1 |
+| slicer_sample_gate_lead | 1192.2 ns (nominal run, no samples), met | 1185.9 ns (nominal run, no samples), met |  |  | at least 0 |
+| slicer_sample_enter_pulse | 0.8932 ns (nominal run, no samples), met | 0.8905 ns (nominal run, no samples), met |  |  | at most 5 |
+| slicer_sample_leave_error | 0.0639 ns (nominal run, no samples), met | 0.0653 ns (nominal run, no samples), met |  |  | at most 5 |
+| slicer_sample_hold | 0.1886 % (nominal run, no samples), met | 0.1897 % (nominal run, no samples), met |  |  | at most 1 |
+| slicer_sample_relock | 2.4698 us (nominal run, no samples), met | 2.4698 us (nominal run, no samples), met |  |  | at most 3 |
 | vco_start_ramp |  |  | 1 of 1 runs gave no value: at ss_cold temp=85.0, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/ss_85_2/spec/vco_start/ss_cold_temp_85.0/run.log, not measured |  |  |
 | vco_start_op |  |  | 1 of 1 runs gave no value: at ss_cold temp=85.0, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/ss_85_2/spec/vco_start/ss_cold_temp_85.0/run.log, not measured |  |  |
 | vco_start_time |  |  | 1 of 1 runs gave no value: at ss_cold temp=85.0, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/ss_85_2/spec/vco_start/ss_cold_temp_85.0/run.log, not measured |  |  |
 | pfd_leave_error |  |  | 0.0410484 ns, met |  | at most 0.5 |
 | pfd_reset_pulse |  |  | 0.80044 ns, met |  | at least 0.2, at most 1 |
 | pfd_hold_off |  |  | 0.8674 ns, met |  | at most 2 |
-| vco_low_end |  |  | 8.61561 MHz, met |  | at most 10.6 |
-| vco_high_end |  |  | 14.0163 MHz, met |  | at least 13.4 |
-| vco_kvco_min |  |  | 12.2086 MHz/V, met |  | at least 12 |
-| vco_kvco_max |  |  | 13.1205 MHz/V, met |  | at most 20 |
-| vco_free_run |  |  | 5.35078 MHz, met |  | at least 3, at most 8 |
-| vco_current |  |  | 44.2922 uA, met |  | at most 60 |
-| vco_duty |  |  | 49.7409 %, met |  | at least 45, at most 55 |
+| vco_low_end |  |  | 8.09254 MHz, met |  | at most 10.6 |
+| vco_high_end |  |  | 13.6196 MHz, met |  | at least 13.4 |
+| vco_kvco_min |  |  | 12.4753 MHz/V, met |  | at least 12 |
+| vco_kvco_max |  |  | 13.4449 MHz/V, met |  | at most 20 |
+| vco_free_run |  |  | 4.74198 MHz, met |  | at least 3, at most 8 |
+| vco_current |  |  | 43.5898 uA, met |  | at most 60 |
+| vco_duty |  |  | 49.7489 %, met |  | at least 45, at most 55 |
 
 Not met here: envelope_release, vco_start_ramp, vco_start_op, vco_start_time.
 
@@ -62,9 +67,9 @@ Runs that failed or printed no row:
 
 Runs:
 
-- `signoff sim signoff/crossings/gavel_hold.toml slicer envelope envelope_pause envelope_start tune --corner ss_cold --at temp=85 --at vddh=3.0 --samples 0 -j 1 --out build/crossings/ss_85_0`
+- `signoff sim signoff/crossings/gavel_hold.toml slicer slicer_delay envelope envelope_pause envelope_start tune --corner ss_cold --at temp=85 --at vddh=3.0 --samples 0 -j 1 --out build/crossings/ss_85_0`
 - `signoff sim signoff/crossings/gavel_hold.toml pause --corner ss_cold --at temp=85 --at vddh=3.0 --at amp=0.6 --samples 0 -j 1 --out build/crossings/ss_85_0_pause`
-- `signoff sim signoff/crossings/gavel_hold.toml slicer envelope envelope_pause envelope_start tune --corner ss_cold --at temp=85 --at vddh=3.6 --samples 0 -j 1 --out build/crossings/ss_85_1`
+- `signoff sim signoff/crossings/gavel_hold.toml slicer slicer_delay envelope envelope_pause envelope_start tune --corner ss_cold --at temp=85 --at vddh=3.6 --samples 0 -j 1 --out build/crossings/ss_85_1`
 - `signoff sim signoff/crossings/gavel_hold.toml pause --corner ss_cold --at temp=85 --at vddh=3.6 --at amp=0.6 --samples 0 -j 1 --out build/crossings/ss_85_1_pause`
 - `signoff sim signoff/crossings/gavel_hold.toml pfd vco vco_start --corner ss_cold --at temp=85 --samples 0 -j 1 --out build/crossings/ss_85_2`
 - `signoff sim signoff/crossings/gavel_hold.toml envelope --corner ss_cold --at temp=85 --at vddh=3.0 -j 1 --out build/crossings/ss_85_3`
@@ -73,11 +78,9 @@ Runs:
 
 | Row | VDDH 3.0 V | VDDH 3.6 V | VDDH not used | Limit |
 |---|---|---|---|---|
-| slicer_stability | 98.4241 deg, met | 98.425 deg, met |  | at least 45 |
-| slicer_startup | 0.21625 us, met | 0.29075 us, met |  | at most 2 |
-| slicer_delay_shift | 0.691 ns, met | 0.69 ns, met |  | at most 1 |
-| slicer_delay_shift_low | 0.941 ns, met | 0.93 ns, met |  | at most 1 |
-| slicer_vddh_current | 6.01011 uA, met | 6.01845 uA, met |  | at most 8 |
+| slicer_stability | 68.4942 deg, met | 68.4779 deg, met |  | at least 45 |
+| slicer_startup | 0.173616 us, met | 0.27225 us, met |  | at most 2 |
+| slicer_vddh_current | 6.00998 uA, met | 6.01836 uA, met |  | at most 8 |
 | envelope_ripple | 26.2062 mV, met | 26.2443 mV, met |  | at most 40 |
 | envelope_delay | 0.193295 us, met | 0.189125 us, met |  | at most 0.3 |
 | envelope_transitions | 1, met | 1, met |  | at least 1 |
@@ -90,48 +93,51 @@ Runs:
 | pump_mismatch | 0.228374 %, met | 0.228374 %, met |  | at most 5 |
 | pump_compliance_low | 0.1 V, met | 0.1 V, met |  | at most 0.3 |
 | pump_compliance_high | 0.17 V, met | 0.17 V, met |  | at least 0 |
-| pump_leakage | 0.0107349 nA, met | 0.0107349 nA, met |  | at most 0.2 |
-| vctrl_leakage | 0.202188 nA, met | 0.204492 nA, met |  | at most 0.25 |
+| pump_leakage | 0.0107335 nA, met | 0.0107335 nA, met |  | at most 0.2 |
+| vctrl_leakage | 0.194433 nA, met | 0.187957 nA, met |  | at most 0.25 |
+| slicer_delay_shift | 0.153 ns (nominal run, no samples), met | 0.144 ns (nominal run, no samples), met |  | at most 1 |
+| slicer_delay_shift_low | 0.125 ns (nominal run, no samples), met | 0.131 ns (nominal run, no samples), met |  | at most 1 |
 | envelope_assert | 0.25256 V (nominal run, no samples), met | 0.24857 V (nominal run, no samples), met |  | at least 0.2, at most 0.32 |
 | envelope_release | 0.42686 V (nominal run, no samples), met | 0.42686 V (nominal run, no samples), met |  | at least 0.42, at most 0.5 |
 | tuning_yield | 1 (nominal run, no samples), met | 1 (nominal run, no samples), met |  | at least 0.975 |
-| function_tt | time step collapsed at 29.54 us, not measured | 1, met |  | at least 1 |
-| function | time step collapsed at 29.54 us, not measured | 1, met |  | at least 1 |
-| lock_time | time step collapsed at 29.54 us, not measured | 4.0834 us, met |  | at most 10 |
-| duty | time step collapsed at 29.54 us, not measured | 49.8975 %, met |  | at least 45, at most 55 |
-| power | time step collapsed at 29.54 us, not measured | 133.546 uW, met |  | at most 400 |
-| gate_lead | time step collapsed at 29.54 us, not measured | 2565.573 ns, met |  | at least 0 |
-| enter_pulse | time step collapsed at 29.54 us, not measured | 0.7665 ns, met |  | at most 5 |
-| leave_pulse_error | time step collapsed at 29.54 us, not measured | 0.0313 ns, met |  | at most 5 |
-| hold_10us | time step collapsed at 29.54 us, not measured | 0.1265 %, met |  | at most 1 |
-| hold_10us_tight | time step collapsed at 29.54 us, not measured | 0.1265 %, met |  | at most 0.5 |
-| relock | time step collapsed at 29.54 us, not measured | 2.3009 us, met |  | at most 3 |
-| pre_hold_pulse | time step collapsed at 29.54 us, not measured | 0.7002 ns, met |  | at most 1 |
+| function_tt | 1, met | 1, met |  | at least 1 |
+| function | 1, met | 1, met |  | at least 1 |
+| lock_time | 4.3353 us, met | 4.3353 us, met |  | at most 10 |
+| duty | 49.897 %, met | 49.897 %, met |  | at least 45, at most 55 |
+| power | 127.618 uW, met | 133.544 uW, met |  | at most 400 |
+| gate_lead | 1485.812 ns, met | 1480.339 ns, met |  | at least 0 |
+| enter_pulse | 0.7329 ns, met | 0.7268 ns, met |  | at most 5 |
+| leave_pulse_error | 0.0298 ns, met | 0.0312 ns, met |  | at most 5 |
+| hold_10us | 0.0931 %, met | 0.0926 %, met |  | at most 1 |
+| hold_10us_tight | 0.0931 %, met | 0.0926 %, met |  | at most 0.5 |
+| relock | 2.1359 us, met | 2.1359 us, met |  | at most 3 |
+| pre_hold_pulse | 0.7329 ns, met | 0.7268 ns, met |  | at most 1 |
+| slicer_sample_gate_lead | 1485.8 ns (nominal run, no samples), met | 1480.3 ns (nominal run, no samples), met |  | at least 0 |
+| slicer_sample_enter_pulse | 0.7329 ns (nominal run, no samples), met | 0.7268 ns (nominal run, no samples), met |  | at most 5 |
+| slicer_sample_leave_error | 0.0298 ns (nominal run, no samples), met | 0.0312 ns (nominal run, no samples), met |  | at most 5 |
+| slicer_sample_hold | 0.0931 % (nominal run, no samples), met | 0.0926 % (nominal run, no samples), met |  | at most 1 |
+| slicer_sample_relock | 2.1359 us (nominal run, no samples), met | 2.1359 us (nominal run, no samples), met |  | at most 3 |
 | vco_start_ramp |  |  | 1, met | at least 1 |
 | vco_start_op |  |  | 1, met | at least 1 |
-| vco_start_time |  |  | 0.622682 us, met | at most 2 |
+| vco_start_time |  |  | 0.624939 us, met | at most 2 |
 | pfd_leave_error |  |  | 0.0163655 ns, met | at most 0.5 |
 | pfd_reset_pulse |  |  | 0.323354 ns, met | at least 0.2, at most 1 |
 | pfd_hold_off |  |  | 0.351954 ns, met | at most 2 |
-| vco_low_end |  |  | 10.3812 MHz, met | at most 10.6 |
-| vco_high_end |  |  | 17.7146 MHz, met | at least 13.4 |
-| vco_kvco_min |  |  | 16.7141 MHz/V, met | at least 12 |
-| vco_kvco_max |  |  | 17.8395 MHz/V, met | at most 20 |
-| vco_free_run |  |  | 6.43249 MHz, met | at least 3, at most 8 |
-| vco_current |  |  | 51.0335 uA, met | at most 60 |
-| vco_duty |  |  | 49.881 %, met | at least 45, at most 55 |
+| vco_low_end |  |  | 9.92333 MHz, met | at most 10.6 |
+| vco_high_end |  |  | 17.386 MHz, met | at least 13.4 |
+| vco_kvco_min |  |  | 17.0435 MHz/V, met | at least 12 |
+| vco_kvco_max |  |  | 18.1619 MHz/V, met | at most 20 |
+| vco_free_run |  |  | 5.89732 MHz, met | at least 3, at most 8 |
+| vco_current |  |  | 50.3147 uA, met | at most 60 |
+| vco_duty |  |  | 49.88 %, met | at least 45, at most 55 |
 
-Not met here: function_tt, function, lock_time, duty, power, gate_lead, enter_pulse, leave_pulse_error, hold_10us, hold_10us_tight, relock, pre_hold_pulse.
-
-Runs that failed or printed no row:
-
-- pause (VDDH 3.0 V): exit 1, 12 rows (log build/crossings/ff_m20_0_pause.log)
+Not met here: none.
 
 Runs:
 
-- `signoff sim signoff/crossings/gavel_hold.toml slicer envelope envelope_pause envelope_start tune --corner ff_hot --at temp=-20 --at vddh=3.0 --samples 0 -j 1 --out build/crossings/ff_m20_0`
+- `signoff sim signoff/crossings/gavel_hold.toml slicer slicer_delay envelope envelope_pause envelope_start tune --corner ff_hot --at temp=-20 --at vddh=3.0 --samples 0 -j 1 --out build/crossings/ff_m20_0`
 - `signoff sim signoff/crossings/gavel_hold.toml pause --corner ff_hot --at temp=-20 --at vddh=3.0 --at amp=0.6 --samples 0 -j 1 --out build/crossings/ff_m20_0_pause`
-- `signoff sim signoff/crossings/gavel_hold.toml slicer envelope envelope_pause envelope_start tune --corner ff_hot --at temp=-20 --at vddh=3.6 --samples 0 -j 1 --out build/crossings/ff_m20_1`
+- `signoff sim signoff/crossings/gavel_hold.toml slicer slicer_delay envelope envelope_pause envelope_start tune --corner ff_hot --at temp=-20 --at vddh=3.6 --samples 0 -j 1 --out build/crossings/ff_m20_1`
 - `signoff sim signoff/crossings/gavel_hold.toml pause --corner ff_hot --at temp=-20 --at vddh=3.6 --at amp=0.6 --samples 0 -j 1 --out build/crossings/ff_m20_1_pause`
 - `signoff sim signoff/crossings/gavel_hold.toml pfd vco vco_start --corner ff_hot --at temp=-20 --samples 0 -j 1 --out build/crossings/ff_m20_2`
 
@@ -139,11 +145,9 @@ Runs:
 
 | Row | VDDH 3.0 V | VDDH 3.6 V | VDDH not used | Limit |
 |---|---|---|---|---|
-| slicer_stability | 107.284 deg, met | 107.282 deg, met |  | at least 45 |
-| slicer_startup | 0.39125 us, met | 0.44075 us, met |  | at most 2 |
-| slicer_delay_shift | 0.095 ns, met | 0.065 ns, met |  | at most 1 |
-| slicer_delay_shift_low | 0.105 ns, met | 0.075 ns, met |  | at most 1 |
-| slicer_vddh_current | 6.01305 uA, met | 6.02064 uA, met |  | at most 8 |
+| slicer_stability | 75.6762 deg, met | 75.6664 deg, met |  | at least 45 |
+| slicer_startup | 0.18025 us, met | 0.26075 us, met |  | at most 2 |
+| slicer_vddh_current | 6.01315 uA, met | 6.02072 uA, met |  | at most 8 |
 | envelope_ripple | 32.6619 mV, met | 32.7111 mV, met |  | at most 40 |
 | envelope_delay | 0.185402 us, met | 0.192302 us, met |  | at most 0.3 |
 | envelope_transitions | 1, met | 1, met |  | at least 1 |
@@ -157,60 +161,65 @@ Runs:
 | pump_compliance_low | 0.14 V, met | 0.14 V, met |  | at most 0.3 |
 | pump_compliance_high | 0.14 V, met | 0.14 V, met |  | at least 0 |
 | pump_leakage | 0.0881871 nA, met | 0.0881871 nA, met |  | at most 0.2 |
-| vctrl_leakage | 0.307064 nA, missed | 0.306969 nA, missed |  | at most 0.25 |
+| vctrl_leakage | 0.286715 nA, missed | 0.306831 nA, missed |  | at most 0.25 |
+| slicer_delay_shift | 0.081 ns (nominal run, no samples), met | 0.087 ns (nominal run, no samples), met |  | at most 1 |
+| slicer_delay_shift_low | 0.351 ns (nominal run, no samples), met | 0.349 ns (nominal run, no samples), met |  | at most 1 |
 | envelope_assert | 0.27304 V (nominal run, no samples), met | 0.27036 V (nominal run, no samples), met |  | at least 0.2, at most 0.32 |
 | envelope_release | 0.45174 V (nominal run, no samples), met | 0.45158 V (nominal run, no samples), met |  | at least 0.42, at most 0.5 |
 | tuning_yield | 0 (nominal run, no samples), missed | 0 (nominal run, no samples), missed |  | at least 0.975 |
 | function_tt | 1, met |  |  | at least 1 |
 | function | 1, met |  |  | at least 1 |
-| lock_time | 3.9177 us, met |  |  | at most 10 |
-| duty | 49.843 %, met |  |  | at least 45, at most 55 |
-| power | 98.8842 uW, met |  |  | at most 400 |
-| gate_lead | 3183.263 ns, met |  |  | at least 0 |
-| enter_pulse | 0.7751 ns, met |  |  | at most 5 |
-| leave_pulse_error | 0.0486 ns, met |  |  | at most 5 |
-| hold_10us | 0.0681 %, met |  |  | at most 1 |
-| hold_10us_tight | 0.0681 %, met |  |  | at most 0.5 |
-| relock | 2.2179 us, met |  |  | at most 3 |
-| pre_hold_pulse | 0.7117 ns, met |  |  | at most 1 |
-| vco_start_ramp |  |  | 0, missed | at least 1 |
-| vco_start_op |  |  | 0, missed | at least 1 |
-| vco_start_time |  |  | 0.531222 us, met | at most 2 |
+| lock_time | 4.0858 us, met |  |  | at most 10 |
+| duty | 49.8452 %, met |  |  | at least 45, at most 55 |
+| power | 98.8857 uW, met |  |  | at most 400 |
+| gate_lead | 1354.485 ns, met |  |  | at least 0 |
+| enter_pulse | 0.7474 ns, met |  |  | at most 5 |
+| leave_pulse_error | 0.0488 ns, met |  |  | at most 5 |
+| hold_10us | 0.09 %, met |  |  | at most 1 |
+| hold_10us_tight | 0.09 %, met |  |  | at most 0.5 |
+| relock | 2.2194 us, met |  |  | at most 3 |
+| pre_hold_pulse | 0.7474 ns, met |  |  | at most 1 |
+| slicer_sample_gate_lead | 1354.5 ns (nominal run, no samples), met |  |  | at least 0 |
+| slicer_sample_enter_pulse | 0.7474 ns (nominal run, no samples), met |  |  | at most 5 |
+| slicer_sample_leave_error | 0.0488 ns (nominal run, no samples), met |  |  | at most 5 |
+| slicer_sample_hold | 0.09 % (nominal run, no samples), met |  |  | at most 1 |
+| slicer_sample_relock | 2.2194 us (nominal run, no samples), met |  |  | at most 3 |
+| vco_start_ramp |  |  | 1, met | at least 1 |
+| vco_start_op |  |  | 1, met | at least 1 |
+| vco_start_time |  |  | 0.55629 us, met | at most 2 |
 | pfd_leave_error |  |  | 0.0248645 ns, met | at most 0.5 |
 | pfd_reset_pulse |  |  | 0.478619 ns, met | at least 0.2, at most 1 |
 | pfd_hold_off |  |  | 0.541307 ns, met | at most 2 |
-| vco_low_end |  |  | 12.5734 MHz, missed | at most 10.6 |
-| vco_high_end |  |  | 20.242 MHz, met | at least 13.4 |
-| vco_kvco_min |  |  | 17.1367 MHz/V, met | at least 12 |
-| vco_kvco_max |  |  | 19.1401 MHz/V, met | at most 20 |
-| vco_free_run |  |  | 6.87538 MHz, met | at least 3, at most 8 |
-| vco_current |  |  | 44.7616 uA, met | at most 60 |
-| vco_duty |  |  | 49.8438 %, met | at least 45, at most 55 |
+| vco_low_end |  |  | 11.7443 MHz, missed | at most 10.6 |
+| vco_high_end |  |  | 19.6403 MHz, met | at least 13.4 |
+| vco_kvco_min |  |  | 17.4956 MHz/V, met | at least 12 |
+| vco_kvco_max |  |  | 19.6737 MHz/V, met | at most 20 |
+| vco_free_run |  |  | 5.8764 MHz, met | at least 3, at most 8 |
+| vco_current |  |  | 44.4358 uA, met | at most 60 |
+| vco_duty |  |  | 49.8454 %, met | at least 45, at most 55 |
 
-Not met here: vctrl_leakage, tuning_yield, vco_start_ramp, vco_start_op, vco_low_end.
+Not met here: vctrl_leakage, tuning_yield, vco_low_end.
 
 Runs:
 
-- `signoff sim signoff/crossings/gavel_hold.toml slicer envelope envelope_pause envelope_start tune --corner ff_low --at vddh=3.0 --samples 0 -j 1 --out build/crossings/ff_low_0`
+- `signoff sim signoff/crossings/gavel_hold.toml slicer slicer_delay envelope envelope_pause envelope_start tune --corner ff_low --at vddh=3.0 --samples 0 -j 1 --out build/crossings/ff_low_0`
 - `signoff sim signoff/crossings/gavel_hold.toml pause --corner ff_low --at vddh=3.0 --at amp=0.6 --samples 0 -j 1 --out build/crossings/ff_low_0_pause`
-- `signoff sim signoff/crossings/gavel_hold.toml slicer envelope envelope_pause envelope_start tune --corner ff_low --at vddh=3.6 --samples 0 -j 1 --out build/crossings/ff_low_1`
+- `signoff sim signoff/crossings/gavel_hold.toml slicer slicer_delay envelope envelope_pause envelope_start tune --corner ff_low --at vddh=3.6 --samples 0 -j 1 --out build/crossings/ff_low_1`
 - `signoff sim signoff/crossings/gavel_hold.toml pfd vco vco_start --corner ff_low --samples 0 -j 1 --out build/crossings/ff_low_2`
 
 ## ss MOS with fast passives, 1.08 V, VDDH 3.0 V
 
 | Row | -20 C | 85 C | 40 samples, -20 C | 40 samples, 85 C | Limit |
 |---|---|---|---|---|---|
-| slicer_stability | 98.0819 deg, met | 107.45 deg, met |  |  | at least 45 |
-| slicer_startup | 0.16975 us, met | 0.29625 us, met |  |  | at most 2 |
+| slicer_stability | 69.1671 deg, met | 76.2741 deg, met |  |  | at least 45 |
+| slicer_startup | 0.10025 us, met | 0.12275 us, met |  |  | at most 2 |
 | vco_start_ramp | 1, met | 1 of 1 runs gave no value: at ss_bcs temp=85.0, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/ss_bcs_1/spec/vco_start/ss_bcs_temp_85.0/run.log, not measured |  |  | at least 1 |
 | vco_start_op | 1, met | 1 of 1 runs gave no value: at ss_bcs temp=85.0, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/ss_bcs_1/spec/vco_start/ss_bcs_temp_85.0/run.log, not measured |  |  | at least 1 |
-| vco_start_time | 0.64271 us, met | 1 of 1 runs gave no value: at ss_bcs temp=85.0, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/ss_bcs_1/spec/vco_start/ss_bcs_temp_85.0/run.log, not measured |  |  | at most 2 |
+| vco_start_time | 0.644425 us, met | 1 of 1 runs gave no value: at ss_bcs temp=85.0, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/ss_bcs_1/spec/vco_start/ss_bcs_temp_85.0/run.log, not measured |  |  | at most 2 |
 | pfd_leave_error | 0.0477753 ns, met | 0.0412254 ns, met |  |  | at most 0.5 |
 | pfd_reset_pulse | 0.799212 ns, met | 0.799512 ns, met |  |  | at least 0.2, at most 1 |
 | pfd_hold_off | 0.858273 ns, met | 0.867295 ns, met |  |  | at most 2 |
-| slicer_delay_shift | 0.824 ns, met | 0.248 ns, met |  |  | at most 1 |
-| slicer_delay_shift_low | 1.144 ns, missed | 0.288 ns, met |  |  | at most 1 |
-| slicer_vddh_current | 6.00202 uA, met | 6.00544 uA, met |  |  | at most 8 |
+| slicer_vddh_current | 6.00255 uA, met | 6.00633 uA, met |  |  | at most 8 |
 | envelope_ripple | 26.02 mV, met | 32.4179 mV, met |  |  | at most 40 |
 | envelope_delay | 0.192243 us, met | 0.189073 us, met |  |  | at most 0.3 |
 | envelope_transitions | 1, met | 1, met |  |  | at least 1 |
@@ -223,29 +232,31 @@ Runs:
 | pump_mismatch | 2.04711 %, met | 1.51773 %, met | 2.04711 %, met | 1.51773 %, met | at most 5 |
 | pump_compliance_low | 0.11 V, met | 0.14 V, met | 0.11 V, met | 0.14 V, met | at most 0.3 |
 | pump_compliance_high | 0.18 V, met | 0.14 V, met | 0.18 V, met | 0.14 V, met | at least 0 |
-| pump_leakage | 0.00862498 nA, met | 0.0132263 nA, met | 0.00862498 nA, met | 0.0132263 nA, met | at most 0.2 |
-| vctrl_leakage | 0.178194 nA, met | 0.0877473 nA, met | 0.178194 nA, met | 0.0877473 nA, met | at most 0.25 |
-| vco_low_end | 10.5405 MHz, met | 11.1398 MHz, missed |  |  | at most 10.6 |
-| vco_high_end | 18.1936 MHz, met | 18.3278 MHz, met |  |  | at least 13.4 |
-| vco_kvco_min | 17.3122 MHz/V, met | 15.8952 MHz/V, met |  |  | at least 12 |
-| vco_kvco_max | 18.626 MHz/V, met | 17.6998 MHz/V, met |  |  | at most 20 |
-| vco_free_run | 7.88521 MHz, met | 6.74639 MHz, met |  |  | at least 3, at most 8 |
-| vco_current | 43.1283 uA, met | 42.5477 uA, met |  |  | at most 60 |
-| vco_duty | 49.8251 %, met | 49.7814 %, met |  |  | at least 45, at most 55 |
+| pump_leakage | 0.00862231 nA, met | 0.0132263 nA, met | 0.00862231 nA, met | 0.0132263 nA, met | at most 0.2 |
+| vctrl_leakage | 0.180294 nA, met | 0.0934401 nA, met | 0.180294 nA, met | 0.0934401 nA, met | at most 0.25 |
+| vco_low_end | 10.5714 MHz, met | 10.6617 MHz, missed |  |  | at most 10.6 |
+| vco_high_end | 18.2908 MHz, met | 17.9983 MHz, met |  |  | at least 13.4 |
+| vco_kvco_min | 17.3942 MHz/V, met | 16.1684 MHz/V, met |  |  | at least 12 |
+| vco_kvco_max | 18.8108 MHz/V, met | 18.086 MHz/V, met |  |  | at most 20 |
+| vco_free_run | 7.89147 MHz, met | 6.16081 MHz, met |  |  | at least 3, at most 8 |
+| vco_current | 43.1959 uA, met | 43.4403 uA, met |  |  | at most 60 |
+| vco_duty | 49.8132 %, met | 49.7704 %, met |  |  | at least 45, at most 55 |
+| slicer_delay_shift | 0.052 ns (nominal run, no samples), met | 0.042 ns (nominal run, no samples), met |  |  | at most 1 |
+| slicer_delay_shift_low | 0.363 ns (nominal run, no samples), met | 0.49 ns (nominal run, no samples), met |  |  | at most 1 |
 | envelope_assert | 0.24857 V (nominal run, no samples), met | 0.26909 V (nominal run, no samples), met |  |  | at least 0.2, at most 0.32 |
 | envelope_release | 0.43099 V (nominal run, no samples), met | 0.45585 V (nominal run, no samples), met |  |  | at least 0.42, at most 0.5 |
-| tuning_yield | 1 (nominal run, no samples), met | 1 (nominal run, no samples), met | 1, met | 0.6, missed | at least 0.975 |
+| tuning_yield | 1 (nominal run, no samples), met | 1 (nominal run, no samples), met | 1, met | 1, met | at least 0.975 |
 
-Not met here: vco_start_ramp, vco_start_op, vco_start_time, slicer_delay_shift_low, vco_low_end, tuning_yield.
+Not met here: vco_start_ramp, vco_start_op, vco_start_time, vco_low_end.
 
 Runs that failed or printed no row:
 
-- slicer, envelope, envelope_pause, envelope_start, tune, pfd, vco, vco_start (85 C): exit 1, 35 rows (log build/crossings/ss_bcs_1.log)
+- slicer, slicer_delay, envelope, envelope_pause, envelope_start, tune, pfd, vco, vco_start (85 C): exit 1, 35 rows (log build/crossings/ss_bcs_1.log)
 
 Runs:
 
-- `signoff sim signoff/crossings/gavel_hold.toml slicer envelope envelope_pause envelope_start tune pfd vco vco_start --corner ss_bcs --at temp=-20 --samples 0 -j 1 --out build/crossings/ss_bcs_0`
-- `signoff sim signoff/crossings/gavel_hold.toml slicer envelope envelope_pause envelope_start tune pfd vco vco_start --corner ss_bcs --at temp=85 --samples 0 -j 1 --out build/crossings/ss_bcs_1`
+- `signoff sim signoff/crossings/gavel_hold.toml slicer slicer_delay envelope envelope_pause envelope_start tune pfd vco vco_start --corner ss_bcs --at temp=-20 --samples 0 -j 1 --out build/crossings/ss_bcs_0`
+- `signoff sim signoff/crossings/gavel_hold.toml slicer slicer_delay envelope envelope_pause envelope_start tune pfd vco vco_start --corner ss_bcs --at temp=85 --samples 0 -j 1 --out build/crossings/ss_bcs_1`
 - `signoff sim signoff/crossings/gavel_hold.toml tune --corner ss_bcs --at temp=-20 -j 1 --out build/crossings/ss_bcs_2`
 - `signoff sim signoff/crossings/gavel_hold.toml tune --corner ss_bcs --at temp=85 -j 1 --out build/crossings/ss_bcs_3`
 
@@ -253,17 +264,15 @@ Runs:
 
 | Row | -20 C | 85 C | Limit |
 |---|---|---|---|
-| slicer_stability | 97.4745 deg, met | 105.807 deg, met | at least 45 |
-| slicer_startup | 0.83175 us, met | 0.93175 us, met | at most 2 |
+| slicer_stability | 60.3712 deg, met | 67.6452 deg, met | at least 45 |
+| slicer_startup | 0.85075 us, met | 0.73425 us, met | at most 2 |
 | vco_start_ramp | 1, met | 1, met | at least 1 |
 | vco_start_op | 1, met | 1, met | at least 1 |
-| vco_start_time | 0.862869 us, met | 0.782982 us, met | at most 2 |
+| vco_start_time | 0.899571 us, met | 0.895181 us, met | at most 2 |
 | pfd_leave_error | 0.0158577 ns, met | 0.0174536 ns, met | at most 0.5 |
 | pfd_reset_pulse | 0.324017 ns, met | 0.351379 ns, met | at least 0.2, at most 1 |
 | pfd_hold_off | 0.352017 ns, met | 0.38172 ns, met | at most 2 |
-| slicer_delay_shift | 0.057 ns, met | 0.8 ns, met | at most 1 |
-| slicer_delay_shift_low | 0.003 ns, met | 1.1 ns, missed | at most 1 |
-| slicer_vddh_current | 6.01817 uA, met | 6.02029 uA, met | at most 8 |
+| slicer_vddh_current | 6.01802 uA, met | 6.02033 uA, met | at most 8 |
 | envelope_ripple | 8.5144 mV, met | 11.717 mV, met | at most 40 |
 | envelope_delay | 0.260921 us, met | 0.243725 us, met | at most 0.3 |
 | envelope_transitions | 1, met | 1, met | at least 1 |
@@ -276,25 +285,55 @@ Runs:
 | pump_mismatch | 0.445226 %, met | 1.63066 %, met | at most 5 |
 | pump_compliance_low | 0.1 V, met | 0.14 V, met | at most 0.3 |
 | pump_compliance_high | 0.17 V, met | 0.14 V, met | at least 0 |
-| pump_leakage | 0.010734 nA, met | 0.0926978 nA, met | at most 0.2 |
-| vctrl_leakage | 0.146296 nA, met | 0.0889847 nA, met | at most 0.25 |
-| vco_low_end | 7.94189 MHz, met | 8.37023 MHz, met | at most 10.6 |
-| vco_high_end | 13.3058 MHz, missed | 13.3116 MHz, missed | at least 13.4 |
-| vco_kvco_min | 12.4405 MHz/V, met | 11.3246 MHz/V, missed | at least 12 |
-| vco_kvco_max | 12.9535 MHz/V, met | 12.0051 MHz/V, met | at most 20 |
-| vco_free_run | 5.06372 MHz, met | 4.85388 MHz, met | at least 3, at most 8 |
-| vco_current | 52.8769 uA, met | 52.3285 uA, met | at most 60 |
-| vco_duty | 49.8468 %, met | 49.8418 %, met | at least 45, at most 55 |
+| pump_leakage | 0.0107327 nA, met | 0.0926978 nA, met | at most 0.2 |
+| vctrl_leakage | 0.101842 nA, met | 0.106674 nA, met | at most 0.25 |
+| vco_low_end | 7.43189 MHz, met | 7.64271 MHz, met | at most 10.6 |
+| vco_high_end | 12.8998 MHz, missed | 12.7048 MHz, missed | at least 13.4 |
+| vco_kvco_min | 12.6772 MHz/V, met | 11.5946 MHz/V, missed | at least 12 |
+| vco_kvco_max | 13.2005 MHz/V, met | 12.4728 MHz/V, met | at most 20 |
+| vco_free_run | 4.51106 MHz, met | 4.26497 MHz, met | at least 3, at most 8 |
+| vco_current | 52.0543 uA, met | 51.0691 uA, met | at most 60 |
+| vco_duty | 49.8346 %, met | 49.8493 %, met | at least 45, at most 55 |
+| slicer_delay_shift | 0.359 ns (nominal run, no samples), met | 0.528 ns (nominal run, no samples), met | at most 1 |
+| slicer_delay_shift_low | 0.249 ns (nominal run, no samples), met | 0.342 ns (nominal run, no samples), met | at most 1 |
 | envelope_assert | 0.25699 V (nominal run, no samples), met | 0.28182 V (nominal run, no samples), met | at least 0.2, at most 0.32 |
 | envelope_release | 0.46869 V (nominal run, no samples), met | 0.49358 V (nominal run, no samples), met | at least 0.42, at most 0.5 |
 | tuning_yield | 1 (nominal run, no samples), met | 1 (nominal run, no samples), met | at least 0.975 |
 
-Not met here: slicer_delay_shift_low, vco_high_end, vco_kvco_min.
+Not met here: vco_high_end, vco_kvco_min.
 
 Runs:
 
-- `signoff sim signoff/crossings/gavel_hold.toml slicer envelope envelope_pause envelope_start tune pfd vco vco_start --corner ff_wcs --at temp=-20 --samples 0 -j 1 --out build/crossings/ff_wcs_0`
-- `signoff sim signoff/crossings/gavel_hold.toml slicer envelope envelope_pause envelope_start tune pfd vco vco_start --corner ff_wcs --at temp=85 --samples 0 -j 1 --out build/crossings/ff_wcs_1`
+- `signoff sim signoff/crossings/gavel_hold.toml slicer slicer_delay envelope envelope_pause envelope_start tune pfd vco vco_start --corner ff_wcs --at temp=-20 --samples 0 -j 1 --out build/crossings/ff_wcs_0`
+- `signoff sim signoff/crossings/gavel_hold.toml slicer slicer_delay envelope envelope_pause envelope_start tune pfd vco vco_start --corner ff_wcs --at temp=85 --samples 0 -j 1 --out build/crossings/ff_wcs_1`
+
+## ff_hot, 0.6 V peak, with the slicer's worst mismatch sample
+
+| Row | seed 4, 2 samples | Limit |
+|---|---|---|
+| function_tt | 1, met | at least 1 |
+| function | 1, met | at least 1 |
+| lock_time | 4.419 us, met | at most 10 |
+| duty | 49.8952 %, met | at least 45, at most 55 |
+| power | 132.944 uW, met | at most 400 |
+| gate_lead | 1377.698 ns, met | at least 0 |
+| enter_pulse | 0.6528 ns, met | at most 5 |
+| leave_pulse_error | 0.0441 ns, met | at most 5 |
+| hold_10us | 0.0985 %, met | at most 1 |
+| hold_10us_tight | 0.0985 %, met | at most 0.5 |
+| relock | 2.3028 us, met | at most 3 |
+| pre_hold_pulse | 0.6467 ns, met | at most 1 |
+| slicer_sample_gate_lead | 1289.69 ns, met | at least 0 |
+| slicer_sample_enter_pulse | 0.6498 ns, met | at most 5 |
+| slicer_sample_leave_error | 0.0461 ns, met | at most 5 |
+| slicer_sample_hold | 0.129 %, met | at most 1 |
+| slicer_sample_relock | 2.386 us, met | at most 3 |
+
+Not met here: none.
+
+Runs:
+
+- `signoff sim signoff/crossings/gavel_hold.toml pause --corner ff_hot --seed 4 --at amp=0.6 -j 1 --out build/crossings/slicer_worst_0_pause`
 
 ## VDD falling by 1% through the pause, 0.6 V peak
 
@@ -302,16 +341,21 @@ Runs:
 |---|---|---|---|
 | function_tt | 1, met | 1, met | at least 1 |
 | function | 1, met | 1, met | at least 1 |
-| lock_time | 5.3344 us, met | 4.3343 us, met | at most 10 |
-| duty | 49.8356 %, met | 49.8946 %, met | at least 45, at most 55 |
-| power | 112.603 uW, met | 132.929 uW, met | at most 400 |
-| gate_lead | 2779.392 ns, met | 3210.566 ns, met | at least 0 |
-| enter_pulse | 0.7609 ns, met | 0.6717 ns, met | at most 5 |
-| leave_pulse_error | 0.0421 ns, met | 0.0451 ns, met | at most 5 |
-| hold_10us | 0.6325 %, met | 0.6821 %, met | at most 1 |
-| hold_10us_tight | 0.6325 %, missed | 0.6821 %, missed | at most 0.5 |
-| relock | 2.9672 us, met | 2.8007 us, met | at most 3 |
-| pre_hold_pulse | 0.7181 ns, met | 0.6031 ns, met | at most 1 |
+| lock_time | 5.4191 us, met | 4.419 us, met | at most 10 |
+| duty | 49.8319 %, met | 49.8952 %, met | at least 45, at most 55 |
+| power | 112.608 uW, met | 132.944 uW, met | at most 400 |
+| gate_lead | 1280.362 ns, met | 1377.622 ns, met | at least 0 |
+| enter_pulse | 0.7483 ns, met | 0.6536 ns, met | at most 5 |
+| leave_pulse_error | 0.0432 ns, met | 0.0452 ns, met | at most 5 |
+| hold_10us | 0.6906 %, met | 0.7366 %, met | at most 1 |
+| hold_10us_tight | 0.6906 %, missed | 0.7366 %, missed | at most 0.5 |
+| relock | 2.8019 us, met | 2.7188 us, met | at most 3 |
+| pre_hold_pulse | 0.7483 ns, met | 0.6301 ns, met | at most 1 |
+| slicer_sample_gate_lead | 1280.4 ns (nominal run, no samples), met | 1377.6 ns (nominal run, no samples), met | at least 0 |
+| slicer_sample_enter_pulse | 0.7483 ns (nominal run, no samples), met | 0.6536 ns (nominal run, no samples), met | at most 5 |
+| slicer_sample_leave_error | 0.0432 ns (nominal run, no samples), met | 0.0452 ns (nominal run, no samples), met | at most 5 |
+| slicer_sample_hold | 0.6906 % (nominal run, no samples), met | 0.7366 % (nominal run, no samples), met | at most 1 |
+| slicer_sample_relock | 2.8019 us (nominal run, no samples), met | 2.7188 us (nominal run, no samples), met | at most 3 |
 
 Not met here: hold_10us_tight.
 

@@ -61,7 +61,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Reset pulse 0.9 ns longer with the flop on the reset drive.** Clocking the toggle flop from RST and RSTB, without its local clock pair, put four more gates on RSTB, whose driver was sized for the RST inverter and CH alone. The time from the ramp crossing to the fall of RST grew from 4.9 to 5.8 ns at tt, the reset share of the ramp period from 11.4% to 14.2%, and f(0.75 V) at ss_cold and -20 C fell from 13.84 to 13.44 MHz against at least 13.4 MHz (vco bench, extracted). The RSTB driver is now twice as wide (1 and 0.6 um), which alone gave 13.5% and 13.62 MHz, and the timer capacitor CT is 2.1 um square instead of 2.5 um, which brings the reset share to 11.9% at tt and f(0.75 V) to 13.81 MHz (vco bench, extracted).
 
-- **No full-supply operating point at ss, 85 C, not repaired yet.** At the crossings of commit 21d7ccc the vco_start bench's instance without an initial condition found no operating point at ss, 1.08 V, 85 C with either passive corner, so the run gave no figure. On commit 7d749a1, before the toggle flop was clocked from RST and RSTB, the same crossing started in 0.83 us.
+- **No full-supply operating point, not repaired at ss, 85 C.** At the crossings of commit 21d7ccc the vco_start bench's instance without an initial condition found no operating point at ss, 1.08 V, 85 C with either passive corner, so the run gave no figure. On commit 7d749a1, before the toggle flop was clocked from RST and RSTB, the same crossing started in 0.83 us. With the VCO redrawn for the tuning window the operating point failed at tt too (clean-clone CI run of commit 909aa67), in gmin stepping, source stepping and the transient operating point alike, while the schematic VCO converged. More iterations and gmin steps did not help. A shunt of 10 GOhm on every node in the vco_start bench, against the 1 TOhm of the other benches, brings the extracted VCO to its operating point at tt, ss_cold and ff_hot (start 0.71, 0.85 and 0.68 us), and draws 0.1 nA per volt against microamperes in every VCO branch. At ss, 85 C it still fails with 10 GOhm, 1 GOhm and 0.3 GOhm.
 - **Tuning window off at the passive crossings.** The frequency goes as 1/(R1 C), and the fast passives are about 0.82 of the slow ones, so the window moves with the passive corner against the transistors. At ss MOS with fast passives and 85 C, 24 of 40 tune samples tuned below 10.8 MHz (worst 11.04 MHz); at ff, 1.08 V, 85 C with fast passives f(0.33 V) was 12.57 MHz; at ff MOS with slow passives f(0.75 V) was 13.31 MHz. The low end also rose 6% from -20 to 85 C, against 1.5% for the high end, because M1 is near weak inversion at 0.30 V. The budgets that bind are f(0.30 V) at ss with fast passives and 85 C (tune bench, over samples), f(0.75 V) at ss_cold at either temperature (at least 13.4 MHz) and Kvco at ff, 1.08 V, 85 C (at most 20 MHz/V). The attempts below ran on a short transfer deck with the extracted VCO and an ideal 5 uA IB, not kept in the project:
   - The floor current alone cut by 0.37 uA moves both ends together, so the margin that the low end gains the high end at ss_cold loses.
   - R2 at 0.8 times its length with the floor at 1.8 um: the larger replica current falls with temperature and took the low end at ss with fast passives and 85 C from 10.61 to 10.27 MHz, but the high end at ss_cold and 85 C then fell to 13.70 MHz and the tune figure at the crossing still had no margin for the sample spread.
