@@ -3,7 +3,7 @@ CONFIG := signoff/gavel_hold.toml
 BENCH ?= pause
 CORNER ?= tt
 
-.PHONY: all setup test signoff sim plots crossings clean
+.PHONY: all setup test signoff sim model plots crossings clean
 
 all: signoff
 
@@ -23,6 +23,11 @@ signoff: setup layout
 # One bench at one corner while designing, no mismatch samples.
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# The model bench alone at the three corners: block runs, the model in
+# Icarus, and the transistor runs it is held to.
+model:
+	signoff sim $(CONFIG) model
 
 clean:
 	rm -rf build spec

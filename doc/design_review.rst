@@ -69,8 +69,10 @@ case in this project, and says where that run is not built yet.
        that includes the sampling delay.
      - Loop filter as landed (R1 40 kOhm, C1 18 pF, C2 0.7 pF, ip/loop_filter.spice),
        placed by hand analysis at 51 to 55 deg with the sampling delay and
-       1 ns of pump delay over the corners. Row ``loop_stability`` needs the
-       model bench, not built yet (pending).
+       1 ns of pump delay over the corners. ``model`` bench row
+       ``loop_stability``, from the pump current, the VCO gain at 12 MHz and
+       the filter measured at each corner; planted fault
+       ``loop_filter_c2_large`` (C2 side doubled) must fail it.
    * - R7
      - The tail after a pause was too short for a slow relock, and an ideal
        PFD reference repeats a wrong-way first pulse.
@@ -93,8 +95,8 @@ case in this project, and says where that run is not built yet.
      - The loop gain spread is 4.2x, not 2x.
      - minor
      - Kvco 12 to 20 MHz/V, and a sampled-loop phase margin in the model.
-     - ``vco`` bench rows ``vco_kvco_min`` and ``vco_kvco_max``; model not
-       built yet (pending).
+     - ``vco`` bench rows ``vco_kvco_min`` and ``vco_kvco_max``; ``model``
+       bench row ``loop_stability`` at every corner.
    * - R10
      - The CPU budget miscounted runs and lengths.
      - minor
@@ -118,7 +120,11 @@ case in this project, and says where that run is not built yet.
      - The model starts its 250 us hold from the signed frequency error
        measured just after HOLD in the ff_hot pause runs, at the worse
        amplitude, and adds the leakage droop.
-     - Model bench, row ``hold_250us``: not built yet (pending).
+     - ``model`` bench row ``hold_250us`` at ff_hot: two transistor pause
+       runs (0.6 and 1.5 V peak) inside the bench give the signed error of
+       the first 8-cycle window after HOLD, and the model's 250 us hold
+       starts from the worse one, with the measured leakage bound applied
+       in the same direction.
 
 Review of the first cut
 -----------------------

@@ -1,0 +1,283 @@
+"""Model bench: block figures at the corner, the model in Icarus, and the transistor runs it is held to."""
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from measure.edges import (MeasureError, average_frequency, crossings, lock_time,
+                           read_wrdata, reference_edges)
+from model import loop, run as model
+from model.run import ModelError
+
+CARRIER_HZ = 12e6
+LOCK_AMPLITUDE = 1.5
+HOLD_AMPLITUDES = (0.6, 1.5)
+TON = 1e-6
+
+WORKERS = 3
+
+# The leakage corner. Its pause runs give the error that the 250 us hold
+# starts from, so they run here alone.
+HOLD_CORNER = "ff_hot"
+
+BLOCK_DECKS = {
+    "tune": "benches/tune.sp",
+    "vco": "benches/vco.sp",
+    "envelope": "benches/envelope.sp",
+    "envelope_pause": "benches/envelope_pause.sp",
+    "slicer_delay": "benches/slicer_delay.sp",
+    "pfd": "benches/pfd.sp",
+}
+
+FILTER_DECK = """\
+* The filter's admittance at 1 kHz gives C1 + C2, and at 100 MHz, far above
+* its zero, 1/R1 + j w C2.
+Vac out 0 DC 0 AC 1
+Xlf out 0 loop_filter
+.control
+set num_threads=1
+ac dec 1 1k 100meg
+let y = -vac#branch
+let last = length(y) - 1
+let w = 2*pi*real(frequency)
+let ylow = y[0]
+let yhigh = y[last]
+let c2 = imag(yhigh)/w[last]
+let r1 = 1/real(yhigh)
+let c1 = imag(ylow)/w[0] - c2
+echo "r1_ohm = $&r1"
+echo "c1_f = $&c1"
+echo "c2_f = $&c2"
+.endc
+"""
+
+LOCK_DECK = """\
+.param amp={amp} ton={ton} poff={poff} plen=10u
+.include benches/top.inc
+.ic v(xdut.vctrl)=0 v(xdut.xloop_filter.n1)=0 v(xdut.xvco.ramp)=0
+.save v(clk) v(hold)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran $&tstep_c {stop} 0 $&tmax_c
+wrdata wave.txt v(clk) v(hold)
+.endc
+"""
+
+# Lock runs end 8.5 us after carrier start, time for the slowest lock at
+# 1.5 V peak (5.6 us at ss_cold) and its 24 settled cycles. The pause runs
+# start the pause 10.5 us after carrier start, after the lock (4.3 us at most
+# at ff_hot) and the 64 reference cycles, and end 2.5 us into it, past
+# HOLD and its first 8-cycle window.
+LOCK_STOP = 9.5e-6
+PAUSE_START = 11.5e-6
+PAUSE_STOP = 14e-6
+
+
+# SIMULATION
+def inline(path, seen=()):
+    """The project file at path with its .include lines of project files expanded."""
+    lines = []
+    for line in open(path):
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if match and not os.path.isabs(match.group(1)):
+            target = match.group(1)
+            if target in seen:
+                raise MeasureError(f"{path}: {target} includes itself")
+            lines.append(inline(target, seen + (target,)))
+        else:
+            lines.append(line)
+    return "".join(lines)
+
+
+def simulate(folder, name, body):
+    """Runs one deck with the corner's header and cells; its echoed figures."""
+    where = os.path.join(folder, name)
+    os.makedirs(where, exist_ok=True)
+    deck = (f"gavel-hold model bench: {name}\n"
+            f".include {os.environ['SIGNOFF_HEADER']}\n"
+            f".include {os.environ['SIGNOFF_NETLIST']}\n"
+            f"{body}\n.end\n")
+    with open(os.path.join(where, "run.sp"), "w") as handle:
+        handle.write(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, capture_output=True, text=True)
+    with open(os.path.join(where, "run.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if re.search(r"\berror\b", line, re.I)]
+    if result.returncode != 0 or errors:
+        raise MeasureError(f"{name}: ngspice exit {result.returncode}: {'; '.join(errors[:3])}")
+    values = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values, result.stdout, where
+
+
+def block(folder, name):
+    body = inline(BLOCK_DECKS[name]).split("\n", 1)[1]
+    return simulate(folder, name, body)
+
+
+def need(values, name, key):
+    if key not in values:
+        raise MeasureError(f"{name} printed no {key}")
+    return values[key]
+
+
+def vco_table(output):
+    """(ctrl V, f Hz) of the vco bench's staircase at mid trim, its first 12 steps."""
+    rows = []
+    lines = output.splitlines()
+    for index, line in enumerate(lines):
+        if line.split()[:4] == ["Index", "time", "freq", "ctrlv"]:
+            for row in lines[index + 2:index + 14]:
+                fields = row.split()
+                if len(fields) < 4:
+                    raise MeasureError(f"vco table row without a value: {row!r}")
+                rows.append((float(fields[3]), float(fields[2]) * 1e6))
+            break
+    if len(rows) != 12:
+        raise MeasureError("vco printed no transfer table")
+    return sorted(rows)
+
+
+# TRANSISTOR RUNS
+def whole_circuit(folder, name, amplitude, pause_start, stop):
+    body = LOCK_DECK.format(amp=amplitude, ton=TON, poff=pause_start, stop=stop)
+    _, _, where = simulate(folder, name, inline_text(body))
+    wave = read_wrdata(os.path.join(where, "wave.txt"))
+    level = float(os.environ["SIGNOFF_VDD"]) / 2
+    return wave["time"], crossings(wave["time"], wave["v(clk)"], level), wave["v(hold)"], level
+
+
+def inline_text(text):
+    lines = []
+    for line in text.splitlines(keepends=True):
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        lines.append(inline(match.group(1)) if match else line)
+    return "".join(lines)
+
+
+def hold_error(time, clk, hold, level, pause_start):
+    """Signed error of the first 8-cycle window after HOLD against the 64 cycles before the pause."""
+    reference = reference_edges(clk, pause_start)
+    f_ref = (reference.size - 1) / (reference[-1] - reference[0])
+    rise = crossings(time, hold, level, rising=True)
+    asserted = rise[rise > pause_start]
+    if asserted.size == 0:
+        raise MeasureError("HOLD never asserted in the pause")
+    begin, freq = average_frequency(clk)
+    after = np.flatnonzero(begin >= asserted[0])
+    if after.size == 0:
+        raise MeasureError("no 8-cycle window after HOLD")
+    return freq[after[0]] / f_ref - 1
+
+
+# PARAMETERS OF THE MODEL
+def write_params(path, blocks, table, leak_sign=1.0):
+    """The model's parameter file. The tune bench bounds the VCTRL leakage
+    without its sign, so the sign is chosen by the caller."""
+    tune, envelope, envelope_pause, slicer, pfd, filt = blocks
+    icp_up = need(tune, "tune", "icp_up_ua") * 1e-6
+    icp_dn = need(tune, "tune", "icp_dn_ua") * 1e-6
+    lines = [
+        f"icp_up {icp_up:.6e}",
+        f"icp_dn {icp_dn:.6e}",
+        f"leak {leak_sign * need(tune, 'tune', 'leak_total_na') * 1e-9:.6e}",
+        f"r1 {need(filt, 'filter', 'r1_ohm'):.6e}",
+        f"c1 {need(filt, 'filter', 'c1_f'):.6e}",
+        f"c2 {need(filt, 'filter', 'c2_f'):.6e}",
+    ]
+    lines += [f"vco {ctrl:.6f} {freq:.6e}" for ctrl, freq in table]
+    lines += [
+        f"env_assert {need(envelope, 'envelope', 'assert_v'):.6f}",
+        f"env_release {need(envelope, 'envelope', 'release_v'):.6f}",
+        f"env_delay {need(envelope_pause, 'envelope_pause', 'assert_delay_us') * 1e-6:.6e}",
+        f"slicer 0.137 {need(slicer, 'slicer_delay', 'delay_0v137_ns') * 1e-9:.6e}",
+        f"slicer 0.2 {need(slicer, 'slicer_delay', 'delay_0v2_ns') * 1e-9:.6e}",
+        f"slicer 1.5 {need(slicer, 'slicer_delay', 'delay_1v5_ns') * 1e-9:.6e}",
+        f"pfd_reset {need(pfd, 'pfd', 'reset_pulse_ns') * 1e-9:.6e}",
+        f"carrier_hz {CARRIER_HZ:.6e}",
+        "q 30",
+    ]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return (icp_up + icp_dn) / 2
+
+
+def kvco_at(table, freq=CARRIER_HZ):
+    """Slope of the transfer table in Hz/V over the segment that holds freq."""
+    for (v0, f0), (v1, f1) in zip(table, table[1:]):
+        if f0 <= freq <= f1:
+            return (f1 - f0) / (v1 - v0)
+    raise MeasureError(f"the VCO does not reach {freq / 1e6:g} MHz over its table")
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    hold_corner = os.environ["SIGNOFF_CORNER"] == HOLD_CORNER
+
+    # The transistor runs are the long ones, so they start first, and the
+    # block runs share the third worker.
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        if hold_corner:
+            pauses = {amplitude: pool.submit(whole_circuit, folder, f"pause_{amplitude}", amplitude,
+                                             PAUSE_START, PAUSE_STOP)
+                      for amplitude in HOLD_AMPLITUDES}
+        else:
+            lock_run = pool.submit(whole_circuit, folder, "lock", LOCK_AMPLITUDE, 1.0, LOCK_STOP)
+        names = ["tune", "envelope", "envelope_pause", "slicer_delay", "pfd", "vco"]
+        runs = {name: pool.submit(block, folder, name) for name in names}
+        runs["filter"] = pool.submit(simulate, folder, "filter", FILTER_DECK)
+        results = {name: run.result() for name, run in runs.items()}
+
+        # MODEL PARAMETERS AND MARGIN
+        table = vco_table(results["vco"][1])
+        blocks = [results[name][0] for name in ["tune", "envelope", "envelope_pause", "slicer_delay",
+                                                 "pfd", "filter"]]
+        params = os.path.join(folder, "params.txt")
+        icp = write_params(params, blocks, table)
+        kvco = kvco_at(table)
+        filt = results["filter"][0]
+        crossover, margin = loop.phase_margin(icp, kvco, filt["r1_ohm"], filt["c1_f"], filt["c2_f"])
+        figures = dict(icp_ua=icp * 1e6, kvco_mhz_v=kvco / 1e6, crossover_khz=crossover / 1e3,
+                       phase_margin_deg=margin)
+
+        # TRANSISTOR FIGURES AND THE MODEL'S
+        if hold_corner:
+            errors = {}
+            for amplitude, run in pauses.items():
+                time, clk, hold, level = run.result()
+                errors[amplitude] = hold_error(time, clk, hold, level, PAUSE_START)
+                if amplitude == LOCK_AMPLITUDE:
+                    transistor_lock = lock_time(clk[clk <= PAUSE_START], CARRIER_HZ, TON) * 1e6
+            # The leakage then drifts the held frequency further the same way.
+            worse = max(errors, key=lambda amplitude: abs(errors[amplitude]))
+            hold_params = os.path.join(folder, "params_hold.txt")
+            write_params(hold_params, blocks, table, 1.0 if errors[worse] >= 0 else -1.0)
+            figures.update(hold_error_pct=errors[worse] * 100, hold_amp_v=worse,
+                           hold250_dev_pct=model.hold250_dev_pct(hold_params, os.path.join(folder, "model_hold"),
+                                                                 errors[worse]))
+        else:
+            _, clk, _, _ = lock_run.result()
+            transistor_lock = lock_time(clk, CARRIER_HZ, TON) * 1e6
+
+    model_lock = model.lock_time_us(params, os.path.join(folder, "model_lock"), LOCK_AMPLITUDE)
+    figures.update(lock_transistor_us=transistor_lock, lock_model_us=model_lock,
+                   lock_err_pct=abs(model_lock / transistor_lock - 1) * 100)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, ModelError, ValueError, KeyError, OSError, subprocess.SubprocessError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)
