@@ -3,7 +3,7 @@ CONFIG := signoff/gavel_hold.toml
 BENCH ?= pause
 CORNER ?= tt
 
-.PHONY: all setup test signoff sim plots crossings clean
+.PHONY: all setup test signoff sim plots datasheet crossings clean
 
 all: signoff
 
@@ -33,6 +33,14 @@ PAUSE_RUN ?= build/signoff/gavel_hold/spec/pause/ss_cold_amp_1.5
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py $(LOCK_RUN) $(PAUSE_RUN)
+
+# doc/datasheet.md and its plots from a sign-off's runs. MODEL_RUN names a
+# separate `signoff sim` run of the model bench while BUILD has none.
+BUILD ?= build/signoff
+MODEL_RUN ?=
+datasheet:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/datasheet.py $(BUILD) $(if $(MODEL_RUN),--model $(MODEL_RUN))
 
 # Block benches and one pause run at the corner crossings outside CI, into
 # doc/crossings.md. About 31 minutes with JOBS=7.

@@ -4,6 +4,7 @@ pause of one, and the pause of the other.
 Usage: python3 doc/plots.py LOCK_RUN_FOLDER PAUSE_RUN_FOLDER
 The folders are the run folders that `signoff sim` leaves under
 build/signoff/, for example build/signoff/gavel_hold.sim.pause/spec/pause/tt_amp_0.6.
+doc/datasheet.py draws its own figures with the functions below.
 """
 import os
 import sys
@@ -12,10 +13,13 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from measure.bench import CARRIER_HZ, timing, waveforms  # noqa: E402
-from measure.edges import average_frequency, crossings  # noqa: E402
+from measure.edges import average_frequency, crossings, reference_edges  # noqa: E402
+
+DPI = 90
 
 
 def netlist_of(folder):
@@ -41,10 +45,16 @@ def supply_of(folder):
     raise SystemExit(f"{folder}: no .param vdd line")
 
 
-def main(lock_folder, pause_folder):
-    level = 0.5 * supply_of(lock_folder)
-    ton, lock_end, _ = timing(lock_folder)
-    lock = waveforms(lock_folder, "pause.txt")
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+
+
+def lock_plot(folder, path, title=None):
+    level = 0.5 * supply_of(folder)
+    ton, lock_end, _ = timing(folder)
+    lock = waveforms(folder, "pause.txt")
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2))
     frequency_plot(top, lock, level, ton)
     top.set_ylim(-60, 20)
@@ -52,13 +62,14 @@ def main(lock_folder, pause_folder):
     bottom.set_ylabel("VCTRL (V)")
     bottom.set_xlabel("time from carrier start (us)")
     bottom.set_xlim(0, (lock_end - ton) * 1e6)
-    top.set_title(f"Lock from a discharged filter, {os.path.basename(lock_folder.rstrip('/'))} ({netlist_of(lock_folder)})")
-    figure.tight_layout()
-    figure.savefig(os.path.join(os.path.dirname(__file__), "lock.png"), dpi=90)
+    top.set_title(title or f"Lock from a discharged filter, {os.path.basename(folder.rstrip('/'))} ({netlist_of(folder)})")
+    save(figure, path)
 
-    level = 0.5 * supply_of(pause_folder)
-    _, pause_start, pause_length = timing(pause_folder)
-    pause = waveforms(pause_folder, "pause.txt")
+
+def pause_plot(folder, path, title=None):
+    level = 0.5 * supply_of(folder)
+    _, pause_start, pause_length = timing(folder)
+    pause = waveforms(folder, "pause.txt")
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2))
     frequency_plot(top, pause, level, 0)
     top.set_ylim(-2, 2)
@@ -68,10 +79,74 @@ def main(lock_folder, pause_folder):
     bottom.legend(loc="center left")
     bottom.set_ylabel("V")
     bottom.set_xlabel("time (us)")
-    top.set_title(f"10 us pause, {os.path.basename(pause_folder.rstrip('/'))} ({netlist_of(pause_folder)})")
+    top.set_title(title or f"10 us pause, {os.path.basename(folder.rstrip('/'))} ({netlist_of(folder)})")
     top.set_xlim(pause_start * 1e6 - 6, None)
-    figure.tight_layout()
-    figure.savefig(os.path.join(os.path.dirname(__file__), "pause.png"), dpi=90)
+    save(figure, path)
+
+
+def long_hold_plot(edges, hold_start, hold_end, limit_pct, path, title):
+    """8-cycle frequency error against the 64 cycles before HOLD, through a long pause."""
+    span = reference_edges(edges, hold_start)
+    f_ref = (span.size - 1) / (span[-1] - span[0])
+    begin, freq = average_frequency(edges)
+    shown = begin >= span[0]
+    begin, error = begin[shown], (freq[shown] / f_ref - 1) * 100
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(begin * 1e6, error, lw=0.8)
+    axis.axvspan(hold_start * 1e6, hold_end * 1e6, color="grey", alpha=0.2, label="HOLD high")
+    for sign in (-1, 1):
+        axis.axhline(sign * limit_pct, color="tab:red", ls="--", lw=0.8)
+    bound = 1.25 * max(limit_pct, float(np.max(np.abs(error))))
+    axis.set_ylim(-bound, bound)
+    axis.set_xlim(begin[0] * 1e6, edges[-1] * 1e6)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("8-cycle f error (%)")
+    axis.legend(loc="lower left")
+    axis.set_title(title)
+    save(figure, path)
+
+
+def tuning_plot(curves, band_mhz, window_v, path, title):
+    """f(VCTRL) curves as (label, style, ctrl_v, f_mhz), the tuning band and a compliance window."""
+    figure, axis = plt.subplots(figsize=(6, 3.8))
+    for label, style, ctrl, freq in curves:
+        axis.plot(ctrl, freq, style, lw=1.0, ms=3, label=label)
+    for edge in band_mhz:
+        axis.axhline(edge, color="tab:red", ls="--", lw=0.8)
+    axis.axvspan(*window_v, color="tab:green", alpha=0.12, label="pump compliance, ss_cold")
+    axis.set_xlabel("VCTRL (V)")
+    axis.set_ylabel("f (MHz)")
+    axis.legend(loc="upper left", fontsize=8)
+    axis.set_title(title)
+    save(figure, path)
+
+
+def threshold_plot(samples, windows, path, title):
+    """Assert and release levels of each corner's mismatch samples as strips, with their windows.
+
+    samples maps a corner to (assert_v, release_v) arrays; windows is
+    ((assert_min, assert_max), (release_min, release_max)).
+    """
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    spread = np.random.default_rng(0)
+    for index, (corner, levels) in enumerate(samples.items()):
+        for level, colour in zip(levels, ("tab:blue", "tab:orange")):
+            jitter = index + spread.uniform(-0.15, 0.15, len(level))
+            axis.plot(jitter, level, ".", color=colour, ms=4)
+    for (low, high), colour, label in zip(windows, ("tab:blue", "tab:orange"), ("assert", "release")):
+        axis.axhspan(low, high, color=colour, alpha=0.12, label=f"{label} window")
+    axis.set_xticks(range(len(samples)), list(samples))
+    axis.set_xlim(-0.5, len(samples) - 0.5)
+    axis.set_ylabel("carrier peak (V)")
+    axis.legend(loc="center right", fontsize=8)
+    axis.set_title(title)
+    save(figure, path)
+
+
+def main(lock_folder, pause_folder):
+    here = os.path.dirname(__file__)
+    lock_plot(lock_folder, os.path.join(here, "lock.png"))
+    pause_plot(pause_folder, os.path.join(here, "pause.png"))
 
 
 if __name__ == "__main__":
