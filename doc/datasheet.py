@@ -569,12 +569,12 @@ def pushing_section(run, rows, corners):
     if len(labels) != 1:
         raise SheetError(f"vco runs differ in netlist: {sorted(labels)}")
     netlist = labels.pop()
-    paragraph = (f"The VCO's supply pushing is read from the vco bench at each corner ({netlist}). "
+    paragraph = (f"We read the VCO's supply pushing from the vco bench at each corner ({netlist}). "
                  f"It is the change of frequency in percent for one percent of VDD, at the control voltage "
                  f"that gives the carrier frequency. With VCTRL held, a VDD step during a pause moves the "
                  f"output by the pushing times the step, so the {limit:g}% of `hold_10us` allows a VDD change "
-                 f"of about {limit:g}/|pushing| percent through a pause. This ignores the drift that the run "
-                 f"itself shows in the hold figure.")
+                 f"of about {limit:g}/|pushing| percent through a pause. The allowance leaves out the drift "
+                 f"that the hold figure of the same corner already shows.")
     return paragraph + "\n\n" + "\n".join(lines)
 
 
@@ -639,17 +639,17 @@ def main(arguments):
         "## Pins",
         ports,
         "## Operating conditions",
-        "The corners of the sign-off span these conditions. The carrier is judged at its lowest and its "
+        "The sign-off corners span these conditions, and we judge the carrier at its lowest and its "
         "highest amplitude.",
         conditions_table(run, reports["gavel_hold"], configs["gavel_hold"], trim_code),
         "## Electrical characteristics",
-        f"Each row gives the least and the largest value over {', '.join(corners)} and over their amplitudes, "
-        f"temperatures and mismatch samples, and the value at {typical} as typical. Where a row is judged at "
+        f"We give each row's least and largest value over {', '.join(corners)} with their amplitudes, "
+        f"temperatures and mismatch samples, and the {typical} value as typical. Where a row is judged at "
         f"two amplitudes, typ gives the {typical} value at each, the lower amplitude first. Over mismatch "
         f"samples, typ is the mean of the {typical} samples. A row judged at one corner alone shows its value "
-        "in the column of its limit. The source says whether the figure comes from the model, from the "
-        "schematic with some blocks extracted, or from extracted layout alone, as the cells.spice of each run "
-        "folder lists them. Noise is not quoted.",
+        "in the column of its limit. Met says whether every value meets the limit. The source is read from "
+        "the cells.spice of each run folder. A bench is extracted when every IP cell in it is simulated from "
+        "its Magic extraction, and schematic when none is. Noise is not quoted.",
         characteristics_table(rows, corners, typical),
     ]
     if partial:
