@@ -396,17 +396,18 @@ def hold_record(model_folder):
     """Folder, edges and HOLD span of the model's long hold run under the ff_hot model folder."""
     if not os.path.isdir(model_folder):
         raise SheetError(f"{model_folder}: missing, the model bench's ff_hot run folder")
-    found = []
+    found, records = [], []
     for folder, _, files in os.walk(model_folder):
         if "clk.txt" not in files:
             continue
+        records.append(os.path.relpath(folder, model_folder))
         hold = np.loadtxt(need_file(os.path.join(folder, "hold.txt")), ndmin=2).reshape(-1, 2)
         rises = hold[(hold[:, 1] == 1) & (hold[:, 0] > 0), 0]
         if rises.size:
             found.append((folder, hold, rises[0]))
     if not found:
-        raise SheetError(f"{model_folder}: no model record with a pause (clk.txt and hold.txt "
-                         "with HOLD asserting after the start)")
+        raise SheetError(f"{model_folder}: no model record with a pause, clk.txt and hold.txt with HOLD "
+                         f"asserting after the start; records without one: {', '.join(records) or 'none'}")
     if len(found) > 1:
         raise SheetError(f"{model_folder}: several model records with a pause: "
                          f"{', '.join(folder for folder, *_ in found)}")
