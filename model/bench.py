@@ -69,8 +69,8 @@ wrdata wave.txt v(clk) v(hold)
 """
 
 # Lock runs end 8.5 us after carrier start, time for the slowest lock at
-# 1.5 V peak (5.6 us at ss_cold) and its 24 settled cycles. The pause runs
-# start the pause 10.5 us after carrier start, after the lock (4.3 us at most
+# 1.5 V peak (6.1 us at ss_cold) and its 24 settled cycles. The pause runs
+# start the pause 10.5 us after carrier start, after the lock (4.4 us at most
 # at ff_hot) and the 64 reference cycles, and end 2.5 us into it, past
 # HOLD and its first 8-cycle window.
 LOCK_STOP = 9.5e-6
@@ -224,7 +224,7 @@ def main():
     hold_corner = os.environ["SIGNOFF_CORNER"] == HOLD_CORNER
 
     # The transistor runs are the long ones, so they start first, and the
-    # block runs share the third worker.
+    # block runs take the workers left.
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         if hold_corner:
             pauses = {amplitude: pool.submit(whole_circuit, folder, f"pause_{amplitude}", amplitude,
