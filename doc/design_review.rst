@@ -325,5 +325,5 @@ release at ss, 1.08 V, 85 C over mismatch is still off (F13).
        kept.
      - CPU-minutes and wall time of the clean-clone ``.ci/run`` in the
        README. The 10-minute budget of one whole-circuit run stays open
-       (``run_budget`` on the pending list), and so does the 150
-       CPU-minute budget of CI (``ci_cpu``).
+       (``run_budget`` on the pending list), and so do the 150
+       CPU-minute and 30-minute budgets of CI (``ci_cpu``, ``ci_wall``).
