@@ -36,7 +36,7 @@ The charge pump and the VCO core are drawn (layout/cp.py, layout/vco.py). Wherev
 | CPU, user plus system | 238.4 min | at most 150 min (open, ci_cpu) |
 | one whole-circuit run (31.2 us), of one core | not timed in this run; 13.0 to 14.9 min in the runs of commits 0e76847 and 69aa9da | at most 10 min (open, run_budget) |
 
-The model bench (three corners, with its own transistor lock and pause runs), its planted fault, which reruns it at the three corners, and the 120 slicer_delay samples are new in this run. The faults took 643 s after the 1540 s of rows. On a 2-core machine 238 CPU-minutes make about 119 minutes of wall time, against the 120 that CI has, so CI does not fit there with any margin.
+The model bench (three corners, with its own transistor lock and pause runs), its planted fault, which reruns it at the three corners, and the 120 slicer_delay samples are new in this run. The faults took 643 s after the 1540 s of rows. A second clean-clone run, of commit f393b3f (README, datasheet and pending text only on top), gave identical figures in 39.1 minutes and 254.9 CPU-minutes. On a 2-core machine 238 CPU-minutes make about 119 minutes of wall time, against the 120 that CI has, so CI does not fit there with any margin.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
