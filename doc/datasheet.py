@@ -24,6 +24,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(HERE))
 sys.path.insert(0, HERE)
 import plots  # noqa: E402
+from measure.bench import vco_transfer  # noqa: E402
 from measure.edges import MeasureError  # noqa: E402
 
 SHEET = os.path.join(HERE, "datasheet.md")
@@ -420,15 +421,11 @@ def hold_record(model_folder):
 
 def tuning_curve(log_path):
     """(ctrl V, f MHz) of rows 0 to 11 of the vco bench's table, the transfer at mid trim."""
-    lines = open(need_file(log_path)).read().splitlines()
-    for index, line in enumerate(lines):
-        if line.split()[:5] == ["Index", "time", "freq", "ctrlv", "duty"]:
-            rows = [row.split() for row in lines[index + 2:index + 14]]
-            if len(rows) != 12 or any(len(row) < 4 or row[0] != str(number) for number, row in enumerate(rows)):
-                raise SheetError(f"{log_path}: the transfer table has not rows 0 to 11 with values")
-            table = np.array([[float(row[3]), float(row[2])] for row in rows])
-            return table[np.argsort(table[:, 0])]
-    raise SheetError(f"{log_path}: no transfer table")
+    try:
+        table = vco_transfer(open(need_file(log_path)).read())
+    except MeasureError as error:
+        raise SheetError(f"{log_path}: {error}") from error
+    return table * [1, 1e-6]
 
 
 def vco_folders(spec_folder, corners):

@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from measure.bench import CARRIER_HZ, timing, waveforms  # noqa: E402
-from measure.edges import average_frequency, crossings, reference_edges  # noqa: E402
+from measure.edges import average_frequency, crossings, reference_edges, reference_frequency  # noqa: E402
 
 DPI = 90
 
@@ -86,10 +86,9 @@ def pause_plot(folder, path, title=None):
 
 def long_hold_plot(edges, hold_start, hold_end, limit_pct, path, title):
     """8-cycle frequency error against the 64 cycles before HOLD, through a long pause."""
-    span = reference_edges(edges, hold_start)
-    f_ref = (span.size - 1) / (span[-1] - span[0])
+    f_ref = reference_frequency(edges, hold_start)
     begin, freq = average_frequency(edges)
-    shown = begin >= span[0]
+    shown = begin >= reference_edges(edges, hold_start)[0]
     begin, error = begin[shown], (freq[shown] / f_ref - 1) * 100
     figure, axis = plt.subplots(figsize=(6, 3.2))
     axis.plot(begin * 1e6, error, lw=0.8)

@@ -1,4 +1,4 @@
-"""Reading a whole-circuit run folder: waveforms, timing and supply."""
+"""Reading run folders: waveforms, timing, supply and the vco bench's transfer table."""
 import os
 
 import numpy as np
@@ -41,3 +41,17 @@ def waveforms(folder, name):
     data = read_wrdata(os.path.join(folder, name))
     return {key.replace("v(", "").replace(")", "").replace("xdut.", ""): value
             for key, value in data.items()}
+
+
+def vco_transfer(output):
+    """(ctrl V, f Hz) rows of the vco bench's staircase at mid trim, its steps 0 to 11,
+    sorted by control voltage, from the table that the bench prints."""
+    lines = output.splitlines()
+    for index, line in enumerate(lines):
+        if line.split()[:4] == ["Index", "time", "freq", "ctrlv"]:
+            rows = [row.split() for row in lines[index + 2:index + 14]]
+            if len(rows) != 12 or any(len(row) < 4 or row[0] != str(number) for number, row in enumerate(rows)):
+                raise MeasureError("the vco transfer table has not rows 0 to 11 with values")
+            table = np.array([[float(row[3]), float(row[2]) * 1e6] for row in rows])
+            return table[np.argsort(table[:, 0])]
+    raise MeasureError("no vco transfer table")

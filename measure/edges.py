@@ -125,6 +125,12 @@ def reference_offset(edges, pause_start, carrier_hz, tolerance=0.005, cycles=8, 
     return worst * 100
 
 
+def reference_frequency(edges, pause_start, reference=64):
+    """Mean frequency of the `reference` cycles that end at the last edge before the pause."""
+    span = reference_edges(edges, pause_start, reference)
+    return reference / (span[-1] - span[0])
+
+
 def hold_deviation(edges, pause_start, pause_end, cycles=8, reference=64):
     """Largest |f8 / f64 - 1| in percent, for 8-cycle windows inside the pause.
 
@@ -132,8 +138,7 @@ def hold_deviation(edges, pause_start, pause_end, cycles=8, reference=64):
     last edge before the pause starts.
     """
     edges = np.asarray(edges, float)
-    span = reference_edges(edges, pause_start, reference)
-    f_ref = reference / (span[-1] - span[0])
+    f_ref = reference_frequency(edges, pause_start, reference)
     begin, freq = average_frequency(edges, cycles)
     inside = (begin >= pause_start) & (edges[cycles:] <= pause_end)
     if not np.any(inside):

@@ -7,8 +7,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from measure.bench import vco_transfer
 from measure.edges import (MeasureError, average_frequency, crossings, lock_time,
-                           read_wrdata, reference_edges)
+                           read_wrdata, reference_frequency)
+from measure.pause import hold_assert
 from model import loop, run as model
 from model.run import ModelError
 
@@ -81,13 +83,18 @@ PAUSE_STOP = 14e-6
 # SIMULATION
 def inline(path, seen=()):
     """The project file at path with its .include lines of project files expanded."""
+    return inline_text(open(path).read(), path, seen)
+
+
+def inline_text(text, where="deck", seen=()):
+    """Deck text with its .include lines of project files expanded."""
     lines = []
-    for line in open(path):
+    for line in text.splitlines(keepends=True):
         match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
         if match and not os.path.isabs(match.group(1)):
             target = match.group(1)
             if target in seen:
-                raise MeasureError(f"{path}: {target} includes itself")
+                raise MeasureError(f"{where}: {target} includes itself")
             lines.append(inline(target, seen + (target,)))
         else:
             lines.append(line)
@@ -130,23 +137,6 @@ def need(values, name, key):
     return values[key]
 
 
-def vco_table(output):
-    """(ctrl V, f Hz) of the vco bench's staircase at mid trim, its first 12 steps."""
-    rows = []
-    lines = output.splitlines()
-    for index, line in enumerate(lines):
-        if line.split()[:4] == ["Index", "time", "freq", "ctrlv"]:
-            for row in lines[index + 2:index + 14]:
-                fields = row.split()
-                if len(fields) < 4:
-                    raise MeasureError(f"vco table row without a value: {row!r}")
-                rows.append((float(fields[3]), float(fields[2]) * 1e6))
-            break
-    if len(rows) != 12:
-        raise MeasureError("vco printed no transfer table")
-    return sorted(rows)
-
-
 # TRANSISTOR RUNS
 def whole_circuit(folder, name, amplitude, pause_start, stop):
     body = LOCK_DECK.format(amp=amplitude, ton=TON, poff=pause_start, stop=stop)
@@ -156,24 +146,12 @@ def whole_circuit(folder, name, amplitude, pause_start, stop):
     return wave["time"], crossings(wave["time"], wave["v(clk)"], level), wave["v(hold)"], level
 
 
-def inline_text(text):
-    lines = []
-    for line in text.splitlines(keepends=True):
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-        lines.append(inline(match.group(1)) if match else line)
-    return "".join(lines)
-
-
 def hold_error(time, clk, hold, level, pause_start):
     """Signed error of the first 8-cycle window after HOLD against the 64 cycles before the pause."""
-    reference = reference_edges(clk, pause_start)
-    f_ref = (reference.size - 1) / (reference[-1] - reference[0])
-    rise = crossings(time, hold, level, rising=True)
-    asserted = rise[rise > pause_start]
-    if asserted.size == 0:
-        raise MeasureError("HOLD never asserted in the pause")
+    f_ref = reference_frequency(clk, pause_start)
+    asserted = hold_assert(time, hold, level, pause_start, time[-1])
     begin, freq = average_frequency(clk)
-    after = np.flatnonzero(begin >= asserted[0])
+    after = np.flatnonzero(begin >= asserted)
     if after.size == 0:
         raise MeasureError("no 8-cycle window after HOLD")
     return freq[after[0]] / f_ref - 1
@@ -238,7 +216,7 @@ def main():
         results = {name: run.result() for name, run in runs.items()}
 
         # MODEL PARAMETERS AND MARGIN
-        table = vco_table(results["vco"][1])
+        table = vco_transfer(results["vco"][1])
         blocks = [results[name][0] for name in ["tune", "envelope", "envelope_pause", "slicer_delay",
                                                  "pfd", "filter"]]
         params = os.path.join(folder, "params.txt")

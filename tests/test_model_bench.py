@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from measure.edges import MeasureError
-from model.bench import hold_error, kvco_at, vco_table
+from measure.bench import vco_transfer
+from model.bench import hold_error, kvco_at
 
 F = 12e6
 PAUSE = 10e-6
@@ -71,16 +72,16 @@ def printed(rows):
     return "\n".join(lines)
 
 
-def test_vco_table_reads_the_first_twelve_steps_in_mhz():
+def test_vco_transfer_reads_the_first_twelve_steps_in_mhz():
     rows = [(0.0, 5.3)] + [(0.3 + 0.04 * k, 8.0 + 0.6 * k) for k in range(11)] + [(0.54, 12.0), (0.54, 13.0)]
-    table = vco_table("noise\n" + printed(rows))
+    table = vco_transfer("noise\n" + printed(rows))
     assert len(table) == 12
     assert table[0] == pytest.approx((0.0, 5.3e6))
     assert table[-1] == pytest.approx((0.7, 14.0e6))
 
 
-def test_vco_table_missing_or_short_fails():
+def test_vco_transfer_missing_or_short_fails():
     with pytest.raises(MeasureError):
-        vco_table("no table here")
+        vco_transfer("no table here")
     with pytest.raises(MeasureError):
-        vco_table(printed([(0.3, 8.0)] * 5))
+        vco_transfer(printed([(0.3, 8.0)] * 5))
