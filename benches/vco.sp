@@ -153,7 +153,17 @@ echo "ivdd_ua = $&ivdd_near"
 echo "reset_share_pct = $&dead_pct"
 echo "trim_lsb_pct = $&trim_lsb_pct"
 echo "ctrl_leak_pa = $&leak_top"
-print freq ctrlv duty ivdd kvco
+* One line a step. A print of these vectors would run to the length of the
+* transient's time scale, 53,000 rows.
+let k = 0
+while k < nstep
+  let vk = ctrlv[k]
+  let fk = freq[k]
+  let dk = duty[k]
+  let ik = ivdd[k]
+  echo "step $&k $&vk $&fk $&dk $&ik"
+  let k = k + 1
+end
 
 * SUPPLY PUSHING AT THE LOCKED CONTROL VOLTAGE
 * A second transient holds CTRL at the 12 MHz crossing and steps VDD, with

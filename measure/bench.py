@@ -3,9 +3,10 @@ import os
 
 import numpy as np
 
-from measure.edges import MeasureError, read_wrdata
+from measure.edges import MeasureError, crossings, read_wrdata
 
 CARRIER_HZ = 12e6
+RAMP_START = 0.4e-6  # first output edge timed in the vco_ramp deck, past the supply ramp
 
 
 def run_folder():
@@ -45,13 +46,35 @@ def waveforms(folder, name):
 
 def vco_transfer(output):
     """(ctrl V, f Hz) rows of the vco bench's staircase at mid trim, its steps 0 to 11,
-    sorted by control voltage, from the table that the bench prints."""
-    lines = output.splitlines()
-    for index, line in enumerate(lines):
-        if line.split()[:4] == ["Index", "time", "freq", "ctrlv"]:
-            rows = [row.split() for row in lines[index + 2:index + 14]]
-            if len(rows) != 12 or any(len(row) < 4 or row[0] != str(number) for number, row in enumerate(rows)):
-                raise MeasureError("the vco transfer table has not rows 0 to 11 with values")
-            table = np.array([[float(row[3]), float(row[2]) * 1e6] for row in rows])
-            return table[np.argsort(table[:, 0])]
-    raise MeasureError("no vco transfer table")
+    sorted by control voltage, from the step lines that the bench prints
+    (step, control voltage, frequency in MHz, duty, supply current)."""
+    rows = [line.split() for line in output.splitlines() if line.startswith("step ")]
+    if len(rows) < 12 or any(len(row) != 6 or row[1] != str(number) for number, row in enumerate(rows[:12])):
+        raise MeasureError("the vco bench printed no step lines 0 to 11 with values")
+    try:
+        table = np.array([[float(row[2]), float(row[3]) * 1e6] for row in rows[:12]])
+    except ValueError as error:
+        raise MeasureError(f"vco step lines: {error}") from error
+    return table[np.argsort(table[:, 0])]
+
+
+def vco_ramp(time, out, ctrl, level, start=RAMP_START):
+    """(control voltage, frequency in Hz) of each output period from start on
+    in the vco_ramp deck, the voltage taken at the middle of the period."""
+    edges = crossings(time, out, level)
+    edges = edges[edges >= start]
+    if edges.size < 3:
+        raise MeasureError("the VCO gave fewer than three rising edges on the ramp")
+    period = np.diff(edges)
+    return np.interp(edges[:-1] + period / 2, time, ctrl), 1 / period
+
+
+def ramp_table(ctrl, freq, spacing=0.025):
+    """(ctrl V, f Hz) rows of a ramp's periods, each at least spacing above the last."""
+    rows = [(ctrl[0], freq[0])]
+    for volts, hertz in zip(ctrl[1:], freq[1:]):
+        if volts >= rows[-1][0] + spacing:
+            rows.append((volts, hertz))
+    if len(rows) < 2:
+        raise MeasureError("the control ramp gave fewer than two table rows")
+    return np.array(rows)

@@ -6,12 +6,13 @@ class MeasureError(RuntimeError):
     """A waveform or edge list that cannot give the figure asked for."""
 
 
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, scale="time"):
+    """Columns of an ngspice wrdata file written with wr_singlescale and
+    wr_vecnames, whose first column is the scale that must rise."""
     with open(path) as handle:
         names = handle.readline().split()
-        if len(names) < 2 or names[0] != "time":
-            raise MeasureError(f"{path}: no header line with time first")
+        if len(names) < 2 or names[0] != scale:
+            raise MeasureError(f"{path}: no header line with {scale} first")
         try:
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
@@ -19,7 +20,7 @@ def read_wrdata(path):
     if data.shape[0] < 2 or data.shape[1] != len(names):
         raise MeasureError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(names)} names")
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+        raise MeasureError(f"{path}: {scale} does not increase")
     return {name.lower(): data[:, i] for i, name in enumerate(names)}
 
 

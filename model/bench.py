@@ -1,18 +1,18 @@
 """Model bench: block figures at the corner, the model in Icarus, and the transistor runs it is held to."""
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from measure.bench import vco_transfer
+from measure.bench import ramp_table, vco_ramp
 from measure.edges import (MeasureError, average_frequency, crossings, lock_time,
                            read_wrdata, reference_frequency)
 from measure.pause import hold_assert
-from model import loop, run as model
+from model import run as model
 from model.run import ModelError
+from model.spice import deck, inline_text, need, simulate
 
 CARRIER_HZ = 12e6
 LOCK_AMPLITUDE = 1.5
@@ -25,36 +25,16 @@ WORKERS = 3
 # starts from, so they run here alone.
 HOLD_CORNER = "ff_hot"
 
+# Block decks. The pfd and vco decks are cut to what the model reads.
 BLOCK_DECKS = {
     "tune": "benches/tune.sp",
-    "vco": "benches/vco.sp",
     "envelope": "benches/envelope.sp",
     "envelope_pause": "benches/envelope_pause.sp",
     "slicer_delay": "benches/slicer_delay.sp",
-    "pfd": "benches/pfd.sp",
+    "pfd": "benches/pfd_pulse.sp",
+    "vco": "benches/vco_ramp.sp",
+    "filter": "benches/filter.sp",
 }
-
-FILTER_DECK = """\
-* The filter's admittance at 1 kHz gives C1 + C2, and at 100 MHz, far above
-* its zero, 1/R1 + j w C2.
-Vac out 0 DC 0 AC 1
-Xlf out 0 loop_filter
-.control
-set num_threads=1
-ac dec 1 1k 100meg
-let y = -vac#branch
-let last = length(y) - 1
-let w = 2*pi*real(frequency)
-let ylow = y[0]
-let yhigh = y[last]
-let c2 = imag(yhigh)/w[last]
-let r1 = 1/real(yhigh)
-let c1 = imag(ylow)/w[0] - c2
-echo "r1_ohm = $&r1"
-echo "c1_f = $&c1"
-echo "c2_f = $&c2"
-.endc
-"""
 
 LOCK_DECK = """\
 .param amp={amp} ton={ton} poff={poff} plen=10u
@@ -81,66 +61,14 @@ PAUSE_STOP = 14e-6
 
 
 # SIMULATION
-def inline(path, seen=()):
-    """The project file at path with its .include lines of project files expanded."""
-    return inline_text(open(path).read(), path, seen)
-
-
-def inline_text(text, where="deck", seen=()):
-    """Deck text with its .include lines of project files expanded."""
-    lines = []
-    for line in text.splitlines(keepends=True):
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-        if match and not os.path.isabs(match.group(1)):
-            target = match.group(1)
-            if target in seen:
-                raise MeasureError(f"{where}: {target} includes itself")
-            lines.append(inline(target, seen + (target,)))
-        else:
-            lines.append(line)
-    return "".join(lines)
-
-
-def simulate(folder, name, body):
-    """Runs one deck with the corner's header and cells; its echoed figures."""
-    where = os.path.join(folder, name)
-    os.makedirs(where, exist_ok=True)
-    deck = (f"gavel-hold model bench: {name}\n"
-            f".include {os.environ['SIGNOFF_HEADER']}\n"
-            f".include {os.environ['SIGNOFF_NETLIST']}\n"
-            f"{body}\n.end\n")
-    with open(os.path.join(where, "run.sp"), "w") as handle:
-        handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, capture_output=True, text=True)
-    with open(os.path.join(where, "run.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.search(r"\berror\b", line, re.I)]
-    if result.returncode != 0 or errors:
-        raise MeasureError(f"{name}: ngspice exit {result.returncode}: {'; '.join(errors[:3])}")
-    values = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values, result.stdout, where
-
-
 def block(folder, name):
-    body = inline(BLOCK_DECKS[name]).split("\n", 1)[1]
-    return simulate(folder, name, body)
-
-
-def need(values, name, key):
-    if key not in values:
-        raise MeasureError(f"{name} printed no {key}")
-    return values[key]
+    return deck(folder, name, BLOCK_DECKS[name], "gavel-hold model bench")
 
 
 # TRANSISTOR RUNS
 def whole_circuit(folder, name, amplitude, pause_start, stop):
     body = LOCK_DECK.format(amp=amplitude, ton=TON, poff=pause_start, stop=stop)
-    _, _, where = simulate(folder, name, inline_text(body))
+    _, _, where = simulate(folder, name, inline_text(body), "gavel-hold model bench")
     wave = read_wrdata(os.path.join(where, "wave.txt"))
     level = float(os.environ["SIGNOFF_VDD"]) / 2
     return wave["time"], crossings(wave["time"], wave["v(clk)"], level), wave["v(hold)"], level
@@ -210,22 +138,18 @@ def main():
                       for amplitude in HOLD_AMPLITUDES}
         else:
             lock_run = pool.submit(whole_circuit, folder, "lock", LOCK_AMPLITUDE, 1.0, LOCK_STOP)
-        names = ["tune", "envelope", "envelope_pause", "slicer_delay", "pfd", "vco"]
-        runs = {name: pool.submit(block, folder, name) for name in names}
-        runs["filter"] = pool.submit(simulate, folder, "filter", FILTER_DECK)
+        runs = {name: pool.submit(block, folder, name) for name in BLOCK_DECKS}
         results = {name: run.result() for name, run in runs.items()}
 
-        # MODEL PARAMETERS AND MARGIN
-        table = vco_transfer(results["vco"][1])
+        # MODEL PARAMETERS
+        wave = read_wrdata(os.path.join(results["vco"][2], "vco.txt"))
+        level = float(os.environ["SIGNOFF_VDD"]) / 2
+        table = ramp_table(*vco_ramp(wave["time"], wave["v(out)"], wave["v(ctrl)"], level))
         blocks = [results[name][0] for name in ["tune", "envelope", "envelope_pause", "slicer_delay",
                                                  "pfd", "filter"]]
         params = os.path.join(folder, "params.txt")
         icp = write_params(params, blocks, table)
-        kvco = kvco_at(table)
-        filt = results["filter"][0]
-        crossover, margin = loop.phase_margin(icp, kvco, filt["r1_ohm"], filt["c1_f"], filt["c2_f"])
-        figures = dict(icp_ua=icp * 1e6, kvco_mhz_v=kvco / 1e6, crossover_khz=crossover / 1e3,
-                       phase_margin_deg=margin)
+        figures = dict(icp_ua=icp * 1e6, kvco_mhz_v=kvco_at(table) / 1e6)
 
         # TRANSISTOR FIGURES AND THE MODEL'S
         if hold_corner:

@@ -66,10 +66,7 @@ def test_kvco_outside_the_table_fails():
 
 # VCO TABLE FROM THE VCO BENCH
 def printed(rows):
-    lines = ["Index   time            freq            ctrlv           duty",
-             "-" * 60]
-    lines += [f"{i}\t{i * 2e-12:e}\t{f:e}\t{v:e}\t5.0e+01\t" for i, (v, f) in enumerate(rows)]
-    return "\n".join(lines)
+    return "\n".join(f"step {i} {v:e} {f:e} 5.0e+01 4.1e+01" for i, (v, f) in enumerate(rows))
 
 
 def test_vco_transfer_reads_the_first_twelve_steps_in_mhz():
@@ -85,3 +82,10 @@ def test_vco_transfer_missing_or_short_fails():
         vco_transfer("no table here")
     with pytest.raises(MeasureError):
         vco_transfer(printed([(0.3, 8.0)] * 5))
+
+
+def test_vco_transfer_garbled_fails():
+    rows = printed([(0.3 + 0.04 * k, 8.0 + 0.6 * k) for k in range(12)]).splitlines()
+    rows[3] = "step 3 0.42 twelve 5.0e+01 4.1e+01"
+    with pytest.raises(MeasureError):
+        vco_transfer("\n".join(rows))
