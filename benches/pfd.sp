@@ -43,8 +43,9 @@ X6 ref fb up6 dn6 rst6 vdd 0 pfd_case fall={t0+per} rise={t0+5*per+8n}
 .control
 set num_threads=1
 * A 0.1 ns step moves every pulse width by under 3 ps against 50 ps (tt),
-* and halves the run.
-tran 0.1n 600n
+* and halves the run. The last pulse measured, the first UP of case 5,
+* ends near 448 ns.
+tran 0.1n 460n
 let half = vdd_c/2
 
 * FIRST PAIRS AFTER RELEASE
