@@ -69,9 +69,10 @@ case in this project, and says where that run is not built yet.
        that includes the sampling delay.
      - Loop filter as landed (R1 40 kOhm, C1 18 pF, C2 0.7 pF, ip/loop_filter.spice),
        placed by hand analysis at 51 to 55 deg with the sampling delay and
-       1 ns of pump delay over the corners. ``model`` bench row
-       ``loop_stability``, from the pump current, the VCO gain at 12 MHz and
-       the filter measured at each corner; planted fault
+       1 ns of pump delay over the corners. ``loop`` bench row
+       ``loop_stability``, from the pump current and the VCO gain at the
+       control voltage of 12 MHz, the filter and the delay from a REF edge
+       to the pump current, measured at each corner; planted fault
        ``loop_filter_c2_large`` (C2 side doubled) must fail it.
    * - R7
      - The tail after a pause was too short for a slow relock, and an ideal
@@ -95,7 +96,7 @@ case in this project, and says where that run is not built yet.
      - The loop gain spread is 4.2x, not 2x.
      - minor
      - Kvco 12 to 20 MHz/V, and a sampled-loop phase margin in the model.
-     - ``vco`` bench rows ``vco_kvco_min`` and ``vco_kvco_max``; ``model``
+     - ``vco`` bench rows ``vco_kvco_min`` and ``vco_kvco_max``; ``loop``
        bench row ``loop_stability`` at every corner.
    * - R10
      - The CPU budget miscounted runs and lengths.
@@ -327,3 +328,19 @@ release at ss, 1.08 V, 85 C over mismatch is still off (F13).
        README. The 10-minute budget of one whole-circuit run stays open
        (``run_budget`` on the pending list), and so do the 150
        CPU-minute and 30-minute budgets of CI (``ci_cpu``, ``ci_wall``).
+   * - F15
+     - CI did not land on a 2-core machine. The loop filter fault reran the
+       whole model bench, with its transistor runs, at three corners,
+       although the stability row needs only block figures.
+     - serious
+     - A ``loop`` bench gives ``loop_stability`` from block decks alone:
+       the pump current and VCO gain at the control voltage of 12 MHz (a
+       slow control ramp), the filter, and the delay from a REF edge to
+       the pump current. The model bench reads the same ramp and a short
+       pfd deck in place of the vco and pfd benches. The envelope's units
+       merged into multi-finger devices are a first cut outside the
+       landed design.
+     - ``loop`` bench at tt, ss_cold and ff_hot (53.6, 55.3 and 50.9 deg,
+       run of commit 8dc8900); the C2 fault gives 39.8 to 42.7 deg. CI
+       CPU and wall time in the README; ``ci_cpu``, ``ci_wall`` and
+       ``run_budget`` stay open.

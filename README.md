@@ -30,13 +30,14 @@ IBIAS --> bias: mirrors to every block
 
 The charge pump and the VCO core are drawn (layout/cp.py, layout/vco.py). Wherever a bench below holds the pump or the VCO, it simulates their Magic extractions of those layouts; the slicer, envelope detector, PFD, bias and loop filter are simulated from their schematics. The figures are from one `.ci/run` of commit 5c0b73b from a clean clone (CI=true, empty HOME). Its signoff/cp.toml, signoff/vco.toml and signoff/gavel_hold.toml all ended SIGNOFF PASS, with all 50 rows of the whole circuit met and its three planted faults caught. Samples are fixed-seed mismatch runs. One whole-circuit run a corner and amplitude (benches/pause.sp) starts at carrier start with the loop filter discharged, locks, holds through the 10 us pause and relocks, and gives every lock, duty, power and pause figure below. The datasheet (doc/datasheet.md) is generated from the same run.
 
-| Budget, clean-clone `.ci/run` of commit 5c0b73b on 8 cores | Measured | Aim |
+| Budget, 8 cores | Measured | Aim |
 |---|---|---|
-| wall time | 36.8 min (2210 s) | at most 30 min (open, ci_wall) |
-| CPU, user plus system | 238.4 min | at most 150 min (open, ci_cpu) |
-| one whole-circuit run (31.2 us), of one core | not timed in this run; 13.0 to 14.9 min in the runs of commits 0e76847 and 69aa9da | at most 10 min (open, run_budget) |
+| wall time of a clean-clone `.ci/run` | 36.8 min (commit 5c0b73b); not yet measured after the loop bench | at most 30 min (open, ci_wall) |
+| CPU of a clean-clone `.ci/run`, user plus system | 238.4 min (commit 5c0b73b); not yet measured after the loop bench | at most 150 min (open, ci_cpu) |
+| CPU of `signoff run signoff/gavel_hold.toml` alone, commit 8dc8900, `-j 6` on a machine shared with three other runs | 203.2 min (12,104 s user, 87 s system), 39.6 min wall | |
+| one whole-circuit run (31.2 us), of one core | 17.7 to 18.5 min wall in the run of commit 8dc8900 on a shared machine; 13.0 to 14.9 min in the CI runs of commits 0e76847 and 69aa9da | at most 10 min (open, run_budget) |
 
-The model bench (three corners, with its own transistor lock and pause runs), its planted fault, which reruns it at the three corners, and the 120 slicer_delay samples are new in this run. The faults took 643 s after the 1540 s of rows. A second clean-clone run, of commit f393b3f (README, datasheet and pending text only on top), gave identical figures in 39.1 minutes and 254.9 CPU-minutes. On a 2-core machine 238 CPU-minutes make about 119 minutes of wall time, against the 120 that CI has, so CI does not fit there with any margin.
+The loop bench replaced the model bench as the reader of the stability row, so the C2 fault no longer reruns the model bench with its transistor runs. In the run of commit 8dc8900 the three faults took 113 s after 2261 s of rows, against 643 s in the CI run of commit 5c0b73b. The whole-circuit runs are still most of the CPU: six pause runs and, inside the model bench, two 9.5 us lock runs and two 14 us pause runs. The figures below are from the CI run of commit 5c0b73b unless a row names another run.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
@@ -64,11 +65,11 @@ The model bench (three corners, with its own transistor lock and pause runs), it
 | coil amplitude / ring-down at the whole-circuit settings | 0.021% / 0.010% | | | at most 1% |
 | envelope lv nodes above the corner's own VDD, 1.5 V peak | 0 mV | 0 mV | 0 mV | at most 0.1 mV |
 | VCO supply pushing at the 12 MHz control voltage (no limit) | -0.70%/% | -0.52%/% (-20 C), -0.59%/% (85 C) | -0.76%/% | |
-| loop phase margin, model from the corner's pump current, VCO gain and filter | 53.6 deg | 55.3 deg | 50.7 deg | at least 45 deg |
-| model lock time against the transistors, 1.5 V peak | 5.25 against 4.50 us (16.6%) | 6.25 against 6.09 us (2.7%) | 4.17 against 3.50 us (18.9%) | at most 25% |
+| loop phase margin from the corner's pump current, VCO gain, filter and pump delay (loop bench, run of commit 8dc8900) | 53.6 deg | 55.3 deg | 50.9 deg | at least 45 deg |
+| model lock time against the transistors, 1.5 V peak (run of commit 8dc8900) | 5.00 against 4.50 us (11.0%) | 6.33 against 6.09 us (4.1%) | 4.17 against 3.50 us (18.9%) | at most 25% |
 | model hold through 250 us at 85 C | | | 0.44% | at most 2% |
 
-The three model rows come from the model bench (model/bench.py). At each corner it simulates the pump with the filter and the VCO input (tune bench), the VCO transfer (vco bench), the envelope thresholds and delay, the slicer delay at three amplitudes, the PFD reset pulse and the filter's R1, C1 and C2, writes them as the model's parameters, and runs the real-number model (model/gavel_hold.sv) in Icarus. The lock comparison uses one transistor lock run at 1.5 V peak inside the bench. At ff_hot two transistor pause runs inside the bench give the signed frequency error of the first 8-cycle window after HOLD (+0.066% at 0.6 V peak, the worse amplitude), and the model's 250 us hold starts from it, with the tune bench's leakage bound (0.187 nA) applied in the same direction.
+The loop bench (model/loop.py) gives the stability row from block decks alone: the pump's UP and DN currents swept against VCTRL, the VCO's frequency on a slow control ramp (benches/vco_ramp.sp), whose periods near 12 MHz give the gain and the control voltage of lock, the filter's R1, C1 and C2, and the delay from a REF edge to the pump current (benches/pfd_pulse.sp). The planted C2 fault therefore reruns about a minute of block decks at each corner. The two model rows come from the model bench (model/bench.py). At each corner it simulates the pump with the filter and the VCO input (tune bench), the VCO transfer on the same control ramp, the envelope thresholds and delay, the slicer delay at three amplitudes, the PFD reset pulse and the filter, writes them as the model's parameters, and runs the real-number model (model/gavel_hold.sv) in Icarus. The lock comparison uses one transistor lock run at 1.5 V peak inside the bench. At ff_hot two transistor pause runs inside the bench give the signed frequency error of the first 8-cycle window after HOLD (+0.066% at 0.6 V peak, the worse amplitude), and the model's 250 us hold starts from it, with the tune bench's leakage bound (0.187 nA) applied in the same direction.
 
 | Drawn block | Size | DRC (kit deck) | LVS | Own row, extracted, 3 corners |
 |---|---|---|---|---|
@@ -99,7 +100,7 @@ The plots are made by doc/plots.py (`make plots`) from the tt 1.5 V and the ss_c
 | ip/ | one SPICE subcircuit a block, and the top `gavel_hold` that only wires them |
 | benches/ | ngspice testbenches, the coil model and the whole-circuit harness |
 | measure/ | Python (numpy) measurement of frequency, lock, hold, gate lead and PFD pulses |
-| model/ | the real-number SystemVerilog model (Icarus), its runner, the sampled-loop phase margin and the model bench |
+| model/ | the real-number SystemVerilog model (Icarus), its runner, the model bench, and the loop bench with the sampled-loop phase margin |
 | tests/ | pytest tests of the measurement on synthetic edge lists and of the model, and the planted faults (tests/faults) |
 | layout/ | KLayout Python scripts that draw the charge pump and the VCO core from the kit's PCells |
 | signoff/ | the whole-circuit sign-off configuration, the locked limits, one configuration each for the drawn pump and VCO with their shared corners (signoff/blocks/corners.toml), and the pending list |
@@ -120,7 +121,7 @@ Four planted faults are patches that the sign-off applies to a copy of the proje
 
 - tests/faults/pfd_release_unretimed.patch bypasses the PFD's HOLD retiming; the pfd bench's leave-error row must catch it.
 - tests/faults/slicer_bias_resistor_long.patch draws the second resistor of the slicer's self-bias network ten times too long; the slicer bench's start-up row must catch it.
-- tests/faults/loop_filter_c2_large.patch draws the loop filter's C2 with its side doubled; the model bench's stability row must catch it.
+- tests/faults/loop_filter_c2_large.patch draws the loop filter's C2 with its side doubled; the loop bench's stability row must catch it.
 - tests/faults/cp_source_unit_miswired.patch draws one of the pump's four UP source units on the wrong drain net; LVS must catch it.
 
 `make sim BENCH=pause CORNER=tt` runs one bench at one corner while designing, `make model` runs the model bench alone at the three corners, `make datasheet` writes doc/datasheet.md and its plots from a sign-off run, and `make plots` remakes the two PNG plots below from a sign-off run. `make crossings` runs the crossings of signoff/crossings/gavel_hold.toml outside CI and writes doc/crossings.md, failures included. Its last run, with JOBS=6 on a machine that a CI run shared, took about 56 minutes.
