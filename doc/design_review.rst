@@ -337,9 +337,7 @@ release at ss, 1.08 V, 85 C over mismatch is still off (F13).
        the pump current and VCO gain at the control voltage of 12 MHz (a
        slow control ramp), the filter, and the delay from a REF edge to
        the pump current. The model bench reads the same ramp and a short
-       pfd deck in place of the vco and pfd benches. The envelope's units
-       merged into multi-finger devices are a first cut outside the
-       landed design.
+       pfd deck in place of the vco and pfd benches.
      - ``loop`` bench at tt, ss_cold and ff_hot (53.6, 55.3 and 50.9 deg,
        run of commit 8dc8900); the C2 fault gives 39.8 to 42.7 deg. CI
        CPU and wall time in the README; ``ci_cpu``, ``ci_wall`` and

@@ -37,7 +37,7 @@ The charge pump and the VCO core are drawn (layout/cp.py, layout/vco.py). Wherev
 | CPU of `signoff run signoff/gavel_hold.toml` alone, commit 8dc8900, `-j 6` on a machine shared with three other runs | 203.2 min (12,104 s user, 87 s system), 39.6 min wall | |
 | one whole-circuit run (31.2 us), of one core | 17.7 to 18.5 min wall in the run of commit 8dc8900 on a shared machine; 13.0 to 14.9 min in the CI runs of commits 0e76847 and 69aa9da | at most 10 min (open, run_budget) |
 
-The loop bench replaced the model bench as the reader of the stability row, so the C2 fault no longer reruns the model bench with its transistor runs. In the run of commit 8dc8900 the three faults took 113 s after 2261 s of rows, against 643 s in the CI run of commit 5c0b73b. The whole-circuit runs are still most of the CPU: six pause runs and, inside the model bench, two 9.5 us lock runs and two 14 us pause runs. The figures below are from the CI run of commit 5c0b73b unless a row names another run.
+In the run of commit 8dc8900 the three faults took 113 s after 2261 s of rows, against 643 s in the CI run of commit 5c0b73b. The whole-circuit runs are still most of the CPU: six pause runs and, inside the model bench, two 9.5 us lock runs and two 14 us pause runs. The figures below are from the CI run of commit 5c0b73b unless a row names another run.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|

@@ -101,7 +101,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 
     The relock figure moves in whole carrier cycles. The coil bench at these settings gives 0.021% in amplitude and 0.010% in ring-down. Adopted.
   In the clean-clone `.ci/run` of commit 69aa9da, with all three adopted, the six whole runs took 14.1 to 14.9 minutes each with eight runs on the machine, and the whole `.ci/run` 165.4 CPU-minutes and 22.4 minutes of wall time. A second clean-clone run, of commit 0e76847 with the same figures, took 13.0 to 13.6 minutes a run and 151.6 CPU-minutes. The 10-minute budget for one run and the 150 CPU-minutes of CI are still not met. What remains in each run is the VCO's events and the evaluation of 312 MOS devices at every iteration.
-  A seventh attempt took the model bench out of the fault phase and cut the block decks. The loop filter fault now reruns a loop bench of block decks (about a minute a corner) instead of the model bench, the model bench reads a 5 us VCO control ramp and a 345 ns pfd deck in place of the vco (70 s) and pfd (76 s) benches, the pfd bench stops at 460 ns, and the VCO's own sign-off runs a 1.2 us free-running deck. The sign-off of the whole circuit alone (commit 8dc8900, -j 6 on a machine shared with three other runs) then used 203.2 CPU-minutes, with 113 s of faults. Three more cuts were measured and not kept:
+  A seventh attempt took the model bench out of the fault phase and cut the block decks. The loop filter fault now reruns a loop bench of block decks (about a minute a corner) instead of the model bench, the model bench reads a 5 us VCO control ramp and a 345 ns pfd deck in place of the vco (70 s a run at tt) and pfd (76 s a run at tt) benches, the pfd bench stops at 460 ns, and the VCO's own sign-off runs a 1.2 us free-running deck. The sign-off of the whole circuit alone (commit 8dc8900, -j 6 on a machine shared with three other runs) then used 203.2 CPU-minutes, with 113 s of faults. Three more cuts were measured and not kept:
   - The tune transient with the low end timed from 0.4 us and the high end 0.13 us after the step (1.43 us in all): frequencies agree with the landed bench to 0.02% over eight ss_cold samples at -20 C, but the VCTRL leakage figure at ff_hot fell from 0.187 to 0.122 nA, because the VCO input current is then averaged nearer the step.
   - Shorter slicer_delay segments: at ss_cold the REF delay still drifts by about 15 ps a cycle at the end of the 2 us segment at 1.5 V peak, so a shorter segment would read a different shift.
   - Looser Newton tolerances on a 3 us whole-circuit deck (xmu 0.4, abstol 1e-11, vntol 1e-5): within 3% of the 34,421 iterations and 8,322 points of the landed settings, since the truncation error sets the steps.
