@@ -60,9 +60,15 @@ PAUSE_START = 11.5e-6
 PAUSE_STOP = 14e-6
 
 
+# The model reads the assert delay from the 0.6 V pause alone, so the
+# envelope_pause deck stops before its 1.5 V pause at reltol 1e-5, which
+# serves only the lv rows.
+BLOCK_UNTIL = {"envelope_pause": "* PAUSE FROM 1.5 V"}
+
+
 # SIMULATION
 def block(folder, name):
-    return deck(folder, name, BLOCK_DECKS[name], "gavel-hold model bench")
+    return deck(folder, name, BLOCK_DECKS[name], "gavel-hold model bench", BLOCK_UNTIL.get(name))
 
 
 # TRANSISTOR RUNS

@@ -52,9 +52,21 @@ def simulate(folder, name, body, title="gavel-hold"):
     return values, result.stdout, where
 
 
-def deck(folder, name, path, title="gavel-hold"):
-    """Runs the project deck at path, its title line dropped."""
+def cut(body, until):
+    """Deck text up to the first line that starts with until, its control
+    section closed there."""
+    head, found, _ = body.partition("\n" + until)
+    if not found:
+        raise MeasureError(f"the deck has no line {until!r}")
+    return head + "\n.endc\n"
+
+
+def deck(folder, name, path, title="gavel-hold", until=None):
+    """Runs the project deck at path, its title line dropped, and with until
+    only as far as that line."""
     body = inline(path).split("\n", 1)[1]
+    if until is not None:
+        body = cut(body, until)
     return simulate(folder, name, body, title)
 
 

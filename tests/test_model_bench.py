@@ -3,7 +3,8 @@ import pytest
 
 from measure.edges import MeasureError
 from measure.bench import vco_transfer
-from model.bench import hold_error, kvco_at
+from model.bench import BLOCK_UNTIL, hold_error, kvco_at
+from model.spice import cut, inline
 
 F = 12e6
 PAUSE = 10e-6
@@ -89,3 +90,20 @@ def test_vco_transfer_garbled_fails():
     rows[3] = "step 3 0.42 twelve 5.0e+01 4.1e+01"
     with pytest.raises(MeasureError):
         vco_transfer("\n".join(rows))
+
+
+# DECKS CUT SHORT
+def test_cut_closes_the_control_section_before_the_marker():
+    body = "V1 a 0 1\n.control\ntran 1n 1u\necho a\n* LATER\ntran 1n 2u\n.endc\n.end\n"
+    assert cut(body, "* LATER") == "V1 a 0 1\n.control\ntran 1n 1u\necho a\n.endc\n"
+
+
+def test_cut_without_the_marker_fails():
+    with pytest.raises(MeasureError):
+        cut("V1 a 0 1\n.control\n.endc\n", "* LATER")
+
+
+def test_envelope_pause_cut_keeps_the_assert_delay_and_drops_the_tight_run():
+    text = cut(inline("benches/envelope_pause.sp"), BLOCK_UNTIL["envelope_pause"])
+    assert 'echo "assert_delay_us = $&assert_delay_us"' in text
+    assert "reltol=1e-5" not in text

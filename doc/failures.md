@@ -47,6 +47,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **HOLD kicked by the PFD input.** With the shifter's latch node, on L 2 um pull-ups, as the HOLD pin, the PFD's reset input kicked HOLD by about 20 mV while it was high (1.343 V at ff_hot in the pause runs). HOLD and HOLDB are now a latch of their own with strong pull-ups and cascoded pull-downs driven by the shifter's two nodes, so no gate rises on either node while it is high. Against a PFD clocked at 12 MHz the kick at ff_hot fell from +18.6/-19.0 mV to +3.5/-3.4 mV. The bare latch flipped in 0.2 ns and ngspice collapsed its time step on that edge in 3 of 40 mismatch runs at tt; 24 fF on each node slows the edge, those runs complete, and the kick is +2.8/-2.6 mV (envelope bench, schematic).
 - **Overshoot that is the integration alone.** At reltol 1e-3 gear overshot the sub-ns HOLD edge by up to 20 mV, and at 1e-4 by 0.5 mV above VDD; reltol 1e-6 shows no overshoot. The envelope ramps run at reltol 1e-4 and the 1.5 V pause run that gives the lv figure at 1e-5, in benches of their own (envelope and envelope_pause) so that the 40 mismatch samples run the ramps alone.
 - **HOLD dropping at power-up with no carrier.** After a 0.2 us supply ramp the start-up boost ended before GREF, fed by 0.25 uA alone, and the comparator mirror had caught up with the boosted VB, so HOLD fell for 62 ns at tt and 190 ns at ff_hot before any carrier: a false carrier on the HOLD pin, though the PLL saw no REF edge. A timer node of 24 fF, charged by one stack unit after the boost, now holds the detector output high for about 0.3 us more. Row envelope_start_hold holds the time HOLD spends low before the carrier to zero, and the release lag stays at 0.20 to 0.26 us (envelope_start bench, schematic).
+- **Newton lost on the HOLD latch flip once the units were merged.** With each group of parallel units merged into one multi-finger device of the same total width (for run time, under Whole circuit), the envelope's 120 mismatch samples drew new values, and 2 runs stopped with a collapsed step where the HOLD latch flipped in 0.2 to 0.3 ns (ss_cold sample 19 at 13.43 us, ff_hot sample 40 at 13.29 us). HOLDB's side of the latch is now weak (pull-down 0.15/1 um under a 0.3 um cascode, pull-up 0.15/4 um) and HOLD's side is unchanged, so HOLDB sets the pace of every flip: it falls over about 5 ns and rises over about 30 ns, and HOLD follows its gate in about 1 ns. Over 40 samples at tt, ss_cold and ff_hot and 40 more at ss_cold with a second seed, every run completes and every envelope row is met (assert 0.240 to 0.294 V, release 0.427 to 0.476 V); the assert delay is 0.217, 0.248 and 0.175 us (envelope_pause bench) and the start lag 0.20 to 0.25 us (envelope_start bench), all on the schematic.
 
 ## VCO
 
@@ -105,6 +106,11 @@ Each entry is a failure met while building the first cut, with its cause and the
   - The tune transient with the low end timed from 0.4 us and the high end 0.13 us after the step (1.43 us in all): frequencies agree with the landed bench to 0.02% over eight ss_cold samples at -20 C, but the VCTRL leakage figure at ff_hot fell from 0.187 to 0.122 nA, because the VCO input current is then averaged nearer the step.
   - Shorter slicer_delay segments: at ss_cold the REF delay still drifts by about 15 ps a cycle at the end of the 2 us segment at 1.5 V peak, so a shorter segment would read a different shift.
   - Looser Newton tolerances on a 3 us whole-circuit deck (xmu 0.4, abstol 1e-11, vntol 1e-5): within 3% of the 34,421 iterations and 8,322 points of the landed settings, since the truncation error sets the steps.
+  An eighth attempt cut the number of devices and tried two looser truncation limits. Each setting ran both tt pause runs, with the other trial's two runs on the machine beside them (four in all):
+  - The envelope's parallel units merged into multi-finger devices, its HOLD latch repaired for it (Envelope detector, above): 42 MOS devices instead of 79, 276 in the whole circuit. The two runs took 13.3 minutes each; against the CI run of commit 8dc8900 the hold figure moved by at most 0.005%, the widest pulse before HOLD by 3 ps and the gate lead by 18 ns, and lock and relock not at all. An envelope bench run takes 9.0 s at tt alone, against about 11. Adopted.
+  - trtol 14 on top of that: 11.4 minutes a run, 14% less. All six corner runs completed, but the integration adds its own jitter again: the 8-cycle scatter of the locked reference grew from at most 0.004% to 0.005 to 0.015%, the leave error from 0.04 to 0.06 ns to 0.06 to 0.08 ns, and the widest pulse before HOLD at ss_cold and 0.6 V from 0.925 to 0.941 ns, on the row with the least margin (at most 1 ns). The hold figure moved by up to 0.013%. Not kept.
+  - trtol 20: the tt 1.5 V run stopped with a collapsed step at 3.38 us.
+  The model bench now stops the envelope_pause deck before its 1.5 V pause at reltol 1e-5, which only the lv rows read; its block decks take 90 s at tt. Three cuts in block benches were measured at tt and not kept: the tune transient at a 0.4 ns largest step (Benches, below), slicer_delay at a 1 ns largest step (10 s a run became 11 s, and the two shifts moved by 0.05 and 0.03 ns) or in trapezoidal integration (7.2 s against 9.1 s, but both shifts moved 0.014 ns further from the reltol 1e-5 figures than gear at 1e-4), and the envelope ramps at a 4 ns largest step (7.9 s against 8.3 s, the assert level moved by 2 mV).
 
 - **Collapsed step in trapezoidal integration at a crossing, not repaired yet.** The 0.6 V pause run at ff, 1.32 V, -20 C and VDDH 3.0 V stopped at 29.54 us, 2 us after the relock, on a VCO output edge next to a REF edge; the last points showed the alternating sign of trapezoidal ringing on HOLD and UP. The same deck in gear completed (hold 0.094%, relock 2.22 us) in 16.9 minutes. The six CI runs complete in trapezoidal integration.
 - **No operating point at ss_cold.** The full-supply operating point of the whole circuit, and of the VCO in the tune bench, did not converge. Supplies and the bench bias now ramp up from zero in 0.2 us, and the tune bench keeps the VCO unpowered through its DC sweeps.
@@ -119,6 +125,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - The tune transient still took 30 s a run at ff_hot (2.42 us, every point at the 0.2 ns maximum step), and its 83 runs were about 40 CPU-minutes of CI. In the tt run the period at the low end had settled to within 0.02% from the third cycle after the supply ramp, 0.3 us in, and at the high end from the first cycle after the step. The low end is now timed over two periods from 0.5 us, VCTRL steps at 1.1 us, the high end is timed over two periods from 1.32 us, and the run stops at 1.7 us: 21 s a run at ff_hot alone. Over six fixed-seed samples at ss_cold and -20 C the frequencies agree with the 2.42 us bench to 0.015%. The VCO input current, integrated over fewer periods, moved by up to 20% a sample, and the ff_hot VCTRL leakage figure from 0.135 to 0.154 nA against 0.25 nA.
 - The vco_start bench ran both VCOs for 24 us at a 0.2 ns maximum step, 5 to 6 minutes a corner, and its three runs trailed the rest of CI. The instance started from the operating point is now timed from 2 us and powered down at 3.6 us, and the step is 0.5 ns, which reads both instances' frequency about 0.5% high (against 0.2 ns in the vco bench) and leaves their 2% agreement and the 8 to 16 MHz window unchanged: 12.67 against 12.66 MHz at tt. A run takes 2.5 to 3.3 minutes.
 - The pfd bench ran at a 50 ps maximum step. At 0.1 ns every pulse width moves by under 3 ps (tt) and the run takes half as long; the fault that reruns it ends CI. Frequencies and pump currents agree with the old bench to 0.01%; the VCO input current at the high end, measured after the step instead of after a fresh start, is larger (0.075 against 0.056 nA at ff_hot), and the total VCTRL leakage at ff_hot reads 0.155 nA against 0.136 nA.
+- **The VCO input current of the tune bench is integration error, not repaired yet.** In the tune deck at tt, run alone with ngspice, the VCO input current averaged over two whole periods reads 0.113 nA at the low end and 0.305 nA at the high end with gear at the 0.2 ns largest step. With shorter steps it falls toward zero while the frequencies settle: 0.011 and 0.030 nA at 0.1 ns, 0.0016 and 0.0092 nA at 0.05 ns, with f(low) 8.6282, 8.6247 and 8.6241 MHz and f(high) 17.742, 17.726 and 17.723 MHz. Trapezoidal integration at 0.2 ns gives 0.0006 and 0.010 nA and 8.6219 and 17.719 MHz, at the same cost. Over a 6 us run with gear at 0.2 ns the two-period figure wanders between 0.08 and 0.18 nA at the high end. The current that gear gives for the gate charge does not integrate to zero over a period, so the figure is the integration's, not the gate's, and it explains why the figure moved each time the windows moved. The VCTRL leakage row (0.187 nA at ff_hot, of which the pump and filter give 0.093 nA) and the crossing miss of 0.287 and 0.307 nA both carry it. A larger step is no way out: at 0.4 ns gear runs the transient in 11.5 s instead of 18.2 s but reads f(high) 0.3% high, and at 1 ns Newton takes longer than at 0.2 ns.
 
 - `pi` is not defined in ngspice `.param` expressions and `**` is not an operator there. The coil model uses a numeric 2 pi.
 - In the ngspice control language `<` and `>` are redirections. Comparisons use `lt` and `gt`.
