@@ -28,16 +28,15 @@ IBIAS --> bias: mirrors to every block
 
 ## Results
 
-The charge pump and the VCO core are drawn (layout/cp.py, layout/vco.py). Wherever a bench below holds the pump or the VCO, it simulates their Magic extractions of those layouts; the slicer, envelope detector, PFD, bias and loop filter are simulated from their schematics. The figures are from one `.ci/run` of commit 5c0b73b from a clean clone (CI=true, empty HOME). Its signoff/cp.toml, signoff/vco.toml and signoff/gavel_hold.toml all ended SIGNOFF PASS, with all 50 rows of the whole circuit met and its three planted faults caught. Samples are fixed-seed mismatch runs. One whole-circuit run a corner and amplitude (benches/pause.sp) starts at carrier start with the loop filter discharged, locks, holds through the 10 us pause and relocks, and gives every lock, duty, power and pause figure below. The datasheet (doc/datasheet.md) is generated from the same run.
+The charge pump and the VCO core are drawn (layout/cp.py, layout/vco.py). Wherever a bench below holds the pump or the VCO, it simulates their Magic extractions of those layouts; the slicer, envelope detector, PFD, bias and loop filter are simulated from their schematics. The figures are from one `.ci/run` of commit cac312c from a clean clone (CI=true, empty HOME). Its signoff/cp.toml, signoff/vco.toml and signoff/gavel_hold.toml all ended SIGNOFF PASS, with all 50 rows of the whole circuit met and its three planted faults caught. Samples are fixed-seed mismatch runs. One whole-circuit run a corner and amplitude (benches/pause.sp) starts at carrier start with the loop filter discharged, locks, holds through the 10 us pause and relocks, and gives every lock, duty, power and pause figure below. The datasheet (doc/datasheet.md) is generated from the same run.
 
 | Budget, 8 cores | Measured | Aim |
 |---|---|---|
-| wall time of a clean-clone `.ci/run` | 36.8 min (commit 5c0b73b); not yet measured after the loop bench | at most 30 min (open, ci_wall) |
-| CPU of a clean-clone `.ci/run`, user plus system | 238.4 min (commit 5c0b73b); not yet measured after the loop bench | at most 150 min (open, ci_cpu) |
-| CPU of `signoff run signoff/gavel_hold.toml` alone, commit 8dc8900, `-j 6` on a machine shared with three other runs | 203.2 min (12,104 s user, 87 s system), 39.6 min wall | |
-| one whole-circuit run (31.2 us), of one core | 17.7 to 18.5 min wall in the run of commit 8dc8900 on a shared machine; 13.0 to 14.9 min in the CI runs of commits 0e76847 and 69aa9da | at most 10 min (open, run_budget) |
+| wall time of a clean-clone `.ci/run` | 31.9 min (commit cac312c) | at most 30 min (open, ci_wall) |
+| CPU of a clean-clone `.ci/run`, user plus system | 237.8 min (236.0 user, 1.9 system; commit cac312c) | at most 150 min (open, ci_cpu) |
+| one whole-circuit run (31.2 us), of one core | 16.8 to 18.8 min in the same run, with eight or more runs on the machine | at most 10 min (open, run_budget) |
 
-In the run of commit 8dc8900 the three faults took 113 s after 2261 s of rows, against 643 s in the CI run of commit 5c0b73b. The whole-circuit runs are still most of the CPU: six pause runs and, inside the model bench, two 9.5 us lock runs and two 14 us pause runs. The figures below are from the CI run of commit 5c0b73b unless a row names another run.
+In that run the rows took 1735 s and the three faults 153 s after them. The whole-circuit runs are most of the CPU: the six pause runs took 105 minutes of one core between them, and inside the model bench two 9.5 us lock runs and two 14 us pause runs run beside the block decks. With the envelope's units merged into multi-finger devices (commit 3493dec) a clean-clone `.ci/run` used 198.1 CPU-minutes and 27.6 minutes, but its ff_hot 1.5 V pause run stopped on a collapsed step and the model's ff_hot lock left its row, so the merge was not kept (design failures). Every figure below is from the run of commit cac312c; its 649 values equal those of the sign-off of commit 8dc8900.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
@@ -65,8 +64,8 @@ In the run of commit 8dc8900 the three faults took 113 s after 2261 s of rows, a
 | coil amplitude / ring-down at the whole-circuit settings | 0.021% / 0.010% | | | at most 1% |
 | envelope lv nodes above the corner's own VDD, 1.5 V peak | 0 mV | 0 mV | 0 mV | at most 0.1 mV |
 | VCO supply pushing at the 12 MHz control voltage (no limit) | -0.70%/% | -0.52%/% (-20 C), -0.59%/% (85 C) | -0.76%/% | |
-| loop phase margin from the corner's pump current, VCO gain, filter and pump delay (loop bench, run of commit 8dc8900) | 53.6 deg | 55.3 deg | 50.9 deg | at least 45 deg |
-| model lock time against the transistors, 1.5 V peak (run of commit 8dc8900) | 5.00 against 4.50 us (11.0%) | 6.33 against 6.09 us (4.1%) | 4.17 against 3.50 us (18.9%) | at most 25% |
+| loop phase margin from the corner's pump current, VCO gain, filter and pump delay (loop bench) | 53.6 deg | 55.3 deg | 50.9 deg | at least 45 deg |
+| model lock time against the transistors, 1.5 V peak | 5.00 against 4.50 us (11.0%) | 6.33 against 6.09 us (4.1%) | 4.17 against 3.50 us (18.9%) | at most 25% |
 | model hold through 250 us at 85 C | | | 0.44% | at most 2% |
 
 The loop bench (model/loop.py) gives the stability row from block decks alone: the pump's UP and DN currents swept against VCTRL, the VCO's frequency on a slow control ramp (benches/vco_ramp.sp), whose periods near 12 MHz give the gain and the control voltage of lock, the filter's R1, C1 and C2, and the delay from a REF edge to the pump current (benches/pfd_pulse.sp). The planted C2 fault therefore reruns about a minute of block decks at each corner. The two model rows come from the model bench (model/bench.py). At each corner it simulates the pump with the filter and the VCO input (tune bench), the VCO transfer on the same control ramp, the envelope thresholds and delay, the slicer delay at three amplitudes, the PFD reset pulse and the filter, writes them as the model's parameters, and runs the real-number model (model/gavel_hold.sv) in Icarus. The lock comparison uses one transistor lock run at 1.5 V peak inside the bench. At ff_hot two transistor pause runs inside the bench give the signed frequency error of the first 8-cycle window after HOLD (+0.066% at 0.6 V peak, the worse amplitude), and the model's 250 us hold starts from it, with the tune bench's leakage bound (0.187 nA) applied in the same direction.
@@ -88,7 +87,7 @@ The corner crossings that the specification names run outside CI (doc/crossings.
 
 The pending list (signoff/pending), which CI prints, holds the CPU and wall-time budgets of CI, the run-time budget of one whole-circuit run, and the misses at the corner crossings above. The whole-circuit runs need reltol 1e-4 to complete. They run in trapezoidal integration, because gear at their 0.5 ns largest step had not converged on the hold figure. The design failures (doc/failures.md) give both, together with the settings that cut more time points but moved the hold figure or slipped a cycle.
 
-The plots are made by doc/plots.py (`make plots`) from the tt 1.5 V and the ss_cold 1.5 V pause runs of a sign-off; the two below are from the `.ci/run` of commit 69aa9da, before the VCO and slicer repairs, with the pump and VCO extracted. The datasheet's plots are from the run of commit 5c0b73b.
+The plots are made by doc/plots.py (`make plots`) from the tt 1.5 V and the ss_cold 1.5 V pause runs of a sign-off; the two below are from the `.ci/run` of commit 69aa9da, before the VCO and slicer repairs, with the pump and VCO extracted. The datasheet and its plots are from the run of commit cac312c.
 
 ![lock](doc/lock.png)
 ![pause](doc/pause.png)
