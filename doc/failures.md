@@ -47,7 +47,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **HOLD kicked by the PFD input.** With the shifter's latch node, on L 2 um pull-ups, as the HOLD pin, the PFD's reset input kicked HOLD by about 20 mV while it was high (1.343 V at ff_hot in the pause runs). HOLD and HOLDB are now a latch of their own with strong pull-ups and cascoded pull-downs driven by the shifter's two nodes, so no gate rises on either node while it is high. Against a PFD clocked at 12 MHz the kick at ff_hot fell from +18.6/-19.0 mV to +3.5/-3.4 mV. The bare latch flipped in 0.2 ns and ngspice collapsed its time step on that edge in 3 of 40 mismatch runs at tt; 24 fF on each node slows the edge, those runs complete, and the kick is +2.8/-2.6 mV (envelope bench, schematic).
 - **Overshoot that is the integration alone.** At reltol 1e-3 gear overshot the sub-ns HOLD edge by up to 20 mV, and at 1e-4 by 0.5 mV above VDD; reltol 1e-6 shows no overshoot. The envelope ramps run at reltol 1e-4 and the 1.5 V pause run that gives the lv figure at 1e-5, in benches of their own (envelope and envelope_pause) so that the 40 mismatch samples run the ramps alone.
 - **HOLD dropping at power-up with no carrier.** After a 0.2 us supply ramp the start-up boost ended before GREF, fed by 0.25 uA alone, and the comparator mirror had caught up with the boosted VB, so HOLD fell for 62 ns at tt and 190 ns at ff_hot before any carrier: a false carrier on the HOLD pin, though the PLL saw no REF edge. A timer node of 24 fF, charged by one stack unit after the boost, now holds the detector output high for about 0.3 us more. Row envelope_start_hold holds the time HOLD spends low before the carrier to zero, and the release lag stays at 0.20 to 0.26 us (envelope_start bench, schematic).
-- **Merged units: a stop in the whole circuit and a model lock 0.5 us later, not kept.** With each group of the envelope's parallel units merged into one multi-finger device of the same total width (for run time, under Whole circuit), the 120 mismatch samples of the envelope bench drew new values, and 2 runs stopped with a collapsed step where the HOLD latch flipped in 0.2 to 0.3 ns (ss_cold sample 19 at 13.43 us, ff_hot sample 40 at 13.29 us). With HOLDB's side of the latch made weak (pull-down 0.15/1 um under a 0.3 um cascode, pull-up 0.15/4 um), so that HOLDB set the pace of every flip, every envelope bench run completed over 40 samples at each corner and a second seed at ss_cold, and every envelope row was met on the schematic. In the clean-clone `.ci/run` of commit 3493dec the ff_hot 1.5 V pause run then stopped with a collapsed step at 17.13 us, 1.43 us into the ring-down, at a falling REF edge before HOLD asserted; its last points show the alternating sign of trapezoidal ringing on UP and DN and HOLD at -12 mV, as in the stop at a crossing below (Whole circuit). In the same run the model bench's lock at ff_hot came 0.5 us later (4.67 against 4.17 us, 33.3% from the transistors' 3.50 us against at most 25%), while its envelope parameters had moved by 8 mV (release) and 18 ns (assert delay): the model's acquisition at ff_hot turns on small changes of its inputs, which is not repaired yet. The envelope keeps its separate units and its symmetric latch.
+- **Merged units: a stop in the whole circuit and a model lock 0.5 us later, not kept.** With each group of the envelope's parallel units merged into one multi-finger device of the same total width (for run time, under Whole circuit), the 120 mismatch samples of the envelope bench drew new values, and 2 runs stopped with a collapsed step where the HOLD latch flipped in 0.2 to 0.3 ns (ss_cold sample 19 at 13.43 us, ff_hot sample 40 at 13.29 us). With HOLDB's side of the latch made weak (pull-down 0.15/1 um under a 0.3 um cascode, pull-up 0.15/4 um), so that HOLDB set the pace of every flip, every envelope bench run completed over 40 samples at each corner and a second seed at ss_cold, and every envelope row was met on the schematic. In the clean-clone `.ci/run` of commit 3493dec the ff_hot 1.5 V pause run then stopped with a collapsed step at 17.13 us, 1.43 us into the ring-down, at a falling REF edge before HOLD asserted; its last points show the alternating sign of trapezoidal ringing on UP and DN and HOLD at -12 mV, as in the stop at a crossing below (Whole circuit). In the same run the model bench's lock at ff_hot came 0.5 us later (4.67 against 4.17 us, 33.3% from the transistors' 3.50 us against at most 25%), while its envelope parameters had moved by 8 mV (release) and 17 ns (assert delay): its HOLD release moved 23 ns earlier, across a falling REF edge, so its PFD left reset one REF cycle earlier (1.460 against 1.544 us), and the undershoot of its acquisition reached -0.50% against -0.39%, so the 0.5% window was left once more; the transistors' lock did not move. The model times HOLD's release with the assert delay; with the release lag of the envelope_start bench in its place (0.197 and 0.200 us at ff_hot), the model reads 4.165 us with either envelope. The model's acquisition turning on its inputs in this way is not repaired yet. The envelope keeps its separate units and its symmetric latch.
 
 ## VCO
 
@@ -107,9 +107,10 @@ Each entry is a failure met while building the first cut, with its cause and the
   - Shorter slicer_delay segments: at ss_cold the REF delay still drifts by about 15 ps a cycle at the end of the 2 us segment at 1.5 V peak, so a shorter segment would read a different shift.
   - Looser Newton tolerances on a 3 us whole-circuit deck (xmu 0.4, abstol 1e-11, vntol 1e-5): within 3% of the 34,421 iterations and 8,322 points of the landed settings, since the truncation error sets the steps.
   An eighth attempt cut the number of devices and tried two looser truncation limits. Each setting ran both tt pause runs, with the other trial's two runs on the machine beside them (four in all):
-  - The envelope's parallel units merged into multi-finger devices, its HOLD latch made weak on one side (Envelope detector, above): 42 MOS devices instead of 79, 276 in the whole circuit. The two runs took 13.3 minutes each; against the CI run of commit 8dc8900 the hold figure moved by at most 0.005%, the widest pulse before HOLD by 3 ps and the gate lead by 18 ns, and lock and relock not at all. An envelope bench run took 9.0 s at tt alone, against about 11. The clean-clone `.ci/run` of commit 3493dec, which held it, used 198.1 CPU-minutes (196.4 user, 1.8 system) and 27.6 minutes of wall time, with its six pause runs at 13.8 to 14.8 minutes each, but one of them stopped and the model's lock at ff_hot moved out of its row (Envelope detector, above). Not kept.
+  - The envelope's parallel units merged into multi-finger devices, its HOLD latch made weak on one side (Envelope detector, above): 42 MOS devices instead of 79, 276 in the whole circuit. The two runs took 13.3 minutes each; against the CI run of commit 8dc8900 the hold figure moved by at most 0.005%, the widest pulse before HOLD by 3 ps and the gate lead by 18 ns, and lock and relock not at all. An envelope bench run took 9.0 s at tt alone, against about 11. The clean-clone `.ci/run` of commit 3493dec, which held it, used 198.1 CPU-minutes (196.4 user, 1.8 system) and 27.6 minutes of wall time, with its six pause runs at 13.8 to 14.8 minutes each, but one of them stopped and the model's lock at ff_hot moved out of its row (Envelope detector, above). With the units separate, the clean-clone `.ci/run` of commit cac312c used 237.8 CPU-minutes and 31.9 minutes, its pause runs 16.8 to 18.8 minutes each. Not kept.
   - trtol 14 with the merged units: 11.4 minutes a run, 14% less. All six corner runs completed, but the integration adds its own jitter again: the 8-cycle scatter of the locked reference grew from at most 0.004% to 0.005 to 0.015%, the leave error from 0.04 to 0.06 ns to 0.06 to 0.08 ns, and the widest pulse before HOLD at ss_cold and 0.6 V from 0.925 to 0.941 ns, on the row with the least margin (at most 1 ns). The hold figure moved by up to 0.013%. Not kept.
   - trtol 20: the tt 1.5 V run stopped with a collapsed step at 3.38 us.
+  - Trapezoidal integration damped towards backward Euler (xmu 0.49) against the ringing of the ff_hot stop: the coil bench then reads 2.2% in amplitude and in ring-down, against at most 1%. Not kept.
   The model bench now stops the envelope_pause deck before its 1.5 V pause at reltol 1e-5, which only the lv rows read; its block decks take 90 s at tt. Three cuts in block benches were measured at tt and not kept: the tune transient at a 0.4 ns largest step (Benches, below), slicer_delay at a 1 ns largest step (10 s a run became 11 s, and the two shifts moved by 0.05 and 0.03 ns) or in trapezoidal integration (7.2 s against 9.1 s, but both shifts moved 0.014 ns further from the reltol 1e-5 figures than gear at 1e-4), and the envelope ramps at a 4 ns largest step (7.9 s against 8.3 s, the assert level moved by 2 mV).
 
 - **Collapsed step in trapezoidal integration at a crossing, not repaired yet.** The 0.6 V pause run at ff, 1.32 V, -20 C and VDDH 3.0 V stopped at 29.54 us, 2 us after the relock, on a VCO output edge next to a REF edge; the last points showed the alternating sign of trapezoidal ringing on HOLD and UP. The same deck in gear completed (hold 0.094%, relock 2.22 us) in 16.9 minutes. The six CI runs complete in trapezoidal integration.
