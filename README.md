@@ -32,11 +32,11 @@ The charge pump and the VCO core are drawn (layout/cp.py, layout/vco.py). Wherev
 
 | Budget, 8 cores | Measured | Aim |
 |---|---|---|
-| wall time of a clean-clone `.ci/run` | 31.9 min (commit cac312c) | at most 30 min (open, ci_wall) |
-| CPU of a clean-clone `.ci/run`, user plus system | 237.8 min (236.0 user, 1.9 system; commit cac312c) | at most 150 min (open, ci_cpu) |
-| one whole-circuit run (31.2 us), of one core | 16.8 to 18.8 min in the same run, with eight or more runs on the machine | at most 10 min (open, run_budget) |
+| wall time of a clean-clone `.ci/run` | 31.9 min (commit cac312c); 34.8 min (commit 0a20be1, the same sources) | at most 30 min (open, ci_wall) |
+| CPU of a clean-clone `.ci/run`, user plus system | 237.8 min (236.0 user, 1.9 system; commit cac312c); 259.8 min (257.8 user, 2.0 system; commit 0a20be1) | at most 150 min (open, ci_cpu) |
+| one whole-circuit run (31.2 us), of one core | 16.8 to 18.8 min (commit cac312c) and 17.1 to 19.3 min (commit 0a20be1), with eight or more runs on the machine | at most 10 min (open, run_budget) |
 
-In that run the rows took 1735 s and the three faults 153 s after them. The whole-circuit runs are most of the CPU: the six pause runs took 105 minutes of one core between them, and inside the model bench two 9.5 us lock runs and two 14 us pause runs run beside the block decks. With the envelope's units merged into multi-finger devices (commit 3493dec) a clean-clone `.ci/run` used 198.1 CPU-minutes and 27.6 minutes, but its ff_hot 1.5 V pause run stopped on a collapsed step and the model's ff_hot lock left its row, so the merge was not kept (design failures). Every figure below is from the run of commit cac312c; its 649 values equal those of the sign-off of commit 8dc8900.
+Commit 0a20be1 changes only the README, the pending list and the datasheet, so the two runs differ by the machine alone; both gave the same 649 values. In the first the rows took 1735 s and the three faults 153 s after them. The whole-circuit runs are most of the CPU: the six pause runs took 105 minutes of one core between them, and inside the model bench two 9.5 us lock runs and two 14 us pause runs run beside the block decks. With the envelope's units merged into multi-finger devices (commit 3493dec) a clean-clone `.ci/run` used 198.1 CPU-minutes and 27.6 minutes, but its ff_hot 1.5 V pause run stopped on a collapsed step and the model's ff_hot lock left its row, so the merge was not kept (design failures). Every figure below is from the run of commit cac312c; its 649 values equal those of the sign-off of commit 8dc8900.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|

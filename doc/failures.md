@@ -107,7 +107,7 @@ Each entry is a failure met while building the first cut, with its cause and the
   - Shorter slicer_delay segments: at ss_cold the REF delay still drifts by about 15 ps a cycle at the end of the 2 us segment at 1.5 V peak, so a shorter segment would read a different shift.
   - Looser Newton tolerances on a 3 us whole-circuit deck (xmu 0.4, abstol 1e-11, vntol 1e-5): within 3% of the 34,421 iterations and 8,322 points of the landed settings, since the truncation error sets the steps.
   An eighth attempt cut the number of devices and tried two looser truncation limits. Each setting ran both tt pause runs, with the other trial's two runs on the machine beside them (four in all):
-  - The envelope's parallel units merged into multi-finger devices, its HOLD latch made weak on one side (Envelope detector, above): 42 MOS devices instead of 79, 276 in the whole circuit. The two runs took 13.3 minutes each; against the CI run of commit 8dc8900 the hold figure moved by at most 0.005%, the widest pulse before HOLD by 3 ps and the gate lead by 18 ns, and lock and relock not at all. An envelope bench run took 9.0 s at tt alone, against about 11. The clean-clone `.ci/run` of commit 3493dec, which held it, used 198.1 CPU-minutes (196.4 user, 1.8 system) and 27.6 minutes of wall time, with its six pause runs at 13.8 to 14.8 minutes each, but one of them stopped and the model's lock at ff_hot moved out of its row (Envelope detector, above). With the units separate, the clean-clone `.ci/run` of commit cac312c used 237.8 CPU-minutes and 31.9 minutes, its pause runs 16.8 to 18.8 minutes each. Not kept.
+  - The envelope's parallel units merged into multi-finger devices, its HOLD latch made weak on one side (Envelope detector, above): 42 MOS devices instead of 79, 276 in the whole circuit. The two runs took 13.3 minutes each; against the CI run of commit 8dc8900 the hold figure moved by at most 0.005%, the widest pulse before HOLD by 3 ps and the gate lead by 18 ns, and lock and relock not at all. An envelope bench run took 9.0 s at tt alone, against about 11. The clean-clone `.ci/run` of commit 3493dec, which held it, used 198.1 CPU-minutes (196.4 user, 1.8 system) and 27.6 minutes of wall time, with its six pause runs at 13.8 to 14.8 minutes each, but one of them stopped and the model's lock at ff_hot moved out of its row (Envelope detector, above). With the units separate, the clean-clone `.ci/run` of commit cac312c used 237.8 CPU-minutes and 31.9 minutes, its pause runs 16.8 to 18.8 minutes each, and a second run of the same sources (commit 0a20be1) 259.8 CPU-minutes and 34.8 minutes. Not kept.
   - trtol 14 with the merged units: 11.4 minutes a run, 14% less. All six corner runs completed, but the integration adds its own jitter again: the 8-cycle scatter of the locked reference grew from at most 0.004% to 0.005 to 0.015%, the leave error from 0.04 to 0.06 ns to 0.06 to 0.08 ns, and the widest pulse before HOLD at ss_cold and 0.6 V from 0.925 to 0.941 ns, on the row with the least margin (at most 1 ns). The hold figure moved by up to 0.013%. Not kept.
   - trtol 20: the tt 1.5 V run stopped with a collapsed step at 3.38 us.
   - Trapezoidal integration damped towards backward Euler (xmu 0.49) against the ringing of the ff_hot stop: the coil bench then reads 2.2% in amplitude and in ring-down, against at most 1%. Not kept.
