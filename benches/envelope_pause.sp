@@ -94,6 +94,8 @@ echo "pause_hold_v = $&pause_hold_v"
 let tau_us = 1e6*tau
 echo "ring_down_us = $&tau_us"
 
+* The model bench runs this deck only as far as the next line, which it
+* finds by its text (BLOCK_UNTIL in model/bench.py).
 * PAUSE FROM 1.5 V
 * The lv figure judges microvolts at VDD. At reltol 1e-4 gear overshoots the
 * HOLD edge by 0.5 mV; 1e-5 and 1e-6 give the same figure with none.
