@@ -1,17 +1,14 @@
 .subckt envelope IN HOLD VDDH VDD VSS IB
 
 * BIAS MIRROR
-* 1 uA reference split into 0.25 uA units, long for matching, because the
-* stack unit sets the threshold offset
-XMPB1 IB IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPB2 IB IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPB3 IB IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPB4 IB IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1 uA reference in 0.25 uA stack units, long for matching, because the
+* stack unit sets the threshold offset. Each group of units is one device of
+* that many fingers, w the total width, so the kit draws its mismatch for
+* the whole area and the simulator evaluates one device instead of several.
+XMPR IB IB VDDH VDDH sg13_hv_pmos w=8u l=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   ; four stack units
 XMPS GREF IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; stack feed, one unit
-XMPTA TAIL IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; comparator tail, two units for speed
-XMPTB TAIL IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPLA DET IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; gain stage load, two units for the HOLD edge
-XMPLB DET IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPT TAIL IB VDDH VDDH sg13_hv_pmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; comparator tail, two units for speed
+XMPL DET IB VDDH VDDH sg13_hv_pmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; gain stage load, two units for the HOLD edge
 
 * THRESHOLD STACK
 * The replica gate sits I*R above the rectifier bias. The switch shorts the
@@ -21,14 +18,8 @@ XMPLB DET IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XRHI GREF GMID VSS rppd w=0.5u l=731u    ; 380k, release step
 XRLO GMID VB VSS rppd w=0.5u l=1023u     ; 532k, assert offset
 XMSW GREF DETB GMID VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; a few k against 380k
-XMD2A VB VB N1 VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; zero-amplitude follower, matched to XMF
-XMD2B VB VB N1 VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMD2C VB VB N1 VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMD2D VB VB N1 VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMD1A N1 N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; sink reference
-XMD1B N1 N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMD1C N1 N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMD1D N1 N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD2 VB VB N1 VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   ; zero-amplitude follower, matched to XMF
+XMD1 N1 N1 VSS VSS sg13_hv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   ; sink reference, four stack units
 XCVB VB VSS cap_cmim w=25.8u l=25.8u   ; 1 pF, keeps carrier feedthrough off the bias
 CwGREF GREF VSS 3f   ; wire estimate
 
@@ -69,16 +60,8 @@ XRB A VB VSS rppd w=0.5u l=769u     ; 400k, corner far below the carrier
 CwA A VSS 5f   ; wire estimate, pad route
 
 * RECTIFIER AND HOLD
-XMFA VDDH A PEAK VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; 20/1 in four, matched
-XMFB VDDH A PEAK VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMFC VDDH A PEAK VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMFD VDDH A PEAK VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMBA PEAK N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; bleed, six stack units
-XMBB PEAK N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBC PEAK N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBD PEAK N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBE PEAK N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBF PEAK N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMF VDDH A PEAK VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   ; matched to XMD2 and XMR
+XMB PEAK N1 VSS VSS sg13_hv_nmos w=12u l=4u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u   ; bleed, six stack units
 XC1 PEAK VSS cap_cmim w=8u l=8u   ; 96 fF
 CwPEAK PEAK VSS 2f   ; wire estimate
 
@@ -93,34 +76,16 @@ XC2 HN VSS cap_cmim w=3u l=3u             ; 14 fF plus the pair gates
 CwHN HN VSS 2f   ; wire estimate
 
 * REPLICA FOLLOWER
-XMRA VDDH GREF RTAP VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; matched to XMF
-XMRB VDDH GREF RTAP VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMRC VDDH GREF RTAP VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMRD VDDH GREF RTAP VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMRSA RTAP N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; replica sink
-XMRSB RTAP N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRSC RTAP N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRSD RTAP N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR VDDH GREF RTAP VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   ; matched to XMF
+XMRS RTAP N1 VSS VSS sg13_hv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   ; replica sink
 CwRTAP RTAP VSS 2f   ; wire estimate
 
 * COMPARATOR
 * pair 6/1.5 and mirror 8/4 per side, each in four, for low offset
-XM1A DIODE HN TAIL TAIL sg13_hv_pmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XM1B DIODE HN TAIL TAIL sg13_hv_pmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XM1C DIODE HN TAIL TAIL sg13_hv_pmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XM1D DIODE HN TAIL TAIL sg13_hv_pmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XM2A CMP RTAP TAIL TAIL sg13_hv_pmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XM2B CMP RTAP TAIL TAIL sg13_hv_pmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XM2C CMP RTAP TAIL TAIL sg13_hv_pmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XM2D CMP RTAP TAIL TAIL sg13_hv_pmos w=1.5u l=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMN1A DIODE DIODE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; long, low offset
-XMN1B DIODE DIODE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN1C DIODE DIODE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN1D DIODE DIODE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN2A CMP DIODE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN2B CMP DIODE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN2C CMP DIODE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN2D CMP DIODE VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM1 DIODE HN TAIL TAIL sg13_hv_pmos w=6u l=1.5u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
+XM2 CMP RTAP TAIL TAIL sg13_hv_pmos w=6u l=1.5u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
+XMN1 DIODE DIODE VSS VSS sg13_hv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   ; long, low offset
+XMN2 CMP DIODE VSS VSS sg13_hv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * GAIN STAGE AND INVERTER
 XMCS DET CMP VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; small gate on the slow node
@@ -151,15 +116,24 @@ XCLSB LSB VSS cap_cmim w=4u l=4u   ; 24 fF, as slow as LSA without the pin load
 * pull-down switch sits under a cascode gated by VDD, and each pull-up gate
 * rises only after its own node has fallen, so HOLD and HOLDB are driven in
 * both states and no edge couples either above VDD.
+* HOLD's side is strong against the PFD's kick, and HOLDB's side is weak so
+* that HOLDB sets the pace of every flip: it falls over about 5 ns and rises
+* over about 30 ns, and HOLD follows its gate in about 1 ns. With both
+* sides strong the latch flipped in 0.2 to 0.3 ns, and Newton lost that
+* edge in some mismatch draws.
+* XMOSH holds HOLD low until HOLDB has fallen. Without it HOLD floated
+* while LSA had fallen and HOLDB had not, HOLDB's fall pulled it 12 mV
+* below ground, and a whole-circuit run stopped there at a REF edge.
 XMOSA MIDA LSA VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; the stack overpowers the pull-up
-XMOSB MIDB LSB VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMOSH MIDA HOLDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; with XMOPA, an inverter of HOLDB
+XMOSB MIDB LSB VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, small gate against LSB's fast fall
 XMOCA HOLD VDD MIDA VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMOCB HOLDB VDD MIDB VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Keep XMOCB short. A long cascode drew its channel charge from the weakly
+* held HOLDB as it turned on and lifted HOLDB 1 mV above VDD.
+XMOCB HOLDB VDD MIDB VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMOPA HOLD HOLDB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; about 1k when high at tt
-XMOPB HOLDB HOLD VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* The bare latch flipped in 0.2 ns, and ngspice collapsed its time step on
-* that edge at reltol 1e-4 in 3 of 40 mismatch runs.
-XCHA HOLD VSS cap_cmim w=4u l=4u    ; 24 fF
-XCHB HOLDB VSS cap_cmim w=4u l=4u   ; 24 fF
+XMOPB HOLDB HOLD VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; weak, loses to XMOSB at every corner
+XCHA HOLD VSS cap_cmim w=4u l=4u    ; 24 fF, for the kick
+XCHB HOLDB VSS cap_cmim w=4u l=4u   ; 24 fF, sets the HOLDB edges with the weak side
 
 .ends envelope

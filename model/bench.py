@@ -30,6 +30,7 @@ BLOCK_DECKS = {
     "tune": "benches/tune.sp",
     "envelope": "benches/envelope.sp",
     "envelope_pause": "benches/envelope_pause.sp",
+    "envelope_start": "benches/envelope_start.sp",
     "slicer_delay": "benches/slicer_delay.sp",
     "pfd": "benches/pfd_pulse.sp",
     "vco": "benches/vco_ramp.sp",
@@ -65,10 +66,16 @@ PAUSE_STOP = 14e-6
 # serves only the lv rows.
 BLOCK_UNTIL = {"envelope_pause": "* PAUSE FROM 1.5 V"}
 
+# HOLD's release at carrier start, which sets the start of the lock, lags the
+# ring-up crossing of the release level by more than the assert delay, so the
+# model takes it from the start-up deck at the lock's amplitude.
+BLOCK_PARAMS = {"envelope_start": {"amp": LOCK_AMPLITUDE}}
+
 
 # SIMULATION
 def block(folder, name):
-    return deck(folder, name, BLOCK_DECKS[name], "gavel-hold model bench", BLOCK_UNTIL.get(name))
+    return deck(folder, name, BLOCK_DECKS[name], "gavel-hold model bench", BLOCK_UNTIL.get(name),
+                BLOCK_PARAMS.get(name))
 
 
 # TRANSISTOR RUNS
@@ -95,7 +102,7 @@ def hold_error(time, clk, hold, level, pause_start):
 def write_params(path, blocks, table, leak_sign=1.0):
     """The model's parameter file. The tune bench bounds the VCTRL leakage
     without its sign, so the sign is chosen by the caller."""
-    tune, envelope, envelope_pause, slicer, pfd, filt = blocks
+    tune, envelope, envelope_pause, envelope_start, slicer, pfd, filt = blocks
     icp_up = need(tune, "tune", "icp_up_ua") * 1e-6
     icp_dn = need(tune, "tune", "icp_dn_ua") * 1e-6
     lines = [
@@ -111,6 +118,7 @@ def write_params(path, blocks, table, leak_sign=1.0):
         f"env_assert {need(envelope, 'envelope', 'assert_v'):.6f}",
         f"env_release {need(envelope, 'envelope', 'release_v'):.6f}",
         f"env_delay {need(envelope_pause, 'envelope_pause', 'assert_delay_us') * 1e-6:.6e}",
+        f"env_release_delay {need(envelope_start, 'envelope_start', 'lag_us') * 1e-6:.6e}",
         f"slicer 0.137 {need(slicer, 'slicer_delay', 'delay_0v137_ns') * 1e-9:.6e}",
         f"slicer 0.2 {need(slicer, 'slicer_delay', 'delay_0v2_ns') * 1e-9:.6e}",
         f"slicer 1.5 {need(slicer, 'slicer_delay', 'delay_1v5_ns') * 1e-9:.6e}",
@@ -151,8 +159,8 @@ def main():
         wave = read_wrdata(os.path.join(results["vco"][2], "vco.txt"))
         level = float(os.environ["SIGNOFF_VDD"]) / 2
         table = ramp_table(*vco_ramp(wave["time"], wave["v(out)"], wave["v(ctrl)"], level))
-        blocks = [results[name][0] for name in ["tune", "envelope", "envelope_pause", "slicer_delay",
-                                                 "pfd", "filter"]]
+        blocks = [results[name][0] for name in ["tune", "envelope", "envelope_pause", "envelope_start",
+                                                 "slicer_delay", "pfd", "filter"]]
         params = os.path.join(folder, "params.txt")
         icp = write_params(params, blocks, table)
         figures = dict(icp_ua=icp * 1e6, kvco_mhz_v=kvco_at(table) / 1e6)

@@ -114,13 +114,14 @@ module envelope (
   output logic hold
 );
   import model_settings::*;
-  real assert_level, release_level, delay, previous, t_previous;
+  real assert_level, release_level, delay, release_delay, previous, t_previous;
   logic absent = 1'b1;    // comparator with hysteresis
 
   initial begin
     assert_level = setting("env_assert");
     release_level = setting("env_release");
     delay = setting("env_delay");
+    release_delay = setting("env_release_delay");
     previous = 0;
     t_previous = 0;
     hold = 1'b1;
@@ -131,7 +132,7 @@ module envelope (
         hold <= #(nonnegative(crossing(assert_level) + delay - $realtime)) 1'b1;
       end else if (absent && amplitude >= release_level) begin
         absent = 1'b0;
-        hold <= #(nonnegative(crossing(release_level) + delay - $realtime)) 1'b0;
+        hold <= #(nonnegative(crossing(release_level) + release_delay - $realtime)) 1'b0;
       end
       previous = amplitude;
       t_previous = $realtime;

@@ -10,7 +10,7 @@ from measure.edges import hold_deviation, lock_time, reference_offset
 SOURCES = [os.path.join(os.path.dirname(os.path.abspath(__file__)), name)
            for name in ("gavel_hold.sv", "top.sv")]
 SCALARS = ("icp_up", "icp_dn", "leak", "r1", "c1", "c2", "env_assert", "env_release",
-           "env_delay", "pfd_reset", "carrier_hz", "q")
+           "env_delay", "env_release_delay", "pfd_reset", "carrier_hz", "q")
 TABLES = ("vco", "slicer")
 RECORDS = ("clk.txt", "ref.txt", "hold.txt", "release.txt", "up.txt", "dn.txt")
 POSITIVE = ("icp_up", "icp_dn", "r1", "c1", "c2", "env_assert", "pfd_reset", "carrier_hz", "q")
@@ -36,7 +36,7 @@ def read_params(path):
 
     The file holds one item a line, `name value` in SI units, with `#`
     comments: icp_up, icp_dn, leak, r1, c1, c2, env_assert, env_release,
-    env_delay, pfd_reset, carrier_hz and q once each, and the tables as
+    env_delay, env_release_delay, pfd_reset, carrier_hz and q once each, and the tables as
     several `vco <vctrl_V> <f_Hz>` and `slicer <amp_V> <delay_s>` lines in
     increasing voltage and amplitude.
     """

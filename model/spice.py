@@ -61,12 +61,14 @@ def cut(body, until):
     return head + "\n.endc\n"
 
 
-def deck(folder, name, path, title="gavel-hold", until=None):
-    """Runs the project deck at path, its title line dropped, and with until
-    only as far as that line."""
+def deck(folder, name, path, title="gavel-hold", until=None, params=None):
+    """Runs the project deck at path, its title line dropped, with until
+    only as far as that line, and with params (name to value) set after it."""
     body = inline(path).split("\n", 1)[1]
     if until is not None:
         body = cut(body, until)
+    for key, value in (params or {}).items():
+        body += f"\n.param {key}={value}"
     return simulate(folder, name, body, title)
 
 

@@ -27,6 +27,7 @@ vco 0.9 17.5e6
 env_assert 0.25
 env_release 0.45
 env_delay 0.2e-6
+env_release_delay 0.2e-6
 slicer 0.137 2.4e-9
 slicer 0.2 2.3e-9
 slicer 0.6 2.1e-9
