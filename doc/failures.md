@@ -47,7 +47,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **HOLD kicked by the PFD input.** With the shifter's latch node, on L 2 um pull-ups, as the HOLD pin, the PFD's reset input kicked HOLD by about 20 mV while it was high (1.343 V at ff_hot in the pause runs). HOLD and HOLDB are now a latch of their own with strong pull-ups and cascoded pull-downs driven by the shifter's two nodes, so no gate rises on either node while it is high. Against a PFD clocked at 12 MHz the kick at ff_hot fell from +18.6/-19.0 mV to +3.5/-3.4 mV. The bare latch flipped in 0.2 ns and ngspice collapsed its time step on that edge in 3 of 40 mismatch runs at tt; 24 fF on each node slows the edge, those runs complete, and the kick is +2.8/-2.6 mV (envelope bench, schematic).
 - **Overshoot that is the integration alone.** At reltol 1e-3 gear overshot the sub-ns HOLD edge by up to 20 mV, and at 1e-4 by 0.5 mV above VDD; reltol 1e-6 shows no overshoot. The envelope ramps run at reltol 1e-4 and the 1.5 V pause run that gives the lv figure at 1e-5, in benches of their own (envelope and envelope_pause) so that the 40 mismatch samples run the ramps alone.
 - **HOLD dropping at power-up with no carrier.** After a 0.2 us supply ramp the start-up boost ended before GREF, fed by 0.25 uA alone, and the comparator mirror had caught up with the boosted VB, so HOLD fell for 62 ns at tt and 190 ns at ff_hot before any carrier: a false carrier on the HOLD pin, though the PLL saw no REF edge. A timer node of 24 fF, charged by one stack unit after the boost, now holds the detector output high for about 0.3 us more. Row envelope_start_hold holds the time HOLD spends low before the carrier to zero, and the release lag stays at 0.20 to 0.26 us (envelope_start bench, schematic).
-- **Merged units: a stop in the whole circuit and a model lock 0.5 us later, not kept.** With each group of the envelope's parallel units merged into one multi-finger device of the same total width (for run time, under Whole circuit), the 120 mismatch samples of the envelope bench drew new values, and 2 runs stopped with a collapsed step where the HOLD latch flipped in 0.2 to 0.3 ns (ss_cold sample 19 at 13.43 us, ff_hot sample 40 at 13.29 us). With HOLDB's side of the latch made weak (pull-down 0.15/1 um under a 0.3 um cascode, pull-up 0.15/4 um), so that HOLDB set the pace of every flip, every envelope bench run completed over 40 samples at each corner and a second seed at ss_cold, and every envelope row was met on the schematic. In the clean-clone `.ci/run` of commit 3493dec the ff_hot 1.5 V pause run then stopped with a collapsed step at 17.13 us, 1.43 us into the ring-down, at a falling REF edge before HOLD asserted; its last points show the alternating sign of trapezoidal ringing on UP and DN and HOLD at -12 mV, as in the stop at a crossing below (Whole circuit). In the same run the model bench's lock at ff_hot came 0.5 us later (4.67 against 4.17 us, 33.3% from the transistors' 3.50 us against at most 25%), while its envelope parameters had moved by 8 mV (release) and 17 ns (assert delay): its HOLD release moved 23 ns earlier, across a falling REF edge, so its PFD left reset one REF cycle earlier (1.460 against 1.544 us), and the undershoot of its acquisition reached -0.50% against -0.39%, so the 0.5% window was left once more; the transistors' lock did not move. The model times HOLD's release with the assert delay; with the release lag of the envelope_start bench in its place (0.197 and 0.200 us at ff_hot), the model reads 4.165 us with either envelope. The model's acquisition turning on its inputs in this way is not repaired yet. The envelope keeps its separate units and its symmetric latch.
+- **Merged units: a stop in the whole circuit and a model lock 0.5 us later.** With each group of the envelope's parallel units merged into one multi-finger device of the same total width (for run time, under Whole circuit), the 120 mismatch samples of the envelope bench drew new values, and 2 runs stopped with a collapsed step where the HOLD latch flipped in 0.2 to 0.3 ns (ss_cold sample 19 at 13.43 us, ff_hot sample 40 at 13.29 us). With HOLDB's side of the latch made weak (pull-down 0.15/1 um under a 0.3 um cascode, pull-up 0.15/4 um), so that HOLDB set the pace of every flip, every envelope bench run completed over 40 samples at each corner and a second seed at ss_cold. In the clean-clone `.ci/run` of commit 3493dec the ff_hot 1.5 V pause run then stopped with a collapsed step at 17.13 us, at a falling REF edge while HOLD was asserting. The last points show trapezoidal ringing on UP and DN at the 10 uV level and HOLD at -12 mV. While HOLD asserts, LSA falls within a few ns and HOLDB over about 5 ns, so HOLD was held by neither side for several ns and HOLDB's fall pulled it below ground through XMOPA's gate. XMOSH, a 0.5 um NMOS gated by HOLDB under HOLD's cascode, now holds HOLD low until HOLDB has fallen, so HOLD is always driven. The same ff_hot 1.5 V run then completed (hold 0.080%, widest pulse before HOLD 0.651 ns, leave error 0.043 ns, against 0.081%, 0.660 ns and 0.042 ns with separate units), and the envelope bench met every row over 40 samples at tt, ss_cold and ff_hot (pause and envelope benches, schematic, pump and VCO extracted). In the same CI run the model bench's lock at ff_hot had come 0.5 us later (4.67 against 4.17 us, 33.3% from the transistors' 3.50 us against at most 25%): the model timed HOLD's release with the assert delay, its release moved 23 ns earlier across a falling REF edge, and its acquisition left the 0.5% window once more. The model now releases HOLD with the lag of the envelope_start bench at 1.5 V peak (0.20 us at ff_hot), which gives 4.165 us and 18.9% at ff_hot (model bench).
 
 ## VCO
 
