@@ -1,39 +1,44 @@
 .subckt pfd REF FB HOLD UP UPB DN DNB VDD VSS
-* Both registers share one reset net, RST = (UP and DN) or HOLDR. HOLDR sets
-* with HOLD at once but releases only on a falling REF edge, so the first
-* rising REF edge after a pause always meets registers out of reset.
+* Both registers share one reset net, RST = (UP and DN) or not released.
+* released falls with HOLD at once but rises only on a falling REF edge, so
+* the first rising REF edge after a pause always meets registers out of reset.
 
-* INPUT BUFFERS
-Xiref refb REF VDD VSS pfd_inv
-Xifb fbb FB VDD VSS pfd_inv
-Xiref2 refc refb VDD VSS pfd_inv
-Xifb2 fbc fbb VDD VSS pfd_inv
-
-* REGISTERS (D tied high)
-Xup refc refb RST qup qupb VDD VSS pfd_flop
-Xdn fbc fbb RST qdn qdnb VDD VSS pfd_flop
+* REGISTERS
+Xup REF RST qup qupb ref_late VDD VSS pfd_register
+Xdn FB RST qdn qdnb fb_late VDD VSS pfd_register
 
 * OUTPUT DRIVERS
-Xoupb UPB qup VDD VSS pfd_inv
-Xoup UP qupb VDD VSS pfd_inv
-Xodnb DNB qdn VDD VSS pfd_inv
-Xodn DN qdnb VDD VSS pfd_inv
+* Driven from Q, which stays low in reset; QB dips in every set window.
+Xoupb UPB qup VDD VSS pfd_driver
+Xoup UP UPB VDD VSS pfd_driver
+Xodnb DNB qdn VDD VSS pfd_driver
+Xodn DN DNB VDD VSS pfd_driver
 
 * HOLD RETIMING
-* A D-high register clocked on falling REF and cleared by HOLD: its output
-* rises at the first falling REF edge after HOLD drops.
-Xrt refb refc HOLD qrel qrelb VDD VSS pfd_flop
+* released = not(HOLD + hold_reset.(REF + ref_late)): it rises in the window
+* after a falling REF edge in which REF and ref_late are both low.
+Xrn1 released HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xrn2 released hold_reset rn VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xrn3 rn REF VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u  ; small, so REF sees a load close to FB's
+Xrn4 rn ref_late VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xrp1 rp1 HOLD VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; three in series on the release path
+Xrp2 released hold_reset rp1 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xrp3 rp2 REF rp1 VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xrp4 released ref_late rp2 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xhr hold_reset released VDD VSS pfd_inv
 
-* RESET NET
-Xand both UPB DNB VDD VSS pfd_nor2
-Xor rstb both qrel_n VDD VSS pfd_nor2
-Xqn qrel_n qrel VDD VSS pfd_inv
-Xrst RST rstb VDD VSS pfd_inv
+* RESET NET, OAI21
+Xsn1 RST qupb sn VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xsn2 RST qdnb sn VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xsn3 sn released VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xsp1 sp qdnb VDD VDD sg13_lv_pmos w=1u l=0.33u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; long: the slow rise is the reset delay
+Xsp2 RST qupb sp VDD sg13_lv_pmos w=1u l=0.33u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsp3 RST released VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; HOLD takes the short path
 
 * WIRE ESTIMATES
 Cw1 RST VSS 4f
-Cw2 refc VSS 2f
-Cw3 fbc VSS 2f
+Cw2 REF VSS 2f
+Cw3 FB VSS 2f
 .ends pfd
 
 .subckt pfd_inv Y A VDD VSS
@@ -41,35 +46,34 @@ Xn Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xp Y A VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends pfd_inv
 
-.subckt pfd_nor2 Y A B VDD VSS
-Xna Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xnb Y B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xpa m A VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; two in series
-Xpb Y B m VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-.ends pfd_nor2
+* Twice the unit inverter: a sharp UPB and DNB keep UP and DN within 0.1 ns
+* of them at every corner.
+.subckt pfd_driver Y A VDD VSS
+Xn Y A VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xp Y A VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends pfd_driver
 
-* Positive-edge register with D high and asynchronous reset:
-*   master  M = not(R + C.Mb)            transparent while C is low
-*   slave   Q = not(R + C.Mb + Cb.Qb)    transparent while C is high
-.subckt pfd_flop C CB R Q QB VDD VSS
-* master, AOI21
-Xmn1 M R VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xmn2 M C mn VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xmn3 mn MB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xmp1 mp R VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xmp2 M C mp VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xmp3 M MB mp VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xmi MB M VDD VSS pfd_inv
-* slave, AOI221
-Xsn1 Q R VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xsn2 Q C sn1 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xsn3 sn1 MB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xsn4 Q CB sn2 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xsn5 sn2 QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xsp1 sp1 R VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; three in series
-Xsp2 sp2 C sp1 VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xsp3 sp2 MB sp1 VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xsp4 Q CB sp2 VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xsp5 Q QB sp2 VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xsi QB Q VDD VSS pfd_inv
-.ends pfd_flop
+* Pulsed register with D high and asynchronous reset. C and LATE are both
+* high for a short window after each rising C edge, which sets the latch
+* QB = not(C.LATE + Q), Q = not(R + QB). LATE = not(C + Q), so the window
+* closes as soon as Q is set, and LATE cannot rise again while C stays high:
+* a reset that ends inside the window cannot set the register a second time.
+.subckt pfd_register C R Q QB LATE VDD VSS
+* window, NOR2
+Xln1 LATE C VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0.98u  ; slow: the window outlasts the set at every corner
+Xln2 LATE Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlp1 lp Q VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.05p ad=0.05p ps=0.98u pd=0.98u  ; slow rise gives the HOLD release its window
+Xlp2 LATE C lp VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* set, AOI21
+Xan1 QB C an VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xan2 an LATE VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xan3 QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xap1 ap Q VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xap2 QB C ap VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xap3 QB LATE ap VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* output, NOR2
+Xon1 Q R VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xon2 Q QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xop1 op R VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; two in series
+Xop2 Q QB op VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends pfd_register
