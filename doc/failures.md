@@ -49,6 +49,10 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **HOLD dropping at power-up with no carrier.** After a 0.2 us supply ramp the start-up boost ended before GREF, fed by 0.25 uA alone, and the comparator mirror had caught up with the boosted VB, so HOLD fell for 62 ns at tt and 190 ns at ff_hot before any carrier: a false carrier on the HOLD pin, though the PLL saw no REF edge. A timer node of 24 fF, charged by one stack unit after the boost, now holds the detector output high for about 0.3 us more. Row envelope_start_hold holds the time HOLD spends low before the carrier to zero, and the release lag stays at 0.20 to 0.26 us (envelope_start bench, schematic).
 - **Merged units: a stop in the whole circuit and a model lock 0.5 us later, not kept.** With each group of the envelope's parallel units merged into one multi-finger device of the same total width (for run time, under Whole circuit), the 120 mismatch samples of the envelope bench drew new values, and 2 runs stopped with a collapsed step where the HOLD latch flipped in 0.2 to 0.3 ns (ss_cold sample 19 at 13.43 us, ff_hot sample 40 at 13.29 us). With HOLDB's side of the latch made weak (pull-down 0.15/1 um under a 0.3 um cascode, pull-up 0.15/4 um), so that HOLDB set the pace of every flip, every envelope bench run completed over 40 samples at each corner and a second seed at ss_cold, and every envelope row was met on the schematic. In the clean-clone `.ci/run` of commit 3493dec the ff_hot 1.5 V pause run then stopped with a collapsed step at 17.13 us, 1.43 us into the ring-down, at a falling REF edge before HOLD asserted; its last points show the alternating sign of trapezoidal ringing on UP and DN and HOLD at -12 mV, as in the stop at a crossing below (Whole circuit). In the same run the model bench's lock at ff_hot came 0.5 us later (4.67 against 4.17 us, 33.3% from the transistors' 3.50 us against at most 25%), while its envelope parameters had moved by 8 mV (release) and 17 ns (assert delay): its HOLD release moved 23 ns earlier, across a falling REF edge, so its PFD left reset one REF cycle earlier (1.460 against 1.544 us), and the undershoot of its acquisition reached -0.50% against -0.39%, so the 0.5% window was left once more; the transistors' lock did not move. The model times HOLD's release with the assert delay; with the release lag of the envelope_start bench in its place (0.197 and 0.200 us at ff_hot), the model reads 4.165 us with either envelope. The model's acquisition turning on its inputs in this way is not repaired yet. The envelope keeps its separate units and its symmetric latch.
 
+## PFD
+
+- **Reset delay from a poly resistor, a collapsed step.** With the reset delay set by an rppd resistor of about 17 kOhm between the reset gate and RST, the pfd bench at tt stopped with a collapsed time step at 385 ns, on the falling REF edge at which three of its instances leave HOLD together; with the resistor 2.5% shorter or longer the same run completed. The delay is now the slow rise of the reset gate's two series pull-ups (1/0.33 um), with no resistor in the switching path, and the reset pulse spans 0.38 to 0.59 ns over the three corners (pfd bench).
+
 ## VCO
 
 - **Frozen transients.** Junction areas were entered as `as=0.34u`, which is 0.34 mm² in square metres, so every drain was a huge junction. They are now given with `p` (square micrometres).
