@@ -24,7 +24,7 @@ def supply():
 
 
 def timing(folder):
-    """ton, poff and plen as the deck wrote them."""
+    """Carrier start, pause start and pause length as the deck used them."""
     path = os.path.join(folder, "timing.txt")
     try:
         words = open(path).read().split()
@@ -36,6 +36,25 @@ def timing(folder):
         return tuple(float(word) for word in words)
     except ValueError as error:
         raise MeasureError(f"{path}: {error}") from error
+
+
+def settle_times(folder):
+    """Times at which the pause deck saw the output settle before and after the
+    pause, as it wrote them; None where it saw none."""
+    path = os.path.join(folder, "settle.txt")
+    try:
+        words = open(path).read().split()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if len(words) != 2:
+        raise MeasureError(f"{path}: expected two numbers, got {words!r}")
+    try:
+        values = [float(word) for word in words]
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if any(value < 0 for value in values):
+        raise MeasureError(f"{path}: negative time in {words!r}")
+    return tuple(value if value > 0 else None for value in values)
 
 
 def waveforms(folder, name):

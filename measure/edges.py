@@ -103,6 +103,25 @@ def lock_time(edges, carrier_hz, start, tolerance=0.005, cycles=8, settled=16):
     return edges[index + cycles] - start
 
 
+def settle_time(edges, carrier_hz, start, windows, tolerance=0.001, cycles=8):
+    """End of the first run of `windows` consecutive 8-cycle windows, starting at
+    or after `start`, that are all within tolerance of the carrier.
+
+    This is the test by which the pause deck starts the pause and ends the run.
+    """
+    edges = np.asarray(edges, float)
+    edges = edges[edges >= start]
+    if edges.size <= cycles:
+        raise MeasureError(f"{edges.size} edges after {start:.4g} s, fewer than {cycles + 1}")
+    begin, freq = average_frequency(edges, cycles)
+    run = 0
+    for index, good in enumerate(np.abs(freq / carrier_hz - 1) <= tolerance):
+        run = run + 1 if good else 0
+        if run == windows:
+            return edges[index + cycles]
+    raise MeasureError(f"no {windows} consecutive windows within {tolerance * 100:g}% of the carrier")
+
+
 def reference_edges(edges, pause_start, reference=64):
     """The reference + 1 edges that end at the last edge before the pause."""
     edges = np.asarray(edges, float)

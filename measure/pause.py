@@ -1,13 +1,19 @@
 """Figures of a pause run: lock, duty, gate lead, enter pulse, hold, leave error, relock."""
 import sys
 
-from measure.bench import CARRIER_HZ, run_folder, supply, timing, waveforms
+from measure.bench import CARRIER_HZ, run_folder, settle_times, supply, timing, waveforms
 from measure.edges import (MeasureError, crossings, duty_cycle, first_missing_edge,
                            hold_deviation, leave_error, lock_time, pulses, reference_offset,
-                           widest_pulse)
+                           settle_time, widest_pulse)
 
 HOLD_LIMIT_PCT = 1.0
 PRE_HOLD = 0.3e-6
+
+# Settling test of benches/pause.sp, which starts the pause and ends the run
+SETTLE_TOLERANCE = 0.001
+LOCK_WINDOWS = 24
+RELOCK_WINDOWS = 16
+SETTLE_AGREEMENT = 1e-9
 
 
 def figures(wave, level, carrier_start, pause_start, pause_length):
@@ -52,6 +58,32 @@ def figures(wave, level, carrier_start, pause_start, pause_length):
     return result, missing
 
 
+def check_settling(wave, level, carrier_start, pause_start, pause_length, settled, resettled):
+    """Fail the run unless each settling time that the deck acted on is the one in its record.
+
+    The deck prints its times to six digits, 0.1 ns at these times, and a
+    miscounted edge would move one by a whole carrier period.
+    """
+    time = wave["time"]
+    clk = crossings(time, wave["clk"], level)
+    if settled is not None:
+        found = settle_time(clk[clk <= pause_start], CARRIER_HZ, carrier_start, LOCK_WINDOWS,
+                            SETTLE_TOLERANCE)
+        if abs(found - settled) > SETTLE_AGREEMENT:
+            raise MeasureError(f"the deck started the pause on settling at {settled * 1e6:.4f} us, "
+                               f"the record settles at {found * 1e6:.4f} us")
+    if resettled is not None:
+        pause_end = pause_start + pause_length
+        fall = crossings(time, wave["hold"], level, rising=False)
+        fall = fall[fall > pause_end]
+        if fall.size == 0:
+            raise MeasureError("the deck ended the run on settling, but HOLD never drops after the pause")
+        found = settle_time(clk, CARRIER_HZ, fall[0], RELOCK_WINDOWS, SETTLE_TOLERANCE)
+        if abs(found - resettled) > SETTLE_AGREEMENT:
+            raise MeasureError(f"the deck ended the run on settling at {resettled * 1e6:.4f} us, "
+                               f"the record settles at {found * 1e6:.4f} us")
+
+
 def hold_assert(time, hold, level, pause_start, pause_end):
     rise = crossings(time, hold, level, rising=True)
     asserted = rise[(rise > pause_start) & (rise < pause_end)]
@@ -77,6 +109,7 @@ def main():
     folder = run_folder()
     carrier_start, pause_start, pause_length = timing(folder)
     wave = waveforms(folder, "pause.txt")
+    check_settling(wave, supply() / 2, carrier_start, pause_start, pause_length, *settle_times(folder))
     result, missing = figures(wave, supply() / 2, carrier_start, pause_start, pause_length)
     gated = "hold_assert" in result and "release" in result
     for name in ("hold_assert", "release"):

@@ -3,7 +3,7 @@ import pytest
 
 from measure.edges import (MeasureError, crossings, duty_cycle, first_missing_edge,
                            hold_deviation, lock_time, leave_error, pulses, read_wrdata,
-                           reference_offset, widest_pulse)
+                           reference_offset, settle_time, widest_pulse)
 
 F = 12e6
 T = 1 / F
@@ -92,6 +92,43 @@ def test_lock_time_rejects_truncated_record():
     periods = np.concatenate((np.full(100, 1 / (0.9 * F)), np.full(12, T)))
     with pytest.raises(MeasureError):
         lock_time(periods_to_edges(periods), F, 0)
+
+
+# SETTLING
+
+def test_settle_time_known_answer():
+    slow = np.full(60, 1 / (0.95 * F))
+    fast = np.full(100, T)
+    edges = periods_to_edges(np.concatenate((slow, fast)), start=1e-6)
+    # the first window wholly at 12 MHz ends at edge 68, the 24th at edge 91
+    assert settle_time(edges, F, 1e-6, 24) == pytest.approx(edges[91], rel=1e-12)
+
+
+def test_settle_time_needs_the_tighter_band():
+    edges = periods_to_edges(np.full(100, 1 / (1.002 * F)))
+    assert lock_time(edges, F, 0) > 0
+    with pytest.raises(MeasureError):
+        settle_time(edges, F, 0, 24)
+
+
+def test_settle_time_ignores_a_pass_through_the_band():
+    # the frequency rises through the carrier, overshoots and comes back
+    ratios = np.concatenate((np.linspace(0.9, 1.02, 40), np.full(30, 1.02), np.ones(60)))
+    edges = periods_to_edges(1 / (ratios * F))
+    settled = settle_time(edges, F, 0, 24)
+    assert settled == pytest.approx(edges[70 + 8 + 23], rel=1e-12)
+
+
+def test_settle_time_counts_from_start():
+    edges = periods_to_edges(np.full(100, T))
+    assert settle_time(edges, F, 0, 24) == pytest.approx(edges[31], rel=1e-12)
+    assert settle_time(edges, F, edges[40] - T / 2, 24) == pytest.approx(edges[71], rel=1e-12)
+
+
+def test_settle_time_rejects_short_record():
+    edges = periods_to_edges(np.full(30, T))
+    with pytest.raises(MeasureError):
+        settle_time(edges, F, 0, 24)
 
 
 # HOLD
