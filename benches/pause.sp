@@ -8,7 +8,7 @@ gavel-hold pause: lock from a discharged filter, 64 locked cycles, a 10 us pause
 * longest run after the pause, which prints a relock of up to 4.25 us,
 * since the relock figure needs 15 more locked cycles after it.
 .param amp=0.6 ton=1u poff=15.7u plen=10u tail=5.5u
-.param band=1e-3 lock_windows=24 relock_windows=16 lead=5u margin=0.5u check=0.25u
+.param band=1e-3 lock_windows=24 relock_windows=16 lead=5u margin=0.5u check_points=1000
 .include benches/top.inc
 .ic v(xdut.vctrl)=0 v(xdut.xloop_filter.n1)=0 v(xdut.xvco.ramp)=0
 .save v(clk) v(hold) v(xdut.vctrl) v(xdut.ref) v(xdut.up) v(xdut.dn) v(xdut.xpfd.rst) i(vdd) i(vddh)
@@ -22,7 +22,7 @@ gavel-hold pause: lock from a discharged filter, 64 locked cycles, a 10 us pause
 .csparam relock_windows_c={relock_windows}
 .csparam lead_c={lead}
 .csparam margin_c={margin}
-.csparam check_c={check}
+.csparam check_points_c={check_points}
 
 .control
 set num_threads=1
@@ -36,47 +36,50 @@ let period = 1/carrier_c
 * of the carrier. Before the lock it passed through that band for one
 * window at most in the pause runs at tt, ss_cold and ff_hot, and it
 * settled 2.0 to 2.2 us after the lock.
-* The output is checked every 0.25 us from 1 us after carrier start, and
-* each new rising edge closes one window. Only edges before the last one
-* that meas finds are asked for, since signoff takes a failed meas for a
-* failed run.
+* The run stops for a check every 1000 time points, about 0.3 us, and
+* each new rising edge closes one window. A stop on time would set a
+* breakpoint and so change the time steps of the run; a stop on the count
+* of points does not. Only edges before the last one that meas finds are
+* asked for, since signoff takes a failed meas for a failed run.
 let deadline = poff_c - lead_c
-let check = ton_c + 1u
 let edge = 1
 let previous = ton_c
 let run = 0
 let settled = 0
 let done = 0
-stop when time > $&check
+stop after $&check_points_c
 tran $&tstep_c $&stop_c 0 $&tmax_c
 while done eq 0
-  meas tran latest when v(clk)=$&level rise=last from=$&ton_c
-  while previous lt latest - 10n
-    meas tran newest when v(clk)=$&level rise=$&edge from=$&ton_c
-    if edge gt 8
-      let older = edge - 8
-      meas tran oldest when v(clk)=$&level rise=$&older from=$&ton_c
-      let run = run + 1
-      if abs(8*period/(newest - oldest) - 1) gt band_c
-        let run = 0
+  let now = time[length(time) - 1]
+  if now gt ton_c + 1u
+    meas tran latest when v(clk)=$&level rise=last from=$&ton_c
+    while previous lt latest - 10n
+      meas tran newest when v(clk)=$&level rise=$&edge from=$&ton_c
+      if edge gt 8
+        let older = edge - 8
+        meas tran oldest when v(clk)=$&level rise=$&older from=$&ton_c
+        let run = run + 1
+        if abs(8*period/(newest - oldest) - 1) gt band_c
+          let run = 0
+        end
       end
-    end
-    let previous = newest
-    let edge = edge + 1
-    if run ge lock_windows_c
-      let settled = newest
-      break
+      let previous = newest
+      let edge = edge + 1
+      if run ge lock_windows_c
+        let settled = newest
+        break
+      end
     end
   end
   if settled gt 0
     let done = 1
   else
-    if check ge deadline
+    if now ge deadline
       let done = 1
     else
-      let check = check + check_c
+      let points = length(time) + check_points_c
       delete all
-      stop when time > $&check
+      stop after $&points
       resume
     end
   end
@@ -122,7 +125,6 @@ resume
 * from HOLD dropping, or at the full tail. HOLD is high when the carrier
 * returns, so a last sample below the level means that it has dropped.
 let finish = pause_end + tail_c
-let check = return_edge
 let released = 0
 let edge = 1
 let run = 0
@@ -161,15 +163,13 @@ while done eq 0
   if resettled gt 0
     let done = 1
   else
-    if check ge finish
+    if now ge finish
       let done = 1
     else
-      let check = check + check_c
-      if check gt finish
-        let check = finish
-      end
+      let points = length(time) + check_points_c
       delete all
-      stop when time > $&check
+      stop after $&points
+      stop when time > $&finish
       resume
     end
   end

@@ -125,3 +125,23 @@ def test_run_holds_the_relock_figure(settling_run):
     assert settle_time(clk, F, fall[fall > pause + length][0], RELOCK_WINDOWS) == pytest.approx(
         resettled, abs=1e-9)
     assert lock_time(clk, F, pause + length) > 0
+
+
+def test_checks_leave_the_time_steps_alone(settling_run, tmp_path):
+    # the same stand-in with its pause at the deck's start and no checks
+    wave, (start, pause, length), _ = settling_run
+    text = open(DECK).read()
+    for old, new in SWAPS:
+        text = text.replace(old, new)
+    plain = text[:text.index(".control")].replace("poff=15.7u", f"poff={pause:.6e}") + (
+        ".control\nset wr_singlescale\nset wr_vecnames\n"
+        "tran $&tstep_c {stop} 0 $&tmax_c\nwrdata plain.txt v(clk)\n.endc\n.end\n").format(stop=CAP)
+    (tmp_path / "plain.sp").write_text(plain)
+    done = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=120)
+    assert done.returncode == 0, done.stdout[-2000:]
+    other = read_wrdata(str(tmp_path / "plain.txt"))["time"]
+    # the altered sources keep a breakpoint at the old pause start poff
+    count = np.searchsorted(wave["time"], CAP)
+    assert count > 1000
+    assert np.array_equal(wave["time"][:count], other[:count])
