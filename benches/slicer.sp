@@ -38,8 +38,10 @@ Rtank SRCA IN 2.3k
 
 * DEVICE UNDER TEST
 Xdut IN REF VDDHS VDDS 0 IB slicer
+* three inv_1 gates (0.72 um2) stand for the PFD's 0.62 um2 on REF
 Xload1 LOAD1 REF VDD 0 sg13g2_inv_1
 Xload2 LOAD2 REF VDD 0 sg13g2_inv_1
+Xload3 LOAD3 REF VDD 0 sg13g2_inv_1
 Cwref REF 0 5f
 
 * LOOP GAIN FIXTURE

@@ -32,7 +32,10 @@ Vddv vddv 0 PWL(0 0 0.2u {vdd})
 Vsense vctrl ctrl 0  ; VCO input current
 Xvco ctrl vddv 0 0 clk vddv 0 ib_vco vco
 Xload clk_buf clk vddv 0 sg13g2_buf_1
+* the PFD's FB gates (0.53 um2) as three inv_1 (0.72 um2)
 Xfb fb_inv clk vddv 0 sg13g2_inv_1
+Xfb2 fb_inv2 clk vddv 0 sg13g2_inv_1
+Xfb3 fb_inv3 clk vddv 0 sg13g2_inv_1
 Cload clk_buf 0 20f
 Cfb clk 0 5f
 .ic v(xvco.ramp)=0

@@ -37,10 +37,13 @@ Vtrim0 TRIM0 0 PWL(0 0 {t0+11*ts} 0 {t0+11*ts+tr} {vdd})
 Xdut CTRL TRIM2 TRIM1 TRIM0 OUT VDD 0 IB vco
 
 * LOADS
-* CLK_OUT buffer plus its wire, and the PFD feedback inverter plus its wire.
+* CLK_OUT buffer plus its wire, and the PFD's FB gates (0.53 um2) as three
+* inv_1 (0.72 um2) plus their wire.
 Xclkbuf CLKO OUT VLOAD 0 sg13g2_buf_1
 Cclk CLKO 0 20f
 Xfbinv FBB OUT VLOAD 0 sg13g2_inv_1
+Xfbinv2 FBB2 OUT VLOAD 0 sg13g2_inv_1
+Xfbinv3 FBB3 OUT VLOAD 0 sg13g2_inv_1
 Cfb OUT 0 5f
 
 .control

@@ -12,7 +12,10 @@ Xdut CTRL TRIM2 0 0 OUT VDD 0 IB vco
 * LOADS
 Xclkbuf CLKO OUT VDD 0 sg13g2_buf_1
 Cclk CLKO 0 20f
+* the PFD's FB gates (0.53 um2) as three inv_1 (0.72 um2)
 Xfbinv FBB OUT VDD 0 sg13g2_inv_1
+Xfbinv2 FBB2 OUT VDD 0 sg13g2_inv_1
+Xfbinv3 FBB3 OUT VDD 0 sg13g2_inv_1
 Cfb OUT 0 5f
 
 .csparam vh={vdd/2}

@@ -13,7 +13,10 @@ Xdut ctrl trim2 0 0 out vdd 0 ib vco
 * LOADS
 Xclkbuf clko out vdd 0 sg13g2_buf_1
 Cclk clko 0 20f
+* the PFD's FB gates (0.53 um2) as three inv_1 (0.72 um2)
 Xfbinv fbb out vdd 0 sg13g2_inv_1
+Xfbinv2 fbb2 out vdd 0 sg13g2_inv_1
+Xfbinv3 fbb3 out vdd 0 sg13g2_inv_1
 Cfb out 0 5f
 
 .control

@@ -15,6 +15,8 @@ Xramp CTRL VDDA 0 0 OUTA VDDA 0 IBA vco
 Xbufa CLKA OUTA VDDA 0 sg13g2_buf_1
 Cclka CLKA 0 20f
 Xfba FBA OUTA VDDA 0 sg13g2_inv_1
+Xfba2 FBA2 OUTA VDDA 0 sg13g2_inv_1
+Xfba3 FBA3 OUTA VDDA 0 sg13g2_inv_1
 Cfba OUTA 0 5f
 
 * INSTANCE STARTED FROM THE OPERATING POINT
@@ -28,6 +30,8 @@ Xop CTRL VDDB 0 0 OUTB VDDB 0 IBB vco
 Xbufb CLKB OUTB VDDB 0 sg13g2_buf_1
 Cclkb CLKB 0 20f
 Xfbb FBB OUTB VDDB 0 sg13g2_inv_1
+Xfbb2 FBB2 OUTB VDDB 0 sg13g2_inv_1
+Xfbb3 FBB3 OUTB VDDB 0 sg13g2_inv_1
 Cfbb OUTB 0 5f
 
 * CONTROL

@@ -70,6 +70,6 @@ XCsha SHA VSS cap_cmim w=3u l=3u                                                
 XCshb SHB VSS cap_cmim w=3u l=3u                                                      ; 14 fF
 
 * OUTPUT
-XMon OUT SHA VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; two inv_1 loads and wire
+XMon OUT SHA VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; the PFD input and wire
 XMop OUT SHA VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends slicer
