@@ -123,28 +123,49 @@ echo "tune_low_v = $&vtune_low"
 echo "tune_high_v = $&vtune_high"
 
 * One transient: the VCO starts at the low end, and VCTRL steps to the high
-* end at 1.1 us. Each end is timed over two periods, from 0.5 us at the low
-* end, which fits any VCO above 5 MHz (the slowest sample at 0.30 V and -20 C
-* runs at 7.2 MHz; the period settles within 0.02% from the third cycle after
-* the 0.2 us supply ramp), and from 0.2 us after the step at the high end,
-* which fits any VCO above 8 MHz there. A low end that is not done by the
-* step, or a high end not done by the stop, fails the run.
-* The VCO input current is taken as its mean over whole periods, because
+* end at 0.75 us. Each end is timed over one period, from 0.45 us at the low
+* end, which fits any VCO above 6.7 MHz (the slowest of 40 samples at 0.30 V
+* and -20 C runs at 7.3 MHz, and its period settles within 0.02% by
+* 0.42 us), and from 0.15 us after the step at the high end, which fits any
+* VCO above 8 MHz there. A low end that is not done by the step, or a high
+* end not done by the stop, fails the run.
+* The VCO input current is taken as its mean over a whole period, because
 * an unpowered VCO draws up to 140 nA through its input gate.
-alter @vctl[pwl] = [ 0 $low_s 1.1u $low_s 1.12u $high_s ]
-tran 0.2n 1.7u
-meas tran tlo1 when v(clk)=$half_s rise=1 td=0.5u
-meas tran tlo2 when v(clk)=$half_s rise=3 td=0.5u
-meas tran thi1 when v(clk)=$half_s rise=1 td=1.32u
-meas tran thi2 when v(clk)=$half_s rise=3 td=1.32u
-if tlo2 gt 1.1e-6
+* The transient runs in trapezoidal integration at reltol 1e-4. In gear the
+* gate current did not integrate to zero over a period and read up to
+* 0.3 nA, and at reltol 1e-3 the period scattered by 0.1% from cycle to
+* cycle; here it repeats within 0.005%, so one period will do.
+alter @vctl[pwl] = [ 0 $low_s 0.75u $low_s 0.77u $high_s ]
+option method=trap reltol=1e-4
+tran 0.2n 1.15u
+meas tran tlo1 when v(clk)=$half_s rise=1 td=0.45u
+meas tran tlo2 when v(clk)=$half_s rise=2 td=0.45u
+meas tran thi1 when v(clk)=$half_s rise=1 td=0.9u
+meas tran thi2 when v(clk)=$half_s rise=2 td=0.9u
+if tlo2 gt 0.75e-6
   echo "tune: the low end took longer than its window"
   quit 1
 end
-meas tran qlo integ i(vsense) from=$&tlo1 to=$&tlo2
-meas tran qhi integ i(vsense) from=$&thi1 to=$&thi2
-let f_low_mhz = 2/(tlo2 - tlo1)/1e6
-let f_high_mhz = 2/(thi2 - thi1)/1e6
+* The charge is read an eighth of a period before each rising edge, where
+* the gate current is a few nA, and summed from a quarter period before the
+* first, because meas keeps 7 digits of a time or a charge and the current
+* spikes to 150 nA at an edge.
+let lead = (tlo2 - tlo1)/8
+let qvco = integ(i(vsense)*(time gt tlo1 - 2*lead))
+let tq = tlo1 - lead
+meas tran qlo1 find qvco at=$&tq
+let tq = tlo2 - lead
+meas tran qlo2 find qvco at=$&tq
+let lead = (thi2 - thi1)/8
+let qvco = integ(i(vsense)*(time gt thi1 - 2*lead))
+let tq = thi1 - lead
+meas tran qhi1 find qvco at=$&tq
+let tq = thi2 - lead
+meas tran qhi2 find qvco at=$&tq
+let qlo = qlo2 - qlo1
+let qhi = qhi2 - qhi1
+let f_low_mhz = 1/(tlo2 - tlo1)/1e6
+let f_high_mhz = 1/(thi2 - thi1)/1e6
 let ivco_low = qlo/(tlo2 - tlo1)
 let ivco_high = qhi/(thi2 - thi1)
 let in_range = (f_low_mhz lt 10.8) and (f_high_mhz gt 13.2)
