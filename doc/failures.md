@@ -126,7 +126,17 @@ Each entry is a failure met while building the first cut, with its cause and the
 - The tune transient still took 30 s a run at ff_hot (2.42 us, every point at the 0.2 ns maximum step), and its 83 runs were about 40 CPU-minutes of CI. In the tt run the period at the low end had settled to within 0.02% from the third cycle after the supply ramp, 0.3 us in, and at the high end from the first cycle after the step. The low end is now timed over two periods from 0.5 us, VCTRL steps at 1.1 us, the high end is timed over two periods from 1.32 us, and the run stops at 1.7 us: 21 s a run at ff_hot alone. Over six fixed-seed samples at ss_cold and -20 C the frequencies agree with the 2.42 us bench to 0.015%. The VCO input current, integrated over fewer periods, moved by up to 20% a sample, and the ff_hot VCTRL leakage figure from 0.135 to 0.154 nA against 0.25 nA.
 - The vco_start bench ran both VCOs for 24 us at a 0.2 ns maximum step, 5 to 6 minutes a corner, and its three runs trailed the rest of CI. The instance started from the operating point is now timed from 2 us and powered down at 3.6 us, and the step is 0.5 ns, which reads both instances' frequency about 0.5% high (against 0.2 ns in the vco bench) and leaves their 2% agreement and the 8 to 16 MHz window unchanged: 12.67 against 12.66 MHz at tt. A run takes 2.5 to 3.3 minutes.
 - The pfd bench ran at a 50 ps maximum step. At 0.1 ns every pulse width moves by under 3 ps (tt) and the run takes half as long; the fault that reruns it ends CI. Frequencies and pump currents agree with the old bench to 0.01%; the VCO input current at the high end, measured after the step instead of after a fresh start, is larger (0.075 against 0.056 nA at ff_hot), and the total VCTRL leakage at ff_hot reads 0.155 nA against 0.136 nA.
-- **The VCO input current of the tune bench is integration error, not repaired yet.** In the tune deck at tt, run alone with ngspice, the VCO input current averaged over two whole periods reads 0.113 nA at the low end and 0.305 nA at the high end with gear at the 0.2 ns largest step. With shorter steps it falls toward zero while the frequencies settle: 0.011 and 0.030 nA at 0.1 ns, 0.0016 and 0.0092 nA at 0.05 ns, with f(low) 8.6282, 8.6247 and 8.6241 MHz and f(high) 17.742, 17.726 and 17.723 MHz. Trapezoidal integration at 0.2 ns gives 0.0006 and 0.010 nA and 8.6219 and 17.719 MHz, at the same cost. Over a 6 us run with gear at 0.2 ns the two-period figure wanders between 0.08 and 0.18 nA at the high end. The current that gear gives for the gate charge does not integrate to zero over a period, so the figure is the integration's, not the gate's, and it explains why the figure moved each time the windows moved. The VCTRL leakage row (0.187 nA at ff_hot, of which the pump and filter give 0.093 nA) and the crossing miss of 0.287 and 0.307 nA both carry it. A larger step is no way out: at 0.4 ns gear runs the transient in 11.5 s instead of 18.2 s but reads f(high) 0.3% high, and at 1 ns Newton takes longer than at 0.2 ns.
+- **The VCO input current of the tune bench was integration error.** With gear at the 0.2 ns largest step, the VCO input current averaged over two whole periods read 0.113 nA at the low end and 0.305 nA at the high end at tt, and fell toward zero with shorter steps (0.0016 and 0.0092 nA at 0.05 ns) while f(low) and f(high) fell by 0.05% and 0.1%; at a 0.4 ns step gear read f(high) 0.3% high. Gear's current for the gate charge does not integrate to zero over a period; the trapezoidal rule's does, since the measure sums it by the same rule. At reltol 1e-3, trapezoidal integration read the right current but its period scattered by 0.1% from cycle to cycle at the high end, and at reltol 1e-4 a 0.4 ns largest step read up to 0.06% high at ss_cold and a 0.3 ns one 0.024% high at ff_hot. The transient now runs in trapezoidal integration at reltol 1e-4 and a 0.2 ns largest step (an `option` line before the `tran`, so the DC sweeps keep gear at reltol 1e-3 and read the same to the last digit). That costs about 30% more Newton iterations a microsecond, and the run was cut to pay for it: each end is timed over one period, the low end from 0.45 us, VCTRL steps at 0.75 us, the high end is timed from 0.9 us and the run stops at 1.15 us. The windows fit any VCO above 6.7 MHz at the low end and 8 MHz at the high end, and the guards still fail a run whose low end is not done by the step or whose high end is not done by the stop. `meas integ` between two rising edges read 0.014 instead of 0.003 nA at the ss_cold high end, because meas keeps 7 digits of a time (1 ps) and the gate current spikes to 150 nA at an edge. The bench therefore reads the integrated current an eighth of a period before each edge. Nominal runs of the deck of commit 9f34725 through `signoff sim --samples 0` at each corner, against commit 922fbba (gear, 1.7 us) and the same deck at a 0.05 ns largest step, run alone with ngspice:
+
+    | Figure, before / now / 0.05 ns | tt | ss_cold | ff_hot |
+    |---|---|---|---|
+    | f(low), MHz | 8.6282 / 8.6256 / 8.6240 | 7.6116 / 7.6049 / 7.6038 | 9.9632 / 9.9594 / 9.9583 |
+    | f(high), MHz | 17.742 / 17.724 / 17.724 | 14.215 / 14.208 / 14.207 | 21.452 / 21.446 / 21.443 |
+    | VCO input at the low end, nA | 0.113 / -0.0001 / -0.0001 | 0.046 / 0.0007 / 0.0007 | 0.025 / -0.021 / -0.021 |
+    | VCO input at the high end, nA | 0.305 / 0.0053 / 0.0052 | 0.107 / 0.0029 / 0.0030 | 0.214 / 0.0154 / 0.0152 |
+    | VCTRL leakage, nA | 0.313 / 0.0130 / 0.0130 | 0.114 / 0.0099 / 0.0099 | 0.187 / 0.101 / 0.101 |
+
+  The frequencies agree with the 0.05 ns runs within 0.019%, and within 0.014% with runs at reltol 1e-5 and 0.2 ns. The pump and compliance figures did not change. A run takes 15.6 to 19.2 s of one core instead of 17.6 to 21.5 s (the two decks side by side, twice at each corner), with 9 to 16% fewer Newton iterations. Over 40 samples at ss_cold, at -20 and at 85 C (`signoff sim signoff/gavel_hold.toml tune --corner ss_cold --samples 40 --at temp=-20,85 -j 2`), the tuning row holds 40 of 40 at both ends, as before. The fastest low end moved from 7.848 to 7.843 MHz at -20 C and from 7.987 to 7.985 MHz at 85 C, the slowest high end from 13.870 to 13.862 MHz and from 13.806 to 13.803 MHz. Each sample's frequencies fell by 0.004 to 0.100%, the size of gear's error in the nominal runs (0.04 to 0.10% high). The 82 runs took 1376 CPU-seconds instead of 1589. The VCTRL leakage at ff_hot is now 0.101 nA, of which the pump and filter give 0.093 nA, and over the ss_cold samples it reads 0.009 to 0.011 nA instead of 0.036 to 0.143 nA. The crossings have not been rerun.
 
 - `pi` is not defined in ngspice `.param` expressions and `**` is not an operator there. The coil model uses a numeric 2 pi.
 - In the ngspice control language `<` and `>` are redirections. Comparisons use `lt` and `gt`.
