@@ -134,7 +134,7 @@ echo "tune_high_v = $&vtune_high"
 * The transient runs in trapezoidal integration at reltol 1e-4. In gear the
 * gate current did not integrate to zero over a period and read up to
 * 0.3 nA, and at reltol 1e-3 the period scattered by 0.1% from cycle to
-* cycle. At reltol 1e-4 every period is within 0.02% of a run at a 0.05 ns
+* cycle. At reltol 1e-4 every period is within about 0.02% of a run at a 0.05 ns
 * step, so one will do.
 alter @vctl[pwl] = [ 0 $low_s 0.75u $low_s 0.77u $high_s ]
 option method=trap reltol=1e-4
