@@ -224,9 +224,8 @@ that reading. The last column names the run or test that now covers each.
        pause runs were later merged, F14). The attempts are recorded in
        the design failures.
      - CI wall time, 29.2 minutes for the ``.ci/run`` of commit 0007472,
-       since replaced in the README by the figures of F14. The 10-minute
-       budget of one whole-circuit run stays open (``run_budget`` on the
-       pending list).
+       since replaced in the README by the figures of F14, where the
+       10-minute budget of one whole-circuit run is also met.
 
 Review of the corners and the drawn core
 ----------------------------------------
@@ -323,11 +322,15 @@ release at ss, 1.08 V, 85 C over mismatch is still off (F13).
        trapezoidal integration, and the tune transient is shorter.
        Integration settings that cut more points but moved the hold figure
        or slipped a cycle are recorded in the design failures and were not
-       kept.
-     - CPU-minutes and wall time of the clean-clone ``.ci/run`` in the
-       README. The 10-minute budget of one whole-circuit run stays open
-       (``run_budget`` on the pending list), and so do the 150
-       CPU-minute and 30-minute budgets of CI (``ci_cpu``, ``ci_wall``).
+       kept. The envelope's parallel units are merged into multi-finger
+       devices, the PFD is built of pulsed registers (52 MOS devices
+       instead of 88), the pause run ends once its figures are read, and
+       the tune transient runs one period at each end in trapezoidal
+       integration (design failures, Whole circuit, ninth attempt).
+     - The clean-clone ``.ci/run`` of commit 696914f, with the figures in
+       the README: 117.9 CPU-minutes and 15.9 minutes of wall time on 8
+       cores, the six pause runs 6.4 to 8.1 minutes of one core each, and
+       every row met with the three planted faults caught.
    * - F15
      - CI did not land on a 2-core machine. The loop filter fault reran the
        whole model bench, with its transistor runs, at three corners,
@@ -339,6 +342,6 @@ release at ss, 1.08 V, 85 C over mismatch is still off (F13).
        the pump current. The model bench reads the same ramp and a short
        pfd deck in place of the vco and pfd benches.
      - ``loop`` bench at tt, ss_cold and ff_hot (53.6, 55.3 and 50.9 deg,
-       run of commit 8dc8900); the C2 fault gives 39.8 to 42.7 deg. CI
-       CPU and wall time in the README; ``ci_cpu``, ``ci_wall`` and
-       ``run_budget`` stay open.
+       run of commit 8dc8900, and 53.6, 55.3 and 50.9 deg in the
+       clean-clone ``.ci/run`` of commit 696914f); the C2 fault gives 39.8
+       to 42.7 deg. CI CPU and wall time in the README (F14).

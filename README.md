@@ -28,47 +28,47 @@ IBIAS --> bias: mirrors to every block
 
 ## Results
 
-The charge pump and the VCO core are drawn (layout/cp.py, layout/vco.py). Wherever a bench below holds the pump or the VCO, it simulates their Magic extractions of those layouts; the slicer, envelope detector, PFD, bias and loop filter are simulated from their schematics. The figures are from one `.ci/run` of commit cac312c from a clean clone (CI=true, empty HOME). Its signoff/cp.toml, signoff/vco.toml and signoff/gavel_hold.toml all ended SIGNOFF PASS, with all 50 rows of the whole circuit met and its three planted faults caught. Samples are fixed-seed mismatch runs. One whole-circuit run a corner and amplitude (benches/pause.sp) starts at carrier start with the loop filter discharged, locks, holds through the 10 us pause and relocks, and gives every lock, duty, power and pause figure below. The datasheet (doc/datasheet.md) is generated from the same run.
+The charge pump and the VCO core are drawn (layout/cp.py, layout/vco.py). Wherever a bench below holds the pump or the VCO, it simulates their Magic extractions of those layouts; the slicer, envelope detector, PFD, bias and loop filter are simulated from their schematics. The figures are from one `.ci/run` of commit 696914f from a clean clone (CI=true, empty HOME). Its signoff/cp.toml, signoff/vco.toml and signoff/gavel_hold.toml all ended SIGNOFF PASS, with all 50 rows of the whole circuit met and its three planted faults caught. Samples are fixed-seed mismatch runs. One whole-circuit run a corner and amplitude (benches/pause.sp) starts at carrier start with the loop filter discharged, locks, holds through the 10 us pause and relocks, and gives every lock, duty, power and pause figure below. It runs only as long as its figures need: the pause starts 5 us after the output has settled (24 consecutive 8-cycle windows within 0.1% of the carrier), and the run ends 0.5 us after 16 such windows follow the release of HOLD, so the six runs were 24.9 to 29.5 us long. The datasheet (doc/datasheet.md) is generated from the same run.
 
-| Budget, 8 cores | Measured | Aim |
+| Budget, 8 cores | Measured, clean-clone `.ci/run` of commit 696914f | Aim |
 |---|---|---|
-| wall time of a clean-clone `.ci/run` | 31.9 min (commit cac312c); 34.8 min (commit 0a20be1, the same sources) | at most 30 min (open, ci_wall) |
-| CPU of a clean-clone `.ci/run`, user plus system | 237.8 min (236.0 user, 1.9 system; commit cac312c); 259.8 min (257.8 user, 2.0 system; commit 0a20be1) | at most 150 min (open, ci_cpu) |
-| one whole-circuit run (31.2 us), of one core | 16.8 to 18.8 min (commit cac312c) and 17.1 to 19.3 min (commit 0a20be1), with eight or more runs on the machine | at most 10 min (open, run_budget) |
+| wall time of a clean-clone `.ci/run` | 15.9 min | at most 30 min |
+| CPU of a clean-clone `.ci/run`, user plus system | 117.9 min (116.7 user, 1.1 system) | at most 150 min |
+| one whole-circuit run, of one core | 6.4 to 8.1 min for the six pause runs (24.9 to 29.5 us), with eight runs on the machine; 3.1 to 3.2 min for each 9.5 us lock run and 4.6 to 4.7 min for each 14 us pause run inside the model bench | at most 10 min |
 
-Commit 0a20be1 changes only the README, the pending list and the datasheet, so the two runs differ by the machine alone; both gave the same 649 values. In the first the rows took 1735 s and the three faults 153 s after them. The whole-circuit runs are most of the CPU: the six pause runs took 105 minutes of one core between them, and inside the model bench two 9.5 us lock runs and two 14 us pause runs run beside the block decks. With the envelope's units merged into multi-finger devices (commit 3493dec) a clean-clone `.ci/run` used 198.1 CPU-minutes and 27.6 minutes, but its ff_hot 1.5 V pause run stopped on a collapsed step and the model's ff_hot lock left its row, so the merge was not kept (design failures). Every figure below is from the run of commit cac312c; its 649 values equal those of the sign-off of commit 8dc8900.
+In that run the rows took 862 s and the three faults 71 s after them; the six pause runs took 41.8 minutes of one core between them. Spread over 2 cores, the same CPU is about 59 minutes against CI's 120: an estimate from this run, not a run on such a machine. The cost came down from 237.8 CPU-minutes and 31.9 minutes of wall time (clean-clone `.ci/run` of commit cac312c, whole-circuit runs of 16.8 to 18.8 minutes) in four steps, each recorded in the design failures (Whole circuit, ninth attempt): the envelope's parallel units merged into multi-finger devices, a PFD of pulsed registers with 52 MOS devices instead of 88, the pause run cut to the length its figures need, and the tune transient in trapezoidal integration over one period at each end. The schematics of the whole circuit now hold 223 MOS devices instead of 295.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| lock time from a discharged filter, 0.6 / 1.5 V peak | 5.42 / 4.50 us | 6.92 / 6.09 us | 4.42 / 3.50 us | at most 10 us |
+| lock time from a discharged filter, 0.6 / 1.5 V peak | 5.17 / 4.50 us | 6.92 / 6.09 us | 4.42 / 3.50 us | at most 10 us |
 | duty cycle, locked | 49.8% | 49.8% | 49.9% | 45 to 55% |
-| power, locked | 112.6 uW | | | at most 400 uW |
+| power, locked | 111.7 uW | | | at most 400 uW |
 | function through a 10 us pause, both amplitudes | 1 | 1 | 1 | 1 |
-| hold through 10 us, worst amplitude | 0.137% | 0.193% | 0.099% | at most 1.0% (0.5% stretch) |
-| gate lead, worst amplitude | 1280 ns | 1171 ns | 1332 ns | at least 0 |
-| enter pulse, worst amplitude | 0.76 ns | 0.93 ns | 0.65 ns | at most 5 ns |
-| widest pulse in the 0.3 us before HOLD, worst amplitude | 0.76 ns | 0.93 ns | 0.65 ns | at most 1 ns |
-| leave error, worst amplitude | 0.042 ns | 0.057 ns | 0.044 ns | at most 5 ns |
-| relock after the pause, worst amplitude | 2.30 us | 2.39 us | 2.30 us | 3 us (stretch) |
+| hold through 10 us, worst amplitude | 0.135% | 0.185% | 0.099% | at most 1.0% (0.5% stretch) |
+| gate lead, worst amplitude | 1296 ns | 1186 ns | 1346 ns | at least 0 |
+| enter pulse, worst amplitude | 0.79 ns | 0.85 ns | 0.70 ns | at most 5 ns |
+| widest pulse in the 0.3 us before HOLD, worst amplitude | 0.79 ns | 0.85 ns | 0.70 ns | at most 1 ns |
+| leave error, worst amplitude | 0.014 ns | 0.031 ns | 0.013 ns | at most 5 ns |
+| relock after the pause, worst amplitude | 2.30 us | 2.30 us | 2.30 us | 3 us (stretch) |
 | pump current UP | 4.94 uA | 4.52 uA | 5.27 uA | 5 uA +-25% |
 | pump UP/DN mismatch, pump alone over 40 samples a corner (signoff/cp.toml) | | 3.2% worst of all | | at most 5% |
-| VCTRL leakage, pump, filter and VCO attached | | | 0.187 nA | at most 0.25 nA |
+| VCTRL leakage, pump, filter and VCO attached | | | 0.101 nA | at most 0.25 nA |
 | VCO f(0.33 V) / f(0.75 V), -20 and 85 C | | 8.09 / 13.62 MHz (worst) | | at most 10.6 / at least 13.4 MHz |
-| VCO gain over 0.30 to 0.78 V | 14.6 to 15.7 MHz/V | 13.3 to 14.0 MHz/V | 15.4 to 16.8 MHz/V | 12 to 20 MHz/V |
+| VCO gain over 0.30 to 0.78 V | 14.7 to 15.6 MHz/V | 13.3 to 14.0 MHz/V | 15.4 to 16.8 MHz/V | 12 to 20 MHz/V |
 | tuning yield, 40 samples at -20 and at 85 C | | 40 of 40 at both | | at least 39 of 40 |
-| VCO start from a 20 us supply ramp and from the operating point | 0.71 us | 0.85 us | 0.68 us | starts within 2 us |
-| envelope assert / release over 40 samples a corner | 0.236 to 0.274 / 0.435 to 0.473 V | 0.232 to 0.269 / 0.444 to 0.481 V | 0.249 to 0.284 / 0.427 to 0.468 V | 0.20 to 0.32 / 0.42 to 0.50 V |
-| slicer delay shift, 1.5 V to 0.2 V / to 0.137 V peak, worst of 40 samples | 0.54 / 0.55 ns | 0.43 / 0.58 ns | 0.43 / 0.84 ns | at most 1 ns |
+| VCO start from a 20 us supply ramp and from the operating point | 0.71 us | 0.85 us | 0.64 us | starts within 2 us |
+| envelope assert / release over 40 samples a corner | 0.244 to 0.282 / 0.431 to 0.468 V | 0.240 to 0.277 / 0.442 to 0.476 V | 0.257 to 0.294 / 0.427 to 0.464 V | 0.20 to 0.32 / 0.42 to 0.50 V |
+| slicer delay shift, 1.5 V to 0.2 V / to 0.137 V peak, worst of 40 samples | 0.57 / 0.54 ns | 0.43 / 0.57 ns | 0.39 / 0.83 ns | at most 1 ns |
 | slicer self-bias phase margin / start-up against the full-supply operating point | 67.2 deg / 0.37 us | 61.1 deg / 0.45 us | 75.7 deg / 0.26 us | at least 45 deg / at most 2 us |
-| envelope release lag after a supply ramp, worst amplitude | 0.227 us | 0.262 us | 0.210 us | at most 0.3 us |
+| envelope release lag after a supply ramp, worst amplitude | 0.220 us | 0.253 us | 0.203 us | at most 0.3 us |
 | coil amplitude / ring-down at the whole-circuit settings | 0.021% / 0.010% | | | at most 1% |
-| envelope lv nodes above the corner's own VDD, 1.5 V peak | 0 mV | 0 mV | 0 mV | at most 0.1 mV |
-| VCO supply pushing at the 12 MHz control voltage (no limit) | -0.70%/% | -0.52%/% (-20 C), -0.59%/% (85 C) | -0.76%/% | |
+| envelope lv nodes above the corner's own VDD, 1.5 V peak | 0.004 mV | 0.025 mV | 0 mV | at most 0.1 mV |
+| VCO supply pushing at the 12 MHz control voltage (no limit) | -0.70%/% | -0.51%/% (-20 C), -0.58%/% (85 C) | -0.74%/% | |
 | loop phase margin from the corner's pump current, VCO gain, filter and pump delay (loop bench) | 53.6 deg | 55.3 deg | 50.9 deg | at least 45 deg |
 | model lock time against the transistors, 1.5 V peak | 5.00 against 4.50 us (11.0%) | 6.33 against 6.09 us (4.1%) | 4.17 against 3.50 us (18.9%) | at most 25% |
-| model hold through 250 us at 85 C | | | 0.44% | at most 2% |
+| model hold through 250 us at 85 C | | | 0.27% | at most 2% |
 
-The loop bench (model/loop.py) gives the stability row from block decks alone: the pump's UP and DN currents swept against VCTRL, the VCO's frequency on a slow control ramp (benches/vco_ramp.sp), whose periods near 12 MHz give the gain and the control voltage of lock, the filter's R1, C1 and C2, and the delay from a REF edge to the pump current (benches/pfd_pulse.sp). The planted C2 fault therefore reruns about a minute of block decks at each corner. The two model rows come from the model bench (model/bench.py). At each corner it simulates the pump with the filter and the VCO input (tune bench), the VCO transfer on the same control ramp, the envelope thresholds and delay, the slicer delay at three amplitudes, the PFD reset pulse and the filter, writes them as the model's parameters, and runs the real-number model (model/gavel_hold.sv) in Icarus. The lock comparison uses one transistor lock run at 1.5 V peak inside the bench. At ff_hot two transistor pause runs inside the bench give the signed frequency error of the first 8-cycle window after HOLD (+0.066% at 0.6 V peak, the worse amplitude), and the model's 250 us hold starts from it, with the tune bench's leakage bound (0.187 nA) applied in the same direction.
+The loop bench (model/loop.py) gives the stability row from block decks alone: the pump's UP and DN currents swept against VCTRL, the VCO's frequency on a slow control ramp (benches/vco_ramp.sp), whose periods near 12 MHz give the gain and the control voltage of lock, the filter's R1, C1 and C2, and the delay from a REF edge to the pump current (benches/pfd_pulse.sp). The planted C2 fault therefore reruns about a minute of block decks at each corner. The two model rows come from the model bench (model/bench.py). At each corner it simulates the pump with the filter and the VCO input (tune bench), the VCO transfer on the same control ramp, the envelope thresholds and delay, the slicer delay at three amplitudes, the PFD reset pulse and the filter, writes them as the model's parameters, and runs the real-number model (model/gavel_hold.sv) in Icarus. The lock comparison uses one transistor lock run at 1.5 V peak inside the bench. At ff_hot two transistor pause runs inside the bench give the signed frequency error of the first 8-cycle window after HOLD (+0.069% at 0.6 V peak, the worse amplitude), and the model's 250 us hold starts from it, with the tune bench's leakage bound (0.101 nA) applied in the same direction.
 
 | Drawn block | Size | DRC (kit deck) | LVS | Own row, extracted, 3 corners |
 |---|---|---|---|---|
@@ -80,14 +80,14 @@ The loop bench (model/loop.py) gives the stability row from block decks alone: t
 The corner crossings that the specification names run outside CI (doc/crossings.md, from `make crossings` on the sources of commit 5164046; the vco_start bench gained its node shunt after that run). The tuning row holds at both passive crossings and both temperature ends, 40 of 40 samples at slow MOS with fast passives (worst low end 10.41 MHz at -20 C and 10.49 MHz at 85 C against 10.8 MHz, tune bench, VCO extracted). The slicer's nominal delay shift stays at or below 0.53 ns at every crossing, and the ff_hot pause draw that holds the slicer's worst of 40 delay-shift samples holds to 0.129%. The ff, 1.32 V, -20 C pause run at VDDH 3.0 V, which had stopped with a collapsed step, completes (hold 0.093%). These stay off and are on the pending list:
 
 - The VCO's own budgets, which are set at ss and 1.08 V, miss at the crossings: f(0.33 V) is 10.66 MHz at slow MOS with fast passives and 85 C and 11.74 MHz at ff, 1.08 V, 85 C (at most 10.6), and with fast MOS and slow passives f(0.75 V) is 12.90 and 12.70 MHz (at least 13.4) and the gain 11.6 MHz/V at 85 C (at least 12). At ff, 1.08 V, 85 C the loop locks near 0.35 V and the 0.6 V pause run locks in 3.84 us and holds to 0.090%.
-- The VCTRL leakage is 0.287 and 0.307 nA at ff, 1.08 V, 85 C against 0.25 nA.
+- The VCTRL leakage is 0.287 and 0.307 nA at ff, 1.08 V, 85 C against 0.25 nA. That run read the VCO input current with the tune bench's earlier gear integration, whose error the bench no longer carries (the ff_hot figure fell from 0.187 to 0.101 nA with it); the crossings have not been rerun since.
 - The VCO start from its full-supply operating point gives no figure at ss, 85 C with either passive corner: the operating point does not converge.
 - The envelope release reaches 0.506 V over 40 samples at ss, 1.08 V, 85 C against at most 0.50 V.
 - With VDD falling by 1% through the pause the hold figure is 0.69% at tt and 0.74% at ff_hot, which meets the 1% row and misses the 0.5% stretch.
 
-The pending list (signoff/pending), which CI prints, holds the CPU and wall-time budgets of CI, the run-time budget of one whole-circuit run, and the misses at the corner crossings above. The whole-circuit runs need reltol 1e-4 to complete. They run in trapezoidal integration, because gear at their 0.5 ns largest step had not converged on the hold figure. The design failures (doc/failures.md) give both, together with the settings that cut more time points but moved the hold figure or slipped a cycle.
+The pending list (signoff/pending), which CI prints, holds the misses at the corner crossings above. The whole-circuit runs need reltol 1e-4 to complete. They run in trapezoidal integration, because gear at their 0.5 ns largest step had not converged on the hold figure. The design failures (doc/failures.md) give both, together with the settings that cut more time points but moved the hold figure or slipped a cycle.
 
-The plots are made by doc/plots.py (`make plots`) from the tt 1.5 V and the ss_cold 1.5 V pause runs of a sign-off; the two below are from the `.ci/run` of commit 69aa9da, before the VCO and slicer repairs, with the pump and VCO extracted. The datasheet and its plots are from the run of commit cac312c.
+The plots are made by doc/plots.py (`make plots`) from the tt 1.5 V and the ss_cold 1.5 V pause runs of a sign-off; the two below, and the datasheet and its plots, are from the clean-clone `.ci/run` of commit 696914f, with the pump and VCO extracted.
 
 ![lock](doc/lock.png)
 ![pause](doc/pause.png)

@@ -116,6 +116,13 @@ Each entry is a failure met while building the first cut, with its cause and the
   - trtol 20: the tt 1.5 V run stopped with a collapsed step at 3.38 us.
   - Trapezoidal integration damped towards backward Euler (xmu 0.49) against the ringing of the ff_hot stop: the coil bench then reads 2.2% in amplitude and in ring-down, against at most 1%. Not kept.
   The model bench now stops the envelope_pause deck before its 1.5 V pause at reltol 1e-5, which only the lv rows read; its block decks take 90 s at tt. Three cuts in block benches were measured at tt and not kept: the tune transient at a 0.4 ns largest step (Benches, below), slicer_delay at a 1 ns largest step (10 s a run became 11 s, and the two shifts moved by 0.05 and 0.03 ns) or in trapezoidal integration (7.2 s against 9.1 s, but both shifts moved 0.014 ns further from the reltol 1e-5 figures than gear at 1e-4), and the envelope ramps at a 4 ns largest step (7.9 s against 8.3 s, the assert level moved by 2 mV).
+  A ninth attempt cut the device count again and the length of each run, and then met all three budgets. Each part was run alone first, at one corner or three, on the schematic with the pump and VCO extracted:
+  - The envelope's units merged again, with XMOSH holding HOLD low until HOLDB has fallen (Envelope detector, above): 43 MOS devices instead of 79. The ff_hot 1.5 V pause run that had stopped now completes, and the model's lock at ff_hot is back in its row with the release lag.
+  - A PFD of pulsed registers (PFD, below): each register is a latch set in a short window after each rising clock edge (an AOI21 and a NOR2, with a NOR2 that closes the window once Q is set), so a clock edge reaches Q through two gates and the reset gate follows. The PFD holds 52 MOS devices instead of 88. The pfd bench's leave error fell from 0.026, 0.048 and 0.018 ns to 0.005, 0.024 and 0.005 ns at tt, ss_cold and ff_hot, the reset pulse moved from 0.49, 0.80 and 0.35 ns to 0.46, 0.59 and 0.38 ns, and the loop bench's phase margin stayed at 53.6, 55.3 and 50.9 deg. The tt 1.5 V pause run took 12.6 minutes against about 16 with the other branches' runs on the machine; its widest pulse before HOLD moved from 0.762 to 0.776 ns. The block benches' REF and FB loads are now three inv_1 inputs, which stand for the register inputs that those nets drive.
+  - The pause run ends when its figures are read. It settles once 24 consecutive 8-cycle windows lie within 0.1% of the carrier, the pause starts 5 us later on the carrier's grid (at 15.7 us at the latest, so a lock later than 10 us after carrier start still fails the run), and the run ends 0.5 us after 16 more such windows follow the release of HOLD, or 5.5 us after the pause. The deck stops on a count of 1000 time points to check the windows, since a stop on time sets a breakpoint and moves every later step: with a check every 0.25 us, the ss_cold 1.5 V run failed on a too small time step at node ibias after a stop 67 ns before HOLD dropped. A failed `meas` fails the run in `signoff`, so the deck asks only for edges before the last one that meas finds. The six runs are 24.9 to 29.5 us long instead of 31.2 us, and lock and relock agree with the fixed-length runs to 0.1 ns.
+  - The tune transient in trapezoidal integration over one period at each end (Benches, below): 15.6 to 19.2 s a run instead of 17.6 to 21.5 s.
+
+  The clean-clone `.ci/run` of commit 696914f, which holds all four, used 117.9 CPU-minutes (116.7 user, 1.1 system) and 15.9 minutes of wall time on 8 cores, with every row met and the three faults caught. Its six pause runs took 6.4 to 8.1 minutes each with eight runs on the machine, at 84,000 to 96,000 time points, against 138,324 points in the 30 us tt 1.5 V run of commit 7b3800d; the model bench's lock runs took 3.1 to 3.2 minutes and its ff_hot pause runs 4.6 to 4.7. Against the run of commit cac312c the hold figure moved by at most 0.014%, the widest pulse before HOLD by at most 0.08 ns (0.93 to 0.85 ns at ss_cold, 0.76 to 0.79 ns at tt), the relock not beyond one carrier cycle except at ss_cold 0.6 V (2.39 to 2.30 us), and the leave error fell from 0.04 to 0.06 ns to 0.01 to 0.03 ns. The budgets of one run (10 minutes), of the CPU of CI (150 minutes) and of its wall time (30 minutes) are met.
 
 - **Collapsed step in trapezoidal integration at a crossing, not repaired yet.** The 0.6 V pause run at ff, 1.32 V, -20 C and VDDH 3.0 V stopped at 29.54 us, 2 us after the relock, on a VCO output edge next to a REF edge; the last points showed the alternating sign of trapezoidal ringing on HOLD and UP. The same deck in gear completed (hold 0.094%, relock 2.22 us) in 16.9 minutes. The six CI runs complete in trapezoidal integration.
 - **No operating point at ss_cold.** The full-supply operating point of the whole circuit, and of the VCO in the tune bench, did not converge. Supplies and the bench bias now ramp up from zero in 0.2 us, and the tune bench keeps the VCO unpowered through its DC sweeps.
