@@ -77,10 +77,9 @@ The loop bench (model/loop.py) gives the stability row from block decks alone: t
 
 `signoff` labels the whole-circuit rows "on the schematic" because five of the seven blocks are not drawn; its notes for the same run name the blocks simulated without layout, and every pause run folder holds the pump's and the VCO's Magic extraction.
 
-The corner crossings that the specification names run outside CI (doc/crossings.md, from `make crossings` on the sources of commit 5164046; the vco_start bench gained its node shunt after that run). The tuning row holds at both passive crossings and both temperature ends, 40 of 40 samples at slow MOS with fast passives (worst low end 10.41 MHz at -20 C and 10.49 MHz at 85 C against 10.8 MHz, tune bench, VCO extracted). The slicer's nominal delay shift stays at or below 0.53 ns at every crossing, and the ff_hot pause draw that holds the slicer's worst of 40 delay-shift samples holds to 0.129%. The ff, 1.32 V, -20 C pause run at VDDH 3.0 V, which had stopped with a collapsed step, completes (hold 0.093%). These stay off and are on the pending list:
+The corner crossings that the specification names run outside CI (doc/crossings.md, from `make crossings` on the sources of commit 5164046; the vco_start bench gained its node shunt after that run). The tuning row holds at both passive crossings and both temperature ends, 40 of 40 samples at slow MOS with fast passives (worst low end 10.41 MHz at -20 C and 10.49 MHz at 85 C against 10.8 MHz, tune bench, VCO extracted). The slicer's nominal delay shift stays at or below 0.53 ns at every crossing, and the ff_hot pause draw that holds the slicer's worst of 40 delay-shift samples holds to 0.129%. The ff, 1.32 V, -20 C pause run at VDDH 3.0 V, which had stopped with a collapsed step, completes (hold 0.093%). The VCTRL leakage at ff, 1.08 V, 85 C, which that page gives as 0.287 and 0.307 nA against 0.25 nA, was the tune bench's integration error (design failures, Benches): the tune bench of commit 8ab6f9c, run alone at that crossing (`signoff sim signoff/crossings/gavel_hold.toml tune --corner ff_low --at vddh=3.0 --samples 0`, and likewise at 3.6 V), gives 0.081 nA at both VDDH ends, with 0.088 nA from the pump in tristate alone (schematic, with the pump and VCO extracted); the rest of the page has not been rerun. These stay off and are on the pending list:
 
 - The VCO's own budgets, which are set at ss and 1.08 V, miss at the crossings: f(0.33 V) is 10.66 MHz at slow MOS with fast passives and 85 C and 11.74 MHz at ff, 1.08 V, 85 C (at most 10.6), and with fast MOS and slow passives f(0.75 V) is 12.90 and 12.70 MHz (at least 13.4) and the gain 11.6 MHz/V at 85 C (at least 12). At ff, 1.08 V, 85 C the loop locks near 0.35 V and the 0.6 V pause run locks in 3.84 us and holds to 0.090%.
-- The VCTRL leakage is 0.287 and 0.307 nA at ff, 1.08 V, 85 C against 0.25 nA. That run read the VCO input current with the tune bench's earlier gear integration, whose error the bench no longer carries (the ff_hot figure fell from 0.187 to 0.101 nA with it); the crossings have not been rerun since.
 - The VCO start from its full-supply operating point gives no figure at ss, 85 C with either passive corner: the operating point does not converge.
 - The envelope release reaches 0.506 V over 40 samples at ss, 1.08 V, 85 C against at most 0.50 V.
 - With VDD falling by 1% through the pause the hold figure is 0.69% at tt and 0.74% at ff_hot, which meets the 1% row and misses the 0.5% stretch.
