@@ -147,7 +147,7 @@ Each entry is a failure met while building the first cut, with its cause and the
     | VCO input at the high end, nA | 0.305 / 0.0053 / 0.0052 | 0.107 / 0.0029 / 0.0030 | 0.214 / 0.0154 / 0.0152 |
     | VCTRL leakage, nA | 0.313 / 0.0130 / 0.0130 | 0.114 / 0.0099 / 0.0099 | 0.187 / 0.101 / 0.101 |
 
-  The frequencies agree with the 0.05 ns runs within 0.019%, and within 0.014% with runs at reltol 1e-5 and 0.2 ns. The pump and compliance figures did not change. A run takes 15.6 to 19.2 s of one core instead of 17.6 to 21.5 s (the two decks side by side, twice at each corner), with 9 to 16% fewer Newton iterations. Over 40 samples at ss_cold, at -20 and at 85 C (`signoff sim signoff/gavel_hold.toml tune --corner ss_cold --samples 40 --at temp=-20,85 -j 2`), the tuning row holds 40 of 40 at both ends, as before. The fastest low end moved from 7.848 to 7.843 MHz at -20 C and from 7.987 to 7.985 MHz at 85 C, the slowest high end from 13.870 to 13.862 MHz and from 13.806 to 13.803 MHz. Each sample's frequencies fell by 0.004 to 0.100%, the size of gear's error in the nominal runs (0.04 to 0.10% high). The 82 runs took 1376 CPU-seconds instead of 1589. The VCTRL leakage at ff_hot is now 0.101 nA, of which the pump and filter give 0.093 nA, and over the ss_cold samples it reads 0.009 to 0.011 nA instead of 0.036 to 0.143 nA. The crossings have not been rerun.
+  The frequencies agree with the 0.05 ns runs within 0.019%, and within 0.014% with runs at reltol 1e-5 and 0.2 ns. The pump and compliance figures did not change. A run takes 15.6 to 19.2 s of one core instead of 17.6 to 21.5 s (the two decks side by side, twice at each corner), with 9 to 16% fewer Newton iterations. Over 40 samples at ss_cold, at -20 and at 85 C (`signoff sim signoff/gavel_hold.toml tune --corner ss_cold --samples 40 --at temp=-20,85 -j 2`), the tuning row holds 40 of 40 at both ends, as before. The fastest low end moved from 7.848 to 7.843 MHz at -20 C and from 7.987 to 7.985 MHz at 85 C, the slowest high end from 13.870 to 13.862 MHz and from 13.806 to 13.803 MHz. Each sample's frequencies fell by 0.004 to 0.100%, the size of gear's error in the nominal runs (0.04 to 0.10% high). The 82 runs took 1376 CPU-seconds instead of 1589. The VCTRL leakage at ff_hot is now 0.101 nA, of which the pump and filter give 0.093 nA, and over the ss_cold samples it reads 0.009 to 0.011 nA instead of 0.036 to 0.143 nA. At ff, 1.08 V, 85 C, where the crossings of commit 5164046 gave 0.287 and 0.307 nA against 0.25 nA, the tune bench alone now gives 0.081 nA at VDDH 3.0 and 3.6 V; the rest of the crossings have not been rerun.
 
 - `pi` is not defined in ngspice `.param` expressions and `**` is not an operator there. The coil model uses a numeric 2 pi.
 - In the ngspice control language `<` and `>` are redirections. Comparisons use `lt` and `gt`.
