@@ -1,26 +1,22 @@
-"""Runs the benches at the corner crossings outside CI and writes doc/crossings.md.
-
-Usage: python3 doc/crossings.py [JOBS]
-       python3 doc/crossings.py --page   (rewrites the page from the last runs' logs)
-The crossings are those the specification names: each CI corner with its
-temperature moved to the other end, fast and hot at low supply, and each
-process against the other passive corner. Block benches run with no
-mismatch samples unless a column says so, on the drawn blocks' extracted
-netlists and the other blocks' schematics; pause runs are at 0.6 V peak.
-"""
+import csv
+import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from measure.edges import MeasureError  # noqa: E402
 
 CONFIG = "signoff/crossings/gavel_hold.toml"
 OUT = "build/crossings"
 PAGE = "doc/crossings.md"
 
 VDDH_BENCHES = ["slicer", "slicer_delay", "envelope", "envelope_pause", "envelope_start", "tune"]
-VDD_BENCHES = ["pfd", "vco", "vco_start"]  # their decks do not use VDDH
+VDD_BENCHES = ["pfd", "vco", "vco_start_ramp", "vco_start_op"]  # their decks do not use VDDH
 BLOCK_BENCHES = VDDH_BENCHES + VDD_BENCHES
 
 # Each crossing: key, title, corner, and its columns as (label, --at options,
@@ -48,8 +44,6 @@ CROSSINGS = [
     ("ff_wcs", "ff MOS with slow passives, 1.32 V, VDDH 3.6 V", "ff_wcs", [
         ("-20 C", ["temp=-20"], BLOCK_BENCHES, False),
         ("85 C", ["temp=85"], BLOCK_BENCHES, False)]),
-    ("slicer_worst", "ff_hot, 0.6 V peak, with the slicer's worst mismatch sample", "ff_hot", [
-        ("seed 4, 2 samples", [], ["pause"], True, 4)]),
     ("droop", "VDD falling by 1% through the pause, 0.6 V peak", None, [
         ("tt", ["droop=0.01"], ["pause"], False),
         ("ff_hot", ["droop=0.01"], ["pause"], False)]),
@@ -174,6 +168,177 @@ def parse(line):
     return (name, judged, "", rest, "")
 
 
+# SLICER DRAWS
+# At each CI corner, a pause run with the mismatch draw of CI's worst
+# slicer_delay sample. signoff sim runs samples 1 to N, so sample k alone
+# would cost k whole-circuit runs. The deck is therefore the pause deck of
+# CI's own run at that corner and amplitude, with the model libraries and
+# seed of CI's slicer_delay sample k in its header, run by ngspice here. The
+# slicer is the first instance of gavel_hold, so it draws the same values in
+# both decks; the expanded netlists (listing e) are compared to show it.
+SIGNOFF_SPEC = "build/signoff/gavel_hold/spec"
+SIGNOFF_INIT = "build/signoff/gavel_hold/spice/.spiceinit"
+DRAW_CORNERS = ["tt", "ss_cold", "ff_hot"]
+DRAW_ROWS = ["slicer_delay_shift", "slicer_delay_shift_low"]
+DRAW_FIGURES = ["gate_lead_ns", "enter_pulse_ns", "pre_hold_pulse_ns", "leave_error_ns", "hold_dev_pct",
+                "relock_us", "relock_error_pct", "function_ok"]
+DRAW_RESULTS = os.path.join(OUT, "draws.json")
+
+
+def ci_values():
+    path = os.path.join(SIGNOFF_SPEC, "values.csv")
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: missing, run `make signoff` first")
+    with open(path) as handle:
+        return list(csv.DictReader(handle))
+
+
+def worst_draw(values, corner):
+    """(sample, {row: value}) of the slicer_delay sample that shifts the most at corner."""
+    samples = {}
+    for line in values:
+        match = re.fullmatch(rf"{corner} sample (\d+)", line["where"])
+        if match and line["row"] in DRAW_ROWS:
+            samples.setdefault(int(match.group(1)), {})[line["row"]] = float(line["value"])
+    if not samples:
+        raise MeasureError(f"no slicer_delay samples at {corner} in CI's values")
+    sample = max(samples, key=lambda k: max(samples[k].values()))
+    return sample, samples[sample]
+
+
+def worse_amplitude(values, corner):
+    """The amplitude of the larger widest pulse before HOLD, the pause row with the least margin."""
+    found = {}
+    for line in values:
+        match = re.fullmatch(rf"{corner} amp=([0-9.]+)", line["where"])
+        if match and line["row"] == "pre_hold_pulse":
+            found[match.group(1)] = float(line["value"])
+    if not found:
+        raise MeasureError(f"no pre_hold_pulse values at {corner} in CI's values")
+    amplitude = max(found, key=found.get)
+    return amplitude, {line["row"]: float(line["value"]) for line in values
+                       if line["where"] == f"{corner} amp={amplitude}"}
+
+
+def header_lines(text):
+    return text[:text.index(".include cells.spice")].splitlines()
+
+
+def draw_deck(pause_text, sample_text):
+    """The pause deck with the libraries and seed of the sample deck's header."""
+    pause_head, sample_head = header_lines(pause_text), header_lines(sample_text)
+    swapped = [line for line in pause_head if line.startswith((".lib", ".option seed="))]
+    taken = [line for line in sample_head if line.startswith((".lib", ".option seed="))]
+    if len(swapped) != len(taken):
+        raise MeasureError("the pause and slicer_delay headers differ in their library lines")
+    rest = [line for line in pause_head if line not in swapped and not line.startswith(".param amp=")]
+    if rest != [line for line in sample_head if line not in taken]:
+        raise MeasureError("the pause and slicer_delay headers differ beyond libraries, seed and amplitude")
+    lines = pause_text.splitlines()
+    for old, new in zip(swapped, taken):
+        lines[lines.index(old)] = new
+    return "\n".join(lines) + "\n"
+
+
+def listing(folder, text, name):
+    """Each expanded device's parameters under the slicer instance, from ngspice listing e."""
+    cut = text[:text.index(".control")] + ".control\nset num_threads=1\nlisting e\nquit\n.endc\n.end\n"
+    with open(os.path.join(folder, name), "w") as deck:
+        deck.write(cut)
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=600)
+    devices = {}
+    for line in (result.stdout + result.stderr).splitlines():
+        match = re.match(r"^\s*(?:\d+\s*:\s*)?(\S+)\s", line)
+        if not match:
+            continue
+        device = match.group(1)
+        for prefix in ("xdut.xslicer.", "xdut."):
+            if device.startswith(f"n.{prefix}") or device.startswith(prefix) or f".{prefix}" in device:
+                key = device.split(prefix, 1)[1]
+                devices[key] = dict(re.findall(r"(\w+)=\s*([-+0-9.eE]+)", line))
+                break
+    return devices
+
+
+def slicer_draw(corner):
+    values = ci_values()
+    sample, shifts = worst_draw(values, corner)
+    amplitude, nominal_figures = worse_amplitude(values, corner)
+    pause = os.path.join(SIGNOFF_SPEC, "pause", f"{corner}_amp_{amplitude}")
+    delay = os.path.join(SIGNOFF_SPEC, "slicer_delay", f"{corner}_sample_{sample}")
+    folder = os.path.join(OUT, f"draw_{corner}")
+    shutil.rmtree(folder, ignore_errors=True)
+    os.makedirs(folder)
+    pause_text = open(os.path.join(pause, "run.sp")).read()
+    sample_text = open(os.path.join(delay, "run.sp")).read()
+    for source in (os.path.join(pause, "cells.spice"), SIGNOFF_INIT):
+        shutil.copy(source, folder)
+    deck = draw_deck(pause_text, sample_text)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(deck)
+
+    # SAME DRAW IN BOTH
+    check = os.path.join(folder, "listing")
+    os.makedirs(check)
+    for source in (os.path.join(delay, "cells.spice"), SIGNOFF_INIT):
+        shutil.copy(source, check)
+    alone = listing(check, sample_text, "slicer_delay.sp")
+    shutil.copy(os.path.join(pause, "cells.spice"), os.path.join(check, "cells.spice"))
+    whole = listing(check, deck, "pause.sp")
+    whole = {key: value for key, value in whole.items() if key in alone or not key.startswith("x")}
+    differing = sorted(key for key in alone if alone[key] != whole.get(key))
+
+    # PAUSE RUN
+    vdd = re.search(r"^\.param vdd=([0-9.]+)", deck, re.M).group(1)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    environment = dict(os.environ, SIGNOFF_DIR=os.path.abspath(folder), SIGNOFF_VDD=vdd)
+    post = subprocess.run([sys.executable, "-m", "measure.pause"], cwd=os.path.dirname(os.path.dirname(
+        os.path.abspath(__file__))), env=environment, capture_output=True, text=True)
+    with open(os.path.join(folder, "post.log"), "w") as log:
+        log.write(post.stdout + post.stderr)
+    figures = dict((name, float(value)) for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", post.stdout, re.M))
+    return {"corner": corner, "sample": sample, "shifts": shifts, "amplitude": amplitude,
+            "pause_run": pause, "delay_run": delay, "folder": folder, "devices": len(alone),
+            "differing": differing, "ngspice_exit": run.returncode, "post_exit": post.returncode,
+            "post_error": post.stderr.strip(), "figures": figures, "nominal": nominal_figures}
+
+
+def draws_section(draws):
+    lines = ["## Pause runs with CI's worst slicer draw", "",
+             "At each CI corner, the pause run of CI's sign-off at the amplitude of the larger widest pulse before HOLD is "
+             "run again with the mismatch libraries and seed of the slicer_delay sample that shifts the most, so every block "
+             "has that sample's draw. signoff sim runs samples 1 to N and cannot run sample N alone, so these decks are spliced "
+             "from the two run folders of CI's sign-off and run by ngspice and the pause measurement here. The slicer is the "
+             "first instance of gavel_hold, so it draws the same values in the whole circuit as in its own bench: the last "
+             "column compares every slicer device's expanded parameters (ngspice `listing e`).", "",
+             "| Corner | Sample, shift to 0.2 / 0.137 V | Amplitude | Hold (%) | Widest pulse before HOLD (ns) | "
+             "Leave error (ns) | Gate lead (ns) | Relock (us) | Function | Slicer devices equal |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    rows = [("hold_dev_pct", "hold_10us"), ("pre_hold_pulse_ns", "pre_hold_pulse"), ("leave_error_ns", "leave_pulse_error"),
+            ("gate_lead_ns", "gate_lead"), ("relock_us", "relock")]
+    notes = []
+    for draw in draws:
+        figures, nominal = draw["figures"], draw["nominal"]
+        cells = []
+        for figure, row in rows:
+            value = figures.get(figure)
+            cells.append(f"{value:g} (nominal {nominal.get(row, float('nan')):g})" if value is not None else "no figure")
+        shifts = " / ".join(f"{draw['shifts'].get(row, float('nan')):g}" for row in DRAW_ROWS)
+        equal = f"{draw['devices'] - len(draw['differing'])} of {draw['devices']}"
+        lines.append(f"| {draw['corner']} | {draw['sample']}, {shifts} ns | {draw['amplitude']} V | " + " | ".join(cells)
+                     + f" | {int(figures.get('function_ok', 0))} | {equal} |")
+        if draw["ngspice_exit"] or draw["post_exit"]:
+            notes.append(f"{draw['corner']}: ngspice exit {draw['ngspice_exit']}, measurement exit {draw['post_exit']} "
+                         f"({draw['post_error'] or 'no message'}), log {draw['folder']}/run.log")
+    lines += ["", "Runs (deck from the first folder, header from the second):", ""]
+    lines += [f"- {draw['corner']}: {draw['pause_run']} and {draw['delay_run']}, run in {draw['folder']}" for draw in draws]
+    if notes:
+        lines += ["", "Runs that failed:", ""] + [f"- {note}" for note in notes]
+    lines.append("")
+    return "\n".join(lines)
+
+
 # TABLES
 def ran(code, rows):
     """signoff sim exits 1 on a missed row too, so a run counts as run when
@@ -275,11 +440,21 @@ def main():
             results = list(pool.map(execute, planned))
     order = {run[0]: index for index, run in enumerate(runs())}
     results.sort(key=lambda r: order[r[0][0]])
+    if sys.argv[1:] == ["--page"]:
+        draws = json.load(open(DRAW_RESULTS)) if os.path.exists(DRAW_RESULTS) else []
+    else:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            draws = list(pool.map(slicer_draw, DRAW_CORNERS))
+        with open(DRAW_RESULTS, "w") as handle:
+            json.dump(draws, handle, indent=1)
     with open(PAGE, "w") as out:
         out.write(page(results))
+        out.write("\n" + draws_section(draws) if draws else "\nNo slicer draw runs were found.\n")
     failed = [r for r in results if not ran(r[2], r[3])]
-    print(f"wrote {PAGE}: {len(results)} runs, {len(failed)} failed or printed no row")
-    return 1 if failed else 0
+    failed_draws = [d for d in draws if d["ngspice_exit"] or d["post_exit"] or d["differing"]]
+    print(f"wrote {PAGE}: {len(results)} runs, {len(failed)} failed or printed no row; "
+          f"{len(draws)} slicer draw runs, {len(failed_draws)} failed or drew other values")
+    return 1 if failed or failed_draws or not draws else 0
 
 
 if __name__ == "__main__":

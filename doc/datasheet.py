@@ -1,10 +1,3 @@
-"""Writes doc/datasheet.md and its plots from the runs that `signoff run` leaves behind.
-
-Usage: python3 doc/datasheet.py [BUILD] [--model FOLDER]
-BUILD is the sign-off output folder (default build/signoff) holding
-gavel_hold, cp and vco. --model names the output folder of a separate
-`signoff sim` run of the model bench, for use while BUILD has none.
-"""
 import csv
 import glob
 import hashlib
@@ -26,12 +19,16 @@ sys.path.insert(0, HERE)
 import plots  # noqa: E402
 from measure.bench import vco_transfer  # noqa: E402
 from measure.edges import MeasureError  # noqa: E402
+from model.run import HOLD_PAUSE_START  # noqa: E402
 
+USAGE = "usage: python3 doc/datasheet.py [BUILD] [--model FOLDER]"
 SHEET = os.path.join(HERE, "datasheet.md")
-CONFIGS = ("gavel_hold", "cp", "vco")
+CONFIGS = ("gavel_hold", "cp", "vco", "slicer", "envelope")
+DRAWN = CONFIGS[1:]
 LIMITS = "signoff/gavel_hold.limits.toml"
 MODEL_BENCH = "model"
-CELL_NAMES = {"cp": "pump", "vco": "VCO"}
+CELL_NAMES = {"cp": "pump", "vco": "VCO", "slicer": "slicer", "envelope": "envelope detector"}
+LAYOUT_TITLES = {"cp": "Charge pump", "vco": "VCO core", "slicer": "Slicer", "envelope": "Envelope detector"}
 DASH = "–"
 
 
@@ -155,7 +152,8 @@ def netlist_label(folder):
         return "extracted"
     if not extracted:
         return "schematic"
-    drawn = " and ".join(CELL_NAMES.get(name, name) for name in extracted)
+    drawn = [CELL_NAMES.get(name, name) for name in extracted]
+    drawn = drawn[0] if len(drawn) == 1 else ", ".join(drawn[:-1]) + " and " + drawn[-1]
     return f"schematic, with the {drawn} extracted"
 
 
@@ -497,7 +495,8 @@ def figures(run, model_run, rows, corners, corner_names, out):
     model_folder = os.path.join(hold_row.folder, expected_corners(hold_row.spec, corner_names)[0])
     record, edges, start, end = hold_record(model_folder)
     try:
-        plots.long_hold_plot(edges, start, end, hold_row.spec["max"], os.path.join(out, "datasheet_hold.png"),
+        plots.long_hold_plot(edges, HOLD_PAUSE_START, start, end, hold_row.spec["max"],
+                             os.path.join(out, "datasheet_hold.png"),
                              f"Model, {(end - start) * 1e6:.0f} us with HOLD high, "
                              f"{os.path.basename(model_folder)}")
     except MeasureError as error:
@@ -506,7 +505,7 @@ def figures(run, model_run, rows, corners, corner_names, out):
     owner = model_run if model_run and record.startswith(model_run.folder + os.sep) else run
     parts.append(("datasheet_hold.png", caption(
         owner, f"Model hold through the long pause, 8-cycle frequency error against the 64 cycles before "
-        f"HOLD, with the {hold_row.spec['max']:g}% limit of `hold_250us`, whose figure is {figure:.3f}%",
+        f"the pause, with the {hold_row.spec['max']:g}% limit of `hold_250us`, whose figure is {figure:.3f}%",
         [record], "model")))
 
     tune_folder = os.path.join(spec, "tune", "ss_cold")
@@ -545,7 +544,7 @@ def figures(run, model_run, rows, corners, corner_names, out):
         [os.path.join(envelope, "<corner>_sample_<n>")], single_label(sample_folders))))
 
     text = [f"![{name}]({name})\n\n{words}" for name, words in parts]
-    for cell, title in (("cp", "Charge pump"), ("vco", "VCO core")):
+    for cell, title in LAYOUT_TITLES.items():
         picture = os.path.basename(need_file(os.path.join(HERE, f"{cell}_layout.png")))
         text.append(f"![{picture}]({picture})\n\n{title} layout, as drawn by layout/{cell}.py. Every bench "
                     f"that holds the {CELL_NAMES[cell]} simulates the Magic extraction of this layout.")
@@ -576,6 +575,26 @@ def pushing_section(run, rows, corners):
     return paragraph + "\n\n" + "\n".join(lines)
 
 
+def relock_section(run, rows, corners):
+    spec = run.path("gavel_hold", "spec")
+    relock = row_named(rows, "relock")
+    lines = ["| Corner | Carrier peak (V) | Largest 8-cycle error (%) | Relock (us) | Run |", "|---|---|---|---|---|"]
+    folders = []
+    for corner in corners:
+        for amplitude in relock.spec["at"]["amp"]:
+            folder = os.path.join(spec, "pause", f"{corner['name']}_amp_{amplitude:g}")
+            log = os.path.join(folder, "post.log")
+            error, time = echoed(log, "relock_error_pct"), echoed(log, "relock_us")
+            folders.append(folder)
+            lines.append(f"| {corner['name']} | {amplitude:g} | {error:+.2f} | {time:.2f} | {run.shown(folder)} |")
+    paragraph = (f"When the carrier returns, the loop pulls back the phase that the VCO gained or lost in the "
+                 f"pause, and the output leaves the 1% band for a short time. We give the 8-cycle window "
+                 f"furthest from the carrier after the pause ends, from the pause bench "
+                 f"({single_label(folders)}). A negative error is a slow output. The relock time is that of "
+                 f"`relock`, to the 0.5% band.")
+    return paragraph + "\n\n" + "\n".join(lines)
+
+
 # SHEET
 
 def main(arguments):
@@ -588,7 +607,7 @@ def main(arguments):
         model = rest[index + 1]
         del rest[index:index + 2]
     if len(rest) > 1 or any(word.startswith("-") for word in rest):
-        sys.exit(__doc__)
+        sys.exit(USAGE)
     if rest:
         build = rest[0]
 
@@ -599,15 +618,13 @@ def main(arguments):
         path = need_file(run.path(name, "report.json"))
         reports[name] = json.load(open(path))
 
-    configs = {"gavel_hold": load_config(run.tree, "signoff/gavel_hold.toml"),
-               "cp": load_config(run.tree, "signoff/cp.toml"),
-               "vco": load_config(run.tree, "signoff/vco.toml")}
+    configs = {name: load_config(run.tree, f"signoff/{name}.toml") for name in CONFIGS}
     with open(need_file(run.source(LIMITS)), "rb") as handle:
         kinds = {spec["name"]: "spec" for spec in tomllib.load(handle)["spec"]}
     corner_list = configs["gavel_hold"]["corner"]
     corners = [corner["name"] for corner in corner_list]
     typical = corners[0]
-    for name in ("cp", "vco"):
+    for name in DRAWN:
         if [corner["name"] for corner in configs[name]["corner"]] != corners:
             raise SheetError(f"signoff/{name}.toml: its corners differ from the whole circuit's")
 
@@ -615,7 +632,7 @@ def main(arguments):
     rows = collect_rows(run, configs["gavel_hold"], kinds, run.path("gavel_hold", "spec", "values.csv"),
                         corners, model_values)
     rows.sort(key=lambda row: row.kind != "spec")
-    for name in ("cp", "vco"):
+    for name in DRAWN:
         block_rows = collect_rows(run, configs[name], {}, run.path(name, "spec", "values.csv"), corners)
         for row in block_rows:
             row.config, row.kind = name, "block"
@@ -630,9 +647,6 @@ def main(arguments):
 
     sheet = [
         "# gavel-hold datasheet",
-        f"This sheet is generated by doc/datasheet.py from {origin}.",
-        f"The sign-off verdicts of that run are {verdicts}.",
-        "## The IP",
         *paragraphs,
         "## Pins",
         ports,
@@ -656,18 +670,24 @@ def main(arguments):
     scratch = os.path.join(os.path.dirname(HERE), "build")
     os.makedirs(scratch, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix="datasheet_", dir=scratch) as staging:
-        write_sheet(sheet, run, model_run, rows, corner_list, corners, staging)
+        write_sheet(sheet, run, model_run, rows, corner_list, corners, staging,
+                    [f"This sheet is generated by doc/datasheet.py from {origin}.",
+                     f"The sign-off verdicts of that run are {verdicts}."])
     print(f"wrote {os.path.relpath(SHEET)} from {run.folder}")
 
 
-def write_sheet(sheet, run, model_run, rows, corner_list, corners, staging):
+def write_sheet(sheet, run, model_run, rows, corner_list, corners, staging, origin):
     sheet += [
+        "## Relock after a pause",
+        relock_section(run, rows, corner_list),
         "## Plots",
         "Each caption names the run folder under its work tree and whether the circuit is the model, the "
         "schematic or an extracted layout.",
         figures(run, model_run, rows, corner_list, corners, staging),
         "## Supply pushing",
         pushing_section(run, rows, corner_list),
+        "## Source",
+        *origin,
     ]
     with open(SHEET, "w") as handle:
         handle.write("\n\n".join(sheet) + "\n")

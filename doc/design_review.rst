@@ -293,9 +293,10 @@ release at ss, 1.08 V, 85 C over mismatch is still off (F13).
      - serious
      - The ``vco`` bench prints the supply pushing at the 12 MHz control
        voltage at every corner (``pushing_pct_per_pct``).
-     - ``vco`` bench figure ``pushing_pct_per_pct``, extracted VCO (-0.48
-       to -0.74% per %). Pause runs with VDD falling 1% through the pause
-       in doc/crossings.md: hold 0.63% at tt and 0.68% at ff_hot.
+     - ``vco`` bench figure ``pushing_pct_per_pct``, extracted VCO (-0.51
+       to -0.74% per % in the clean-clone ``.ci/run`` of commit 696914f).
+       Pause runs with VDD falling 1% through the pause in doc/crossings.md
+       (commit 5164046): hold 0.69% at tt and 0.74% at ff_hot.
    * - F13
      - Smaller faults: row R6 gave the first filter, the lv maximum was
        held to 1.32 V at every corner, and a pause with no missing

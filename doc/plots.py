@@ -1,11 +1,3 @@
-"""Datasheet plots from the waveforms of two pause runs: the lock before the
-pause of one, and the pause of the other.
-
-Usage: python3 doc/plots.py LOCK_RUN_FOLDER PAUSE_RUN_FOLDER
-The folders are the run folders that `signoff sim` leaves under
-build/signoff/, for example build/signoff/gavel_hold.sim.pause/spec/pause/tt_amp_0.6.
-doc/datasheet.py draws its own figures with the functions below.
-"""
 import os
 import sys
 
@@ -19,6 +11,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from measure.bench import CARRIER_HZ, timing, waveforms  # noqa: E402
 from measure.edges import average_frequency, crossings, reference_edges, reference_frequency  # noqa: E402
 
+USAGE = "usage: python3 doc/plots.py LOCK_RUN_FOLDER PAUSE_RUN_FOLDER"
 DPI = 90
 
 
@@ -84,14 +77,15 @@ def pause_plot(folder, path, title=None):
     save(figure, path)
 
 
-def long_hold_plot(edges, hold_start, hold_end, limit_pct, path, title):
-    """8-cycle frequency error against the 64 cycles before HOLD, through a long pause."""
-    f_ref = reference_frequency(edges, hold_start)
+def long_hold_plot(edges, pause_start, hold_start, hold_end, limit_pct, path, title):
+    """8-cycle frequency error against the 64 cycles before the pause, through a long pause."""
+    f_ref = reference_frequency(edges, pause_start)
     begin, freq = average_frequency(edges)
-    shown = begin >= reference_edges(edges, hold_start)[0]
+    shown = begin >= reference_edges(edges, pause_start)[0]
     begin, error = begin[shown], (freq[shown] / f_ref - 1) * 100
     figure, axis = plt.subplots(figsize=(6, 3.2))
     axis.plot(begin * 1e6, error, lw=0.8)
+    axis.axvline(pause_start * 1e6, color="black", ls=":", lw=0.8, label="pause start")
     axis.axvspan(hold_start * 1e6, hold_end * 1e6, color="grey", alpha=0.2, label="HOLD high")
     for sign in (-1, 1):
         axis.axhline(sign * limit_pct, color="tab:red", ls="--", lw=0.8)
@@ -150,5 +144,5 @@ def main(lock_folder, pause_folder):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit(__doc__)
+        sys.exit(USAGE)
     main(*sys.argv[1:])

@@ -2,16 +2,21 @@
 * R1 40k, C1 18 pF, C2 0.7 pF. Acquisition slews at Icp/(C1+C2), and at a
 * fixed crossover and zero that rate is fixed too, so the loop is placed at
 * the highest crossover that f_ref/20 allows at the high-gain corner.
-* Hand analysis with Icp and Kvco from the tune and vco benches (VCO
-* extracted), the PFD's sampling delay T/2, 1 ns of pump delay, and R and C
-* at the corner's own passive corner. Each line gives the lower margin over
-* the corner's Kvco range:
-*   tt                        5.11 uA, 14.6 to 15.7 MHz/V, 499 kHz, 53.6 deg
-*   ss_cold                   4.63 uA, 13.3 to 14.0 MHz/V, 448 kHz, 55.7 deg
-*   ss_cold at 85 C           4.63 uA, 12.9 to 13.4 MHz/V, 436 kHz, 55.5 deg
-*   ff_hot                    5.45 uA, 15.4 to 16.8 MHz/V, 521 kHz, 50.3 deg
-*   ff, 1.08 V, 85 C          5.00 uA, 17.5 to 19.7 MHz/V, 539 kHz, 50.6 deg
-*   ss, fast passives, 85 C   4.75 uA, 17.0 to 18.0 MHz/V, 505 kHz, 49.9 deg
+* Hand analysis with 1 ns of pump delay and the PFD's sampling delay T/2.
+* Icp is the loop bench's at the CI corners and the tune bench's at the
+* crossings, Kvco the vco bench's range (VCO extracted), and R and C those
+* of the loop bench at the corner's passive corner. Each line gives the
+* crossover at the high-gain end, against f_ref/20 = 600 kHz, and the lower
+* margin over the Kvco range:
+*   tt                        4.95 uA, 14.7 to 15.6 MHz/V, 510 kHz, 53.1 deg
+*   ss_cold                   4.52 uA, 13.3 to 14.0 MHz/V, 452 kHz, 55.1 deg
+*   ss_cold at 85 C           4.58 uA, 12.5 to 13.4 MHz/V, 440 kHz, 54.7 deg
+*   ff_hot                    5.29 uA, 15.4 to 16.8 MHz/V, 547 kHz, 50.0 deg
+*   ff, 1.08 V, 85 C          5.00 uA, 17.5 to 19.7 MHz/V, 595 kHz, 50.7 deg
+*   ss, fast passives, -20 C  4.62 uA, 17.4 to 18.8 MHz/V, 536 kHz, 49.9 deg
+*   ss, fast passives, 85 C   4.75 uA, 16.2 to 18.1 MHz/V, 531 kHz, 49.4 deg
+*   ff, slow passives, -20 C  5.15 uA, 12.7 to 13.2 MHz/V, 480 kHz, 55.7 deg
+*   ff, slow passives, 85 C   5.19 uA, 11.6 to 12.5 MHz/V, 460 kHz, 55.1 deg
 * Fast passives lower the margin because the zero moves up by about 23%.
 
 * R1 (rppd, 260 ohm/sq, 154 squares)

@@ -1,4 +1,3 @@
-"""The kit's KLayout set-up that both layout scripts share: technology and PCell library."""
 import os
 import sys
 

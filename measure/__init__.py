@@ -1,1 +1,0 @@
-"""Edge and frequency measurements for the gavel-hold benches."""

@@ -1,4 +1,3 @@
-"""Reading run folders: waveforms, timing, supply and the vco bench's transfer table."""
 import os
 
 import numpy as np

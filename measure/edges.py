@@ -1,4 +1,3 @@
-"""Edges, 8-cycle frequency, lock, hold and pulse figures from waveforms."""
 import numpy as np
 
 
@@ -166,6 +165,16 @@ def hold_deviation(edges, pause_start, pause_end, cycles=8, reference=64):
     if edges[-1] < pause_end:
         raise MeasureError("output edges stop before the pause ends")
     return float(np.max(np.abs(freq[inside] / f_ref - 1)) * 100), f_ref
+
+
+def largest_window_error(edges, carrier_hz, start, cycles=8):
+    """Signed f8 / carrier - 1 in percent of the window furthest from the carrier, of the
+    windows that begin at or after `start`."""
+    begin, freq = average_frequency(edges, cycles)
+    error = freq[begin >= start] / carrier_hz - 1
+    if error.size == 0:
+        raise MeasureError("no complete 8-cycle window after the start time")
+    return float(error[np.argmax(np.abs(error))] * 100)
 
 
 def first_missing_edge(ref_edges, period, pause_start, pause_end):

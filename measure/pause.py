@@ -1,10 +1,9 @@
-"""Figures of a pause run: lock, duty, gate lead, enter pulse, hold, leave error, relock."""
 import sys
 
 from measure.bench import CARRIER_HZ, run_folder, settle_times, supply, timing, waveforms
 from measure.edges import (MeasureError, crossings, duty_cycle, first_missing_edge,
-                           hold_deviation, leave_error, lock_time, pulses, reference_offset,
-                           settle_time, widest_pulse)
+                           hold_deviation, largest_window_error, leave_error, lock_time, pulses,
+                           reference_offset, settle_time, widest_pulse)
 
 HOLD_LIMIT_PCT = 1.0
 PRE_HOLD = 0.3e-6
@@ -55,6 +54,7 @@ def figures(wave, level, carrier_start, pause_start, pause_length):
         attempt("leave_error_ns",
                 lambda: leave_error(ref, clk, up, down, release, time[-1], period) * 1e9)
     attempt("relock_us", lambda: lock_time(clk, CARRIER_HZ, pause_end) * 1e6)
+    attempt("relock_error_pct", lambda: largest_window_error(clk, CARRIER_HZ, pause_end))
     return result, missing
 
 

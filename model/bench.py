@@ -1,4 +1,3 @@
-"""Model bench: block figures at the corner, the model in Icarus, and the transistor runs it is held to."""
 import os
 import subprocess
 import sys
@@ -8,7 +7,7 @@ import numpy as np
 
 from measure.bench import ramp_table, vco_ramp
 from measure.edges import (MeasureError, average_frequency, crossings, lock_time,
-                           read_wrdata, reference_frequency)
+                           read_wrdata, reference_frequency, reference_offset)
 from measure.pause import hold_assert
 from model import run as model
 from model.run import ModelError
@@ -88,7 +87,9 @@ def whole_circuit(folder, name, amplitude, pause_start, stop):
 
 
 def hold_error(time, clk, hold, level, pause_start):
-    """Signed error of the first 8-cycle window after HOLD against the 64 cycles before the pause."""
+    """Signed error of the first 8-cycle window after HOLD against the 64 cycles before the pause,
+    which must be locked to the carrier within 0.5%, as in the pause bench."""
+    reference_offset(clk, pause_start, CARRIER_HZ)
     f_ref = reference_frequency(clk, pause_start)
     asserted = hold_assert(time, hold, level, pause_start, time[-1])
     begin, freq = average_frequency(clk)

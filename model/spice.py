@@ -1,4 +1,3 @@
-"""ngspice runs of a command bench: project decks with the corner's header and cells."""
 import os
 import re
 import subprocess

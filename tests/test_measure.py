@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from measure.edges import (MeasureError, crossings, duty_cycle, first_missing_edge,
-                           hold_deviation, lock_time, leave_error, pulses, read_wrdata,
-                           reference_offset, settle_time, widest_pulse)
+                           hold_deviation, largest_window_error, lock_time, leave_error, pulses,
+                           read_wrdata, reference_offset, settle_time, widest_pulse)
 
 F = 12e6
 T = 1 / F
@@ -203,6 +203,20 @@ def test_reference_offset_needs_64_cycles():
 
 
 # GATE LEAD
+
+def test_largest_window_error_keeps_its_sign():
+    slow = [T * 1.02] * 8 + [T] * 40
+    edges = periods_to_edges([T] * 80 + [T * 0.995] * 8 + slow)
+    start = edges[88]
+    assert largest_window_error(edges, F, start) == pytest.approx(100 * (1 / 1.02 - 1), rel=1e-6)
+    assert largest_window_error(edges, F, edges[70]) == pytest.approx(100 * (1 / 1.02 - 1), rel=1e-6)
+
+
+def test_largest_window_error_needs_a_window():
+    edges = periods_to_edges([T] * 20)
+    with pytest.raises(MeasureError):
+        largest_window_error(edges, F, edges[15])
+
 
 def test_first_missing_edge():
     ref = np.arange(100) * T + 3e-9

@@ -53,6 +53,13 @@ def test_hold_error_without_reference_fails():
         hold_error(time, clock(F, F, 10.5e-6, 13e-6)[-40:], hold, 0.6, PAUSE)
 
 
+@pytest.mark.parametrize("before", [F * 1.006, F * 0.994])
+def test_hold_error_with_reference_off_the_carrier_fails(before):
+    time, hold = hold_wave(10.5e-6)
+    with pytest.raises(MeasureError, match="reference not locked"):
+        hold_error(time, clock(before, before, 10.5e-6, 13e-6), hold, 0.6, PAUSE)
+
+
 # VCO GAIN AT 12 MHZ
 def test_kvco_is_the_slope_of_the_segment_that_holds_12_mhz():
     table = [(0.3, 8e6), (0.5, 11e6), (0.6, 13e6), (0.8, 15e6)]

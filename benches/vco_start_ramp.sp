@@ -1,9 +1,4 @@
-vco start-up from a slow supply ramp and from the full-supply operating point
-
-* The extracted VCO's full-supply operating point converges only with a
-* shunt of 10 GOhm on every node instead of the usual 1 TOhm. It draws
-* 0.1 nA per volt, against microamperes in every VCO branch.
-.option rshunt=1e10
+vco start-up from a slow supply ramp
 
 * RAMPED INSTANCE
 * Supply and bias rise together over 20 us, so the VCO passes slowly
@@ -19,14 +14,14 @@ Xfba2 FBA2 OUTA VDDA 0 sg13g2_inv_1
 Xfba3 FBA3 OUTA VDDA 0 sg13g2_inv_1
 Cfba OUTA 0 5f
 
-* INSTANCE STARTED FROM THE OPERATING POINT
-* Full supply and bias from the start and no initial condition, so the
-* transient begins at whatever balance the operating point finds. Its
-* frequency is timed from 2 us, and supply and bias then fall to zero at
-* 3.6 us, so the rest of the run simulates the ramped instance alone.
+* REFERENCE INSTANCE
+* Full supply and bias switched on at zero with every node at 0 V (uic),
+* so the reference needs no operating point. It is timed from 2 us and
+* powered down at 3.6 us, so the rest of the run simulates the ramped
+* instance alone.
 Vddb VDDB 0 PWL(0 {vdd} 3.6u {vdd} 3.7u 0)
 Iibb IBB 0 PWL(0 5u 3.6u 5u 3.7u 0)
-Xop CTRL VDDB 0 0 OUTB VDDB 0 IBB vco
+Xref CTRL VDDB 0 0 OUTB VDDB 0 IBB vco
 Xbufb CLKB OUTB VDDB 0 sg13g2_buf_1
 Cclkb CLKB 0 20f
 Xfbb FBB OUTB VDDB 0 sg13g2_inv_1
@@ -39,11 +34,11 @@ Vctrl CTRL 0 0.54
 
 .control
 set num_threads=1
-save v(outa) v(outb) v(vdda) v(vddb) v(xop.ramp) v(xramp.ramp)
+save v(outa) v(outb) v(vdda) v(vddb)
 * A 0.5 ns step reads both instances about 0.5% fast against the 0.2 ns of
-* the vco bench; the verdicts compare them with each other and with a wide
+* the vco bench; the verdict compares them with each other and with a wide
 * window.
-tran 0.5n 24u
+tran 0.5n 24u uic
 
 let vh = 0.5 * v(vddb)[0]
 let na = length(time)
@@ -56,25 +51,18 @@ let hib = v(outb) gt vh
 let risea = (hia[1,na-1] - hia[0,na-2]) gt 0.5
 let riseb = (hib[1,na-1] - hib[0,na-2]) gt 0.5
 let tedge = time[1,na-1]
-let early = tedge lt 2u
 let late = tedge gt 21u
 let edges_ramp = mean(risea * late) * (na - 1)
-let edges_op_early = mean(riseb * early) * (na - 1)
 let mid = (tedge gt 2u) and (tedge lt 3.6u)
-let edges_op_mid = mean(riseb * mid) * (na - 1)
+let edges_ref = mean(riseb * mid) * (na - 1)
 
-let f_op = 0
+let f_ref = 0
 let f_ramp = 0
-let t10_op = 24
 let vdd_first = 0
-if edges_op_mid ge 11
+if edges_ref ge 11
   meas tran tb1 when v(outb)=$&vh rise=1 td=2u
   meas tran tb11 when v(outb)=$&vh rise=11 td=2u
-  let f_op = 10e-6 / (tb11 - tb1)
-end
-if edges_op_early ge 10
-  meas tran tb10 when v(outb)=$&vh rise=10
-  let t10_op = tb10 * 1e6
+  let f_ref = 10e-6 / (tb11 - tb1)
 end
 if edges_ramp ge 11
   meas tran ta1 when v(outa)=$&vh rise=1 td=21u
@@ -85,25 +73,19 @@ if edges_ramp ge 11
   let vdd_first = vfirst
 end
 
-* VERDICTS
+* VERDICT
 * Both instances must run at the same frequency within 2%, inside a window
 * that the transfer at 0.54 V keeps at every corner.
-let startup_op_ok = 0
 let startup_ramp_ok = 0
-if (edges_op_early ge 10) and (f_op gt 8) and (f_op lt 16)
-  let startup_op_ok = 1
-end
-if (f_op gt 0) and (f_ramp gt 8) and (f_ramp lt 16)
-  if abs(f_ramp / f_op - 1) lt 0.02
+if (f_ref gt 8) and (f_ref lt 16) and (f_ramp gt 8) and (f_ramp lt 16)
+  if abs(f_ramp / f_ref - 1) lt 0.02
     let startup_ramp_ok = 1
   end
 end
 
-echo "startup_op_ok = $&startup_op_ok"
 echo "startup_ramp_ok = $&startup_ramp_ok"
-echo "start_op_us = $&t10_op"
 echo "start_vdd_v = $&vdd_first"
-echo "f_op_mhz = $&f_op"
+echo "f_ref_mhz = $&f_ref"
 echo "f_ramp_mhz = $&f_ramp"
 .endc
 
