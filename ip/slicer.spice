@@ -23,29 +23,30 @@ XMclampp CLAMP CLAMP RAIL RAIL sg13_hv_pmos w=0.6u l=0.4u as=0.2p ad=0.2p ps=1.8
 * The loop's time constant, the two resistors times Cin (about 0.8 us), is
 * kept short because X must follow the falling carrier in a pause. At 1.3 us
 * it lagged enough to widen the UP pulses before HOLD past 1 ns at ss_cold.
-XCin IN X cap_cmim w=26u l=26u                                                        ; 1 pF, about 14 times the X node load
+XCin X IN cap_cmim w=26u l=26u                                                        ; 1 pF, about 14 times the X node load; bottom plate on IN
 XRbias1 FB FBMID VSS rhigh w=0.5u l=21.5u b=4                                         ; 0.33 MOhm
 XCbias FBMID VSS cap_cmim w=8.5u l=8.5u                                               ; 110 fF, an 8 MHz pole, 61 to 76 deg margin left
 XRbias2 FBMID X VSS rhigh w=0.5u l=30u b=4                                            ; 0.46 MOhm
-Cwx X VSS 2f                                                                          ; wire estimate
-Cwmid FBMID VSS 1f                                                                    ; wire estimate
 
 * BIAS REPLICA AND FIRST STAGE
-* Both are drawn from the same unit devices, interleaved in common centroid
-* (NMOS ABBA in two fingers each, PMOS ABA). The replica carries two PMOS
-* units against one in the first stage, so without carrier X sits some
-* 30 mV above the first-stage trip point (tt). This advances the rising
+* Both are drawn from the same NMOS unit, interleaved in common centroid
+* (NMOS ABBA in two fingers each, PMOS ABA). The replica PMOS are 1.5 times
+* the first-stage PMOS each, three times its width in all, so without
+* carrier X sits above the first-stage trip point. This advances the rising
 * edges at small amplitude by about as much as the gain stages delay them,
-* and it needs no passive to hold it. The units are as large as the 1 ns
+* and it needs no passive to hold it. Drawn, Y1 carries some 6 fF of wiring
+* against the 1 fF first estimated, which delayed the 0.2 V edges by 1.4 ns;
+* the third PMOS width takes that back. The units are as large as the 1 ns
 * delay-shift rows need over mismatch, with the area in NMOS length because
 * NMOS mismatch dominates and length, unlike width, adds no drain load on
 * Y1.
-XMnf FB X VSS VSS sg13_hv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u          ; NMOS unit, 6 um2 for matching
-XMpf1 FB X RAIL RAIL sg13_hv_pmos w=4u l=0.8u as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; PMOS unit, wide for the trip point
-XMpf2 FB X RAIL RAIL sg13_hv_pmos w=4u l=0.8u as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; second unit sets the offset
-XMn1 Y1 X VSS VSS sg13_hv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u          ; same unit as XMnf
-XMp1 Y1 X RAIL RAIL sg13_hv_pmos w=4u l=0.8u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; same unit as XMpf1
-Cwy1 Y1 VSS 1f                                                                        ; wire estimate
+XMnf1 FB X VSS VSS sg13_hv_nmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u      ; NMOS finger, two make 6 um2 for matching
+XMn1a Y1 X VSS VSS sg13_hv_nmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u      ; same finger as XMnf1
+XMn1b Y1 X VSS VSS sg13_hv_nmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMnf2 FB X VSS VSS sg13_hv_nmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMpf1 FB X RAIL RAIL sg13_hv_pmos w=6u l=0.8u as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; replica PMOS, 1.5 times XMp1 for the offset
+XMp1 Y1 X RAIL RAIL sg13_hv_pmos w=4u l=0.8u as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; wide for the trip point
+XMpf2 FB X RAIL RAIL sg13_hv_pmos w=6u l=0.8u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * SECOND STAGE
 * Minimum width to keep the first stage load small. The second inverter
@@ -54,8 +55,6 @@ XMn2 Y2 Y1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMp2 Y2 Y1 RAIL RAIL sg13_hv_pmos w=0.6u l=0.4u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 XMn3 Y3 Y2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMp3 Y3 Y2 RAIL RAIL sg13_hv_pmos w=0.6u l=0.4u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-Cwy2 Y2 VSS 1f                                                                        ; wire estimate
-Cwy3 Y3 VSS 1f                                                                        ; wire estimate
 
 * LEVEL SHIFTER
 XMsha SHA Y2 VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.2p ad=0.2p ps=1.88u pd=1.88u      ; overpowers the latch at ss, 1.08 V
