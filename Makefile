@@ -17,6 +17,7 @@ test: setup
 signoff: setup layout
 	signoff run signoff/cp.toml
 	signoff run signoff/vco.toml
+	signoff run signoff/slicer.toml
 	signoff run $(CONFIG)
 	@echo "pending:"; cat signoff/pending
 
