@@ -332,6 +332,23 @@ release at ss, 1.08 V, 85 C over mismatch is still off (F13).
        the README: 117.9 CPU-minutes and 15.9 minutes of wall time on 8
        cores, the six pause runs 6.4 to 8.1 minutes of one core each, and
        every row met with the three planted faults caught.
+
+Review of the model, the datasheet and the repairs
+--------------------------------------------------
+
+The design with the model and datasheet built, and the slicer repaired
+over mismatch, was read as netlists, benches, model, measurement code,
+datasheet and pending list, and its clean-clone ``.ci/run`` was repeated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
    * - F15
      - CI did not land on a 2-core machine. The loop filter fault reran the
        whole model bench, with its transistor runs, at three corners,
@@ -346,3 +363,59 @@ release at ss, 1.08 V, 85 C over mismatch is still off (F13).
        run of commit 8dc8900, and 53.6, 55.3 and 50.9 deg in the
        clean-clone ``.ci/run`` of commit 696914f); the C2 fault gives 39.8
        to 42.7 deg. CI CPU and wall time in the README (F14).
+   * - F16
+     - The pause run said to hold the slicer's worst delay-shift sample
+       held another draw. A sample's seed numbers differ between
+       ``--seed`` runs and CI's samples, and the kit draws mismatch in the
+       order of the expanded netlist, where the bias block came before the
+       slicer.
+     - serious
+     - The slicer is the first instance of gavel_hold. At each CI corner
+       ``make crossings`` takes CI's worst slicer_delay sample and runs
+       the pause deck of CI's run at the worse amplitude with that
+       sample's libraries and seed. signoff sim runs samples 1 to N and
+       cannot run sample N alone, so these decks are spliced from CI's run
+       folders and run by ngspice (``slicer_draw_pause`` on the pending
+       list, a tool limit).
+     - doc/crossings.md, section "Pause runs with CI's worst slicer draw":
+       the three runs, with every slicer device's expanded parameters
+       (``listing e``) equal in the whole circuit and in the slicer_delay
+       bench. With the bias block first, 27 of the 37 expanded slicer
+       devices drew other values (ss_cold, sample 29, the schematic slicer
+       of commit 696914f).
+   * - F17
+     - VCO start-up from a slow ramp was not shown at slow MOS and 85 C,
+       because the ramped instance shared its deck with the instance
+       started from the operating point, which does not converge there.
+     - minor
+     - ``vco_start_ramp`` and ``vco_start_op`` are separate benches. The
+       ramp deck's reference instance is switched on at full supply with
+       every node at 0 V (``uic``), so it needs no operating point.
+     - ``vco_start_ramp`` and ``vco_start_op`` rows at the CI corners, and
+       both benches at every crossing in doc/crossings.md.
+   * - F18
+     - After a pause the output leaves the 1% band during relock, and no
+       row or datasheet line said so (-0.86 to -2.22% in the review's run).
+     - minor
+     - The pause bench prints ``relock_error_pct``, the 8-cycle window
+       furthest from the carrier after the pause, with its sign.
+     - Datasheet section "Relock after a pause", from the pause runs of the
+       sign-off; pytest cases ``test_largest_window_error_keeps_its_sign``
+       and ``test_largest_window_error_needs_a_window``.
+   * - F19
+     - Stale and loose figures: the pending list, the README's lock at
+       ff, 1.08 V, 85 C, row F12, the loop filter's hand analysis at the
+       low-gain end with old pump currents, the model bench's hold
+       reference taken without a lock check, the datasheet's hold plot
+       referenced to the cycles before HOLD, and a crossing table that
+       mixed nominal rows into a sampled column.
+     - minor
+     - Each corrected. The loop filter's comment gives the crossover at the
+       high-gain end of each Kvco range with CI's pump currents (595 kHz at
+       ff, 1.08 V, 85 C against 600 kHz). The model bench's hold reference
+       fails when a window of the 64 cycles before the pause is off the
+       carrier by more than 0.5%. The hold plot takes the 64 cycles before
+       the pause, as the row does.
+     - Row F12 above; ip/loop_filter.spice; pytest case
+       ``test_hold_error_with_reference_off_the_carrier_fails``; datasheet
+       hold plot; doc/crossings.md.

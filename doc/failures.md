@@ -35,6 +35,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **UP pulses before HOLD past 1 ns with the matched replica.** With both T-network resistors at 0.65 MOhm the bias loop's time constant was about 1.3 us, twice that of the slicer before, and X lagged the falling carrier in a pause. On a deck that lets a 1.5 V carrier ring down with the tank's 0.8 us time constant, REF came 1.40 ns early at 0.25 V peak at ss_cold against 1.11 ns for the old slicer, and in the ss_cold 1.5 V pause run the widest pulse in the 0.3 us before HOLD was 1.011 ns against the 1 ns budget, with hold at 0.31% (pause bench, VCO extracted). The resistors are now 0.33 and 0.46 MOhm with 110 fF between them, which gives 0.98 ns early at 0.25 V, a widest pulse of 0.91 ns and hold at 0.18% in the same run. Equal resistors of 0.33 MOhm gave 0.85 ns early but a nominal shift to 0.137 V peak of 0.54 ns at ff_hot, and a 0.11 MOhm resistor into a 320 fF capacitor left 42 deg of loop margin at ss_cold. Over 40 samples the kept network's largest shift is 0.54, 0.43 and 0.43 ns to 0.2 V peak and 0.55, 0.58 and 0.84 ns to 0.137 V peak at tt, ss_cold and ff_hot (slicer_delay bench, schematic).
 
+- **Delay shift 2.07 ns on the first extraction.** With the slicer drawn at its schematic sizes, the REF delay shift to 0.2 V peak was 1.93 to 2.07 ns over the three corners on the extraction, against 0.09 ns on the schematic (slicer bench, nominal). The wiring and the device strips on Y1, the first-stage output, held 6 to 10 fF against the 1 fF estimate, and the first stage is weak at small amplitude; with Y1's extracted capacitance alone taken out of the netlist the shift fell back to 0.10 ns. Spacing X, Y1, Y2 and Y3 away from other tracks and turning the PMOS row over to share one routing channel with its NMOS brought Y1 to 6.2 fF and the shift to 1.23 to 1.42 ns. The two replica PMOS units are now 6 um wide instead of 4 um, three times the first stage's PMOS width instead of twice, so X sits further above the trip point and the small-amplitude edges are advanced by as much as the heavier Y1 delays them; units added to the extracted netlist gave 0.30 to 0.46 ns at three times the width and up to 1.18 ns at 0.137 V peak at four times. Over 40 samples of the slicer_delay bench on the extraction the largest shift is 0.785, 0.673 and 0.725 ns to 0.2 V peak and 0.648, 0.643 and 0.543 ns to 0.137 V peak at tt, ss_cold and ff_hot. The REF delay at 1.5 V peak is now about 2.8 ns at tt, against about 1.7 ns on the schematic.
+
 ## Envelope detector
 
 - **HOLD too late from 1.5 V.** The peak node fell at 0.44 V/us instead of 1.1 V/us because the filter capacitor shared the bleed, so HOLD came at 0.1 V peak. The filter capacitor is now small, behind a 700 kOhm rhigh, and the bleed is six units.
