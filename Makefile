@@ -62,3 +62,4 @@ export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	$(PYTHON_EXE) layout/cp.py
 	$(PYTHON_EXE) layout/vco.py
+	$(PYTHON_EXE) layout/envelope.py

@@ -2,26 +2,36 @@
 
 * BIAS MIRROR
 * 1 uA reference in 0.25 uA stack units, long for matching, because the
-* stack unit sets the threshold offset. Each group of units is one device of
-* that many fingers, w the total width, so the kit draws its mismatch for
-* the whole area and the simulator evaluates one device instead of several.
-XMPR IB IB VDDH VDDH sg13_hv_pmos w=8u l=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   ; four stack units
+* stack unit sets the threshold offset. The units are drawn apart and
+* interleaved, R R T L S K L T R R, so each is its own device here.
+XMPRA IB IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; four stack units
+XMPRB IB IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPRC IB IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPRD IB IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPS GREF IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; stack feed, one unit
-XMPT TAIL IB VDDH VDDH sg13_hv_pmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; comparator tail, two units for speed
-XMPL DET IB VDDH VDDH sg13_hv_pmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; gain stage load, two units for the HOLD edge
+XMPTA TAIL IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; comparator tail, two units for speed
+XMPTB TAIL IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPLA DET IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; gain stage load, two units for the HOLD edge
+XMPLB DET IB VDDH VDDH sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * THRESHOLD STACK
 * The replica gate sits I*R above the rectifier bias. The switch shorts the
 * upper segment while the carrier is present, which sets the hysteresis.
 * The switch is NMOS because a PMOS with its well on VDDH stays off at
 * ff_hot from body effect.
-XRHI GREF GMID VSS rppd w=0.5u l=731u    ; 380k, release step
-XRLO GMID VB VSS rppd w=0.5u l=1023u     ; 532k, assert offset
+* Bent resistors: l is a leg, and the legs and bends add up to the
+* straight length that set each value.
+XRHI GREF GMID VSS rppd w=0.5u l=35.86u b=19    ; 380k, release step, 731 um
+XRLO GMID VB VSS rppd w=0.5u l=35.835u b=27     ; 532k, assert offset, 1023 um
 XMSW GREF DETB GMID VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; a few k against 380k
 XMD2 VB VB N1 VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   ; zero-amplitude follower, matched to XMF
-XMD1 N1 N1 VSS VSS sg13_hv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   ; sink reference, four stack units
+* The sink units are drawn apart and interleaved with the bleed and replica
+* sinks, B D R B R D B B D R B R D B.
+XMD1A N1 N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; sink reference, four stack units
+XMD1B N1 N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD1C N1 N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD1D N1 N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCVB VB VSS cap_cmim w=25.8u l=25.8u   ; 1 pF, keeps carrier feedthrough off the bias
-CwGREF GREF VSS 3f   ; wire estimate
 
 * START-UP
 * The supply ramp lifts KICK through XCK, and XMKD drains it once N1
@@ -36,10 +46,10 @@ XMKP1 KICKB KICK VDDH VDDH sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u p
 XMKN1 KICKB KICK VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMKP2 START KICKB VDDH VDDH sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMKN2 START KICKB VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRK VDDH BOOST VSS rhigh w=0.5u l=94u   ; 256k, 8 uA at tt
+XRK VDDH BOOST VSS rhigh w=0.5u l=22.99u b=3   ; 256k, 8 uA at tt, 94 um
 XMKG BOOST START VB VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMKE VB START SINK VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMKM SINK N1 VSS VSS sg13_hv_nmos w=64u l=1u as=21.76p ad=21.76p ps=128.68u pd=128.68u   ; 32 stack units
+XMKM SINK N1 VSS VSS sg13_hv_nmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u   ; 32 stack units
 XMKA A START VB VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; carries the coil ramp current into VB
 
 * START HOLD
@@ -55,43 +65,56 @@ XMKZ TIMER START VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=
 XCKT TIMER VSS cap_cmim w=4u l=4u   ; 24 fF, the drop came back at ff_hot below about 10 fF
 
 * INPUT COUPLING
-XCC IN A cap_cmim w=25.8u l=25.8u   ; 1 pF, small against the 176 pF tank
-XRB A VB VSS rppd w=0.5u l=769u     ; 400k, corner far below the carrier
-CwA A VSS 5f   ; wire estimate, pad route
+XCC A IN cap_cmim w=25.8u l=25.8u   ; 1 pF, small against the 176 pF tank; top plate on A, off the substrate
+XRB A VB VSS rppd w=0.5u l=34.26u b=21     ; 400k, corner far below the carrier, 769 um
 
 * RECTIFIER AND HOLD
-XMF VDDH A PEAK VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   ; matched to XMD2 and XMR
-XMB PEAK N1 VSS VSS sg13_hv_nmos w=12u l=4u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u   ; bleed, six stack units
+* XMF in two halves either side of XMD2, for a common centroid
+XMFA VDDH A PEAK VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   ; matched to XMD2 and XMR
+XMFB VDDH A PEAK VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMBA PEAK N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; bleed, six stack units
+XMBB PEAK N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBC PEAK N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBD PEAK N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBE PEAK N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBF PEAK N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XC1 PEAK VSS cap_cmim w=8u l=8u   ; 96 fF
-CwPEAK PEAK VSS 2f   ; wire estimate
 
 * Keep C1 small: the mean droop between carrier peaks, I*T/2C, is then about
 * a fifth of the threshold and falls in the corners where I*R rises (rppd and
 * cmim move together there), so slow with hot stays inside the release window.
 * The large sawtooth needs two RC sections to keep the ripple off the compare.
-XR2 PEAK FILTER VSS rhigh w=0.5u l=257u   ; 700k
-XC3 FILTER VSS cap_cmim w=5u l=5u         ; 38 fF
-XR3 FILTER HN VSS rhigh w=0.5u l=257u     ; 700k
-XC2 HN VSS cap_cmim w=3u l=3u             ; 14 fF plus the pair gates
-CwHN HN VSS 2f   ; wire estimate
+* Keep both sections' capacitors small: the drawn HN wiring alone is about
+* 11 to 14 fF, and with 14 fF more there and 38 fF on FILTER the filter
+* delayed HOLD to 0.33 us after the crossing at ss_cold.
+XR2 PEAK FILTER VSS rhigh w=0.5u l=31.53u b=7   ; 700k, 257 um
+XC3 FILTER VSS cap_cmim w=3.5u l=3.5u     ; 19 fF
+XR3 FILTER HN VSS rhigh w=0.5u l=31.53u b=7   ; 700k
+XC2 HN VSS cap_cmim w=2u l=2u             ; 6 fF, with the HN wiring and the pair gates
 
 * REPLICA FOLLOWER
 XMR VDDH GREF RTAP VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   ; matched to XMF
-XMRS RTAP N1 VSS VSS sg13_hv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   ; replica sink
-CwRTAP RTAP VSS 2f   ; wire estimate
+XMRSA RTAP N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; replica sink
+XMRSB RTAP N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRSC RTAP N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRSD RTAP N1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * COMPARATOR
-* pair 6/1.5 and mirror 8/4 per side, each in four, for low offset
-XM1 DIODE HN TAIL TAIL sg13_hv_pmos w=6u l=1.5u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
-XM2 CMP RTAP TAIL TAIL sg13_hv_pmos w=6u l=1.5u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
-XMN1 DIODE DIODE VSS VSS sg13_hv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   ; long, low offset
-XMN2 CMP DIODE VSS VSS sg13_hv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* pair 6/1.5 and mirror 8/4 per side, each in four, for low offset, drawn
+* A B B A in halves of two fingers
+XM1A DIODE HN TAIL TAIL sg13_hv_pmos w=3u l=1.5u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XM1B DIODE HN TAIL TAIL sg13_hv_pmos w=3u l=1.5u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XM2A CMP RTAP TAIL TAIL sg13_hv_pmos w=3u l=1.5u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XM2B CMP RTAP TAIL TAIL sg13_hv_pmos w=3u l=1.5u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XMN1A DIODE DIODE VSS VSS sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; long, low offset
+XMN1B DIODE DIODE VSS VSS sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMN2A CMP DIODE VSS VSS sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMN2B CMP DIODE VSS VSS sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * GAIN STAGE AND INVERTER
 XMCS DET CMP VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; small gate on the slow node
 XMIP DETB DET VDDH VDDH sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; near minimum, two small gates to drive
 XMIN DETB DET VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-CwDET DET VSS 2f   ; wire estimate
 
 * LEVEL SHIFTER TO VDD
 * Cascodes with their gates on VDD keep the VDDH edges of DET and DETB off
@@ -105,10 +128,10 @@ XMCA LSA VDD DOWNA VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.
 XMCB LSB VDD DOWNB VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPA LSA LSB VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; weak, so the hv pull-down wins
 XMPB LSB LSA VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-CwLSA LSA VSS 2f   ; wire estimate, crosses the domain boundary
-CwLSB LSB VSS 2f   ; wire estimate, crosses the domain boundary
-XCLSA LSA VSS cap_cmim w=4u l=4u   ; 24 fF
-XCLSB LSB VSS cap_cmim w=4u l=4u   ; 24 fF, as slow as LSA without the pin load
+* The drawn cascode source couples about 0.3 fF into each latch node, which
+* lifted LSB 0.11 mV above VDD at ss_cold on 24 fF.
+XCLSA LSA VSS cap_cmim w=5u l=5u   ; 38 fF
+XCLSB LSB VSS cap_cmim w=5u l=5u   ; 38 fF, as slow as LSA without the pin load
 
 * OUTPUT LATCH
 * An inverter lifts its output above VDD through its own gate-drain
