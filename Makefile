@@ -18,6 +18,7 @@ signoff: setup layout
 	signoff run signoff/cp.toml
 	signoff run signoff/vco.toml
 	signoff run signoff/slicer.toml
+	signoff run signoff/envelope.toml
 	signoff run $(CONFIG)
 	@echo "pending:"; cat signoff/pending
 
@@ -64,3 +65,4 @@ layout:
 	$(PYTHON_EXE) layout/cp.py
 	$(PYTHON_EXE) layout/vco.py
 	$(PYTHON_EXE) layout/slicer.py
+	$(PYTHON_EXE) layout/envelope.py
