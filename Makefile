@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/gavel_hold.toml
 BENCH ?= pause
+DRAWN := cp vco slicer envelope
 CORNER ?= tt
 
 .PHONY: all setup test signoff sim model plots datasheet crossings clean
@@ -66,3 +67,7 @@ layout:
 	$(PYTHON_EXE) layout/vco.py
 	$(PYTHON_EXE) layout/slicer.py
 	$(PYTHON_EXE) layout/envelope.py
+	for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell && \
+	  $(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/extracted/$$cell.reduced.spice || exit 1; \
+	done

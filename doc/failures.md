@@ -50,6 +50,9 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Overshoot that is the integration alone.** At reltol 1e-3 gear overshot the sub-ns HOLD edge by up to 20 mV, and at 1e-4 by 0.5 mV above VDD; reltol 1e-6 shows no overshoot. The envelope ramps run at reltol 1e-4 and the 1.5 V pause run that gives the lv figure at 1e-5, in benches of their own (envelope and envelope_pause) so that the 40 mismatch samples run the ramps alone.
 - **HOLD dropping at power-up with no carrier.** After a 0.2 us supply ramp the start-up boost ended before GREF, fed by 0.25 uA alone, and the comparator mirror had caught up with the boosted VB, so HOLD fell for 62 ns at tt and 190 ns at ff_hot before any carrier: a false carrier on the HOLD pin, though the PLL saw no REF edge. A timer node of 24 fF, charged by one stack unit after the boost, now holds the detector output high for about 0.3 us more. Row envelope_start_hold holds the time HOLD spends low before the carrier to zero, and the release lag stays at 0.20 to 0.26 us (envelope_start bench, schematic).
 - **Merged units: a stop in the whole circuit and a model lock 0.5 us later.** With each group of the envelope's parallel units merged into one multi-finger device of the same total width (for run time, under Whole circuit), the 120 mismatch samples of the envelope bench drew new values, and 2 runs stopped with a collapsed step where the HOLD latch flipped in 0.2 to 0.3 ns (ss_cold sample 19 at 13.43 us, ff_hot sample 40 at 13.29 us). With HOLDB's side of the latch made weak (pull-down 0.15/1 um under a 0.3 um cascode, pull-up 0.15/4 um), so that HOLDB set the pace of every flip, every envelope bench run completed over 40 samples at each corner and a second seed at ss_cold. In the clean-clone `.ci/run` of commit 3493dec the ff_hot 1.5 V pause run then stopped with a collapsed step at 17.13 us, at a falling REF edge while HOLD was asserting. The last points show trapezoidal ringing on UP and DN at the 10 uV level and HOLD at -12 mV. While HOLD asserts, LSA falls within a few ns and HOLDB over about 5 ns, so HOLD was held by neither side for several ns and HOLDB's fall pulled it below ground through XMOPA's gate. XMOSH, a 0.5 um NMOS gated by HOLDB under HOLD's cascode, now holds HOLD low until HOLDB has fallen, so HOLD is always driven. The same ff_hot 1.5 V run then completed (hold 0.080%, widest pulse before HOLD 0.651 ns, leave error 0.043 ns, against 0.081%, 0.660 ns and 0.042 ns with separate units), and the envelope bench met every row over 40 samples at tt, ss_cold and ff_hot (pause and envelope benches, schematic, pump and VCO extracted). In the same CI run the model bench's lock at ff_hot had come 0.5 us later (4.67 against 4.17 us, 33.3% from the transistors' 3.50 us against at most 25%): the model timed HOLD's release with the assert delay, its release moved 23 ns earlier across a falling REF edge, and its acquisition left the 0.5% window once more. The model now releases HOLD with the lag of the envelope_start bench at 1.5 V peak (0.20 us at ff_hot), which gives 4.165 us and 18.9% at ff_hot (model bench).
+- **Assert delay 0.324 us and the assert level 33 mV low on the first extraction.** The extracted wiring put about 11.5 fF on CMP and 14 fF on DET, nodes driven by 0.25 to 0.5 uA, and 14 fF more on HN, so the assert delay at ss_cold was 0.324 us against 0.3 us (envelope_pause bench). The comparator core now sits under the middle of the mirror, with the tall resistors out of its row, and the hold filter capacitors are smaller to pay for the wiring: XC3 19 fF instead of 38 fF, and XC2 6 fF instead of 14 fF, since the HN wiring alone carries 11 to 14 fF. The delay is 0.283 us at ss_cold (envelope_pause bench, extracted).
+- **Ripple 48.7 mV at ss_cold on the extraction.** HN's track ran beside A's in the bottom channel (1.7 fF) and carried the carrier around the hold filter. HN's link now rises at its filter resistor and runs only in the pair's channel, which gives 8.7 mV at ss_cold and 26.9 mV at ff_hot against 40 mV (envelope bench, extracted).
+- **lv nodes above VDD on the extraction.** In the first draw LSB sat 4 to 5.5 mV above VDD, coupled to hv nets that shared its channels (CMP about 1.1 fF, DETB) and to HOLDB (0.86 fF). The shifter with its cascodes and the latch now sit in rows of their own, 9 um above the hv channels and 9 um from each other, beyond the extraction's 8 um coupling reach. The figure then moved between 0.12 and 0.36 mV with routing changes elsewhere: MIDB's track overlapped HOLDB's (1.3 fF), each cascode's source track coupled about 0.3 fF into LSA and LSB, and link columns were spaced against links in other channels, so routing elsewhere moved the latch's links. XMOCB is now placed first in the latch, the cascode source links rise at the cascodes on the lowest free tracks, links are spaced only against those in their own channel, and XCLSA and XCLSB are 38 fF instead of 24 fF. The figure is 0.012, 0.043 and 0 mV at tt, ss_cold and ff_hot against 0.1 mV (envelope_pause bench, extracted). XMCA and XMCB at L 1 um gave 0.127 mV, and 45 fF on LSA and LSB before the latch was reordered moved the overshoot to HOLDB (0.28 mV); neither was kept. Any change to the latch routing needs this row rerun.
 
 ## PFD
 
