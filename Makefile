@@ -4,7 +4,7 @@ BENCH ?= pause
 DRAWN := cp vco slicer envelope
 CORNER ?= tt
 
-.PHONY: all setup test signoff sim model plots datasheet crossings clean
+.PHONY: all setup test signoff sim model plots datasheet crossings clean layout extract
 
 all: signoff
 
@@ -15,7 +15,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off: every bench at every corner, then the pending list.
-signoff: setup layout
+signoff: setup layout extract
 	signoff run signoff/cp.toml
 	signoff run signoff/vco.toml
 	signoff run signoff/slicer.toml
@@ -67,6 +67,10 @@ layout:
 	$(PYTHON_EXE) layout/vco.py
 	$(PYTHON_EXE) layout/slicer.py
 	$(PYTHON_EXE) layout/envelope.py
+
+# The drawn blocks' Magic extractions, reduced for the whole circuit. Apart
+# from layout, so that a layout fault that LVS must catch still builds.
+extract:
 	for cell in $(DRAWN); do \
 	  signoff extract signoff/$$cell.toml $$cell && \
 	  $(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/extracted/$$cell.reduced.spice || exit 1; \

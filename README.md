@@ -28,7 +28,7 @@ IBIAS --> bias: mirrors to every block
 
 ## Results
 
-The charge pump and the VCO core are drawn (layout/cp.py, layout/vco.py). Wherever a bench below holds the pump or the VCO, it simulates their Magic extractions of those layouts; the slicer, envelope detector, PFD, bias and loop filter are simulated from their schematics. The figures are from one `.ci/run` of commit 696914f from a clean clone (CI=true, empty HOME). Its signoff/cp.toml, signoff/vco.toml and signoff/gavel_hold.toml all ended SIGNOFF PASS, with all 50 rows of the whole circuit met and its three planted faults caught. Samples are fixed-seed mismatch runs. One whole-circuit run a corner and amplitude (benches/pause.sp) starts at carrier start with the loop filter discharged, locks, holds through the 10 us pause and relocks, and gives every lock, duty, power and pause figure below. It runs only as long as its figures need: the pause starts 5 us after the output has settled (24 consecutive 8-cycle windows within 0.1% of the carrier), and the run ends 0.5 us after 16 such windows follow the release of HOLD, so the six runs were 24.9 to 29.5 us long. The datasheet (doc/datasheet.md) is generated from the same run.
+The charge pump, the VCO core, the slicer and the envelope detector are drawn (layout/cp.py, layout/vco.py, layout/slicer.py, layout/envelope.py). Wherever a bench below holds one of them, it simulates the Magic extraction of its layout, with parallel fingers merged and shorted dummies dropped (layout/reduce.py); the PFD, bias and loop filter are simulated from their schematics. The figures are from one `.ci/run` of commit 696914f from a clean clone (CI=true, empty HOME). Its signoff/cp.toml, signoff/vco.toml and signoff/gavel_hold.toml all ended SIGNOFF PASS, with all 50 rows of the whole circuit met and its three planted faults caught. Samples are fixed-seed mismatch runs. One whole-circuit run a corner and amplitude (benches/pause.sp) starts at carrier start with the loop filter discharged, locks, holds through the 10 us pause and relocks, and gives every lock, duty, power and pause figure below. It runs only as long as its figures need: the pause starts 5 us after the output has settled (24 consecutive 8-cycle windows within 0.1% of the carrier), and the run ends 0.5 us after 16 such windows follow the release of HOLD, so the six runs were 24.9 to 29.5 us long. The datasheet (doc/datasheet.md) is generated from the same run.
 
 | Budget, 8 cores | Measured, clean-clone `.ci/run` of commit 696914f | Aim |
 |---|---|---|
@@ -75,7 +75,7 @@ The loop bench (model/loop.py) gives the stability row from block decks alone: t
 | charge pump (doc/cp_layout.png) | 201.9 x 176.3 um, 35,595 um2 | clean | match | UP/DN mismatch, 40 samples a corner, worst 3.2% |
 | VCO core (doc/vco_layout.png) | 119.7 x 114.6 um, 13,724 um2 | clean | match | free-running frequency at VCTRL 0, 5.12 to 5.91 MHz |
 
-`signoff` labels the whole-circuit rows "on the schematic" because five of the seven blocks are not drawn; its notes for the same run name the blocks simulated without layout, and every pause run folder holds the pump's and the VCO's Magic extraction.
+`signoff` labels the whole-circuit rows "on the schematic" because three of the seven blocks are not drawn; its notes for the same run name the blocks simulated without layout, and every run folder's cells.spice holds the drawn blocks' extractions.
 
 The corner crossings that the specification names run outside CI (doc/crossings.md, from `make crossings` on the sources of commit 5164046; the vco_start bench gained its node shunt after that run). The tuning row holds at both passive crossings and both temperature ends, 40 of 40 samples at slow MOS with fast passives (worst low end 10.41 MHz at -20 C and 10.49 MHz at 85 C against 10.8 MHz, tune bench, VCO extracted). The slicer's nominal delay shift stays at or below 0.53 ns at every crossing, and the ff_hot pause draw that holds the slicer's worst of 40 delay-shift samples holds to 0.129%. The ff, 1.32 V, -20 C pause run at VDDH 3.0 V, which had stopped with a collapsed step, completes (hold 0.093%). The VCTRL leakage at ff, 1.08 V, 85 C, which that page gives as 0.287 and 0.307 nA against 0.25 nA, was the tune bench's integration error (design failures, Benches): the tune bench of commit 8ab6f9c, run alone at that crossing (`signoff sim signoff/crossings/gavel_hold.toml tune --corner ff_low --at vddh=3.0 --samples 0`, and likewise at 3.6 V), gives 0.081 nA at both VDDH ends, with 0.088 nA from the pump in tristate alone (schematic, with the pump and VCO extracted); the rest of the page has not been rerun. These stay off and are on the pending list:
 
@@ -100,7 +100,7 @@ The plots are made by doc/plots.py (`make plots`) from the tt 1.5 V and the ss_c
 | measure/ | Python (numpy) measurement of frequency, lock, hold, gate lead and PFD pulses |
 | model/ | the real-number SystemVerilog model (Icarus), its runner, the model bench, and the loop bench with the sampled-loop phase margin |
 | tests/ | pytest tests of the measurement on synthetic edge lists and of the model, and the planted faults (tests/faults) |
-| layout/ | KLayout Python scripts that draw the charge pump and the VCO core from the kit's PCells |
+| layout/ | KLayout Python scripts that draw the charge pump, the VCO core, the slicer and the envelope detector from the kit's PCells, and the reduction of their extractions |
 | signoff/ | the whole-circuit sign-off configuration, the locked limits, one configuration each for the drawn pump and VCO with their shared corners (signoff/blocks/corners.toml), and the pending list |
 | doc/ | datasheet, design review, design failures, corner crossings, plots, layout pictures and their generators |
 
@@ -113,12 +113,12 @@ make signoff    # main job: every bench at every corner, then the pending list
 make test       # measurement and model tests (installs numpy and pytest; needs Icarus Verilog)
 ```
 
-`make signoff` first draws the layouts (`make layout`), then signs off the charge pump alone (signoff/cp.toml), the VCO alone (signoff/vco.toml) and the whole circuit (signoff/gavel_hold.toml). `make layout` runs layout/cp.py and layout/vco.py in KLayout's Python, `$PYTHON_EXE` (default /opt/eda/bin/python3), and writes build/gds/cp.gds and build/gds/vco.gds; GDS is never committed. Each block's own sign-off runs the kit's DRC and LVS through `signoff`, extracts it with Magic, and judges one row on the block alone. The pictures doc/cp_layout.png and doc/vco_layout.png are made by the same scripts (`$PYTHON_EXE layout/cp.py --png doc/cp_layout.png`, and likewise for the VCO). Every whole-circuit bench then simulates the extracted pump and VCO with the other blocks' schematics.
+`make signoff` first draws the layouts (`make layout`) and extracts them (`make extract`), then signs off each drawn block alone (signoff/cp.toml, signoff/vco.toml, signoff/slicer.toml, signoff/envelope.toml) and the whole circuit (signoff/gavel_hold.toml). `make layout` runs the four layout scripts in KLayout's Python, `$PYTHON_EXE` (default /opt/eda/bin/python3), and writes build/gds/; GDS is never committed. `make extract` extracts each drawn block with Magic through `signoff extract` and writes build/extracted/CELL.reduced.spice with layout/reduce.py, which the whole circuit's configuration names as the blocks' extractions. Magic writes every finger of a multi-finger device as a device of its own and keeps the shorted dummies, which the simulator evaluates at every step; the reduced netlist merges fingers that share their nets, gate, length and width into one device of the summed width with ng fingers, as the kit's models take it, and drops dummies with all four terminals on one net. Its DC operating point equals that of Magic's netlist to the last printed digit (envelope_pause deck at tt), and `signoff` matches it against the schematic. Each block's own sign-off runs the kit's DRC and LVS through `signoff`, extracts it with Magic, and judges one row on the block alone. The pictures doc/cp_layout.png, doc/vco_layout.png, doc/slicer_layout.png and doc/envelope_layout.png are made by the same scripts (`$PYTHON_EXE layout/cp.py --png doc/cp_layout.png`, and likewise for the others).
 
 Four planted faults are patches that the sign-off applies to a copy of the project, each saying in its first lines that it is a deliberate test bug:
 
 - tests/faults/pfd_release_unretimed.patch bypasses the PFD's HOLD retiming; the pfd bench's leave-error row must catch it.
-- tests/faults/slicer_bias_resistor_long.patch draws the second resistor of the slicer's self-bias network ten times too long; the slicer bench's start-up row must catch it.
+- tests/faults/slicer_bias_resistor_long.patch draws the second resistor of the slicer's self-bias network ten times too long, in the layout and the schematic alike, so LVS passes; the slicer bench's start-up row must catch it on the extraction.
 - tests/faults/loop_filter_c2_large.patch draws the loop filter's C2 with its side doubled; the loop bench's stability row must catch it.
 - tests/faults/cp_source_unit_miswired.patch draws one of the pump's four UP source units on the wrong drain net; LVS must catch it.
 
