@@ -2,7 +2,8 @@ import re
 import sys
 
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos$")
-SUMMED = ("w", "ad", "as", "pd", "ps")
+JUNCTIONS = ("ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 UNITS = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -14,15 +15,19 @@ def number(text):
 
 
 def reduce(lines):
-    """Parallel MOS fingers merged into one device and shorted dummies dropped.
+    """Parallel MOS fingers written as one device with m, and shorted dummies dropped.
 
     Fingers that share gate, bulk, model, length and width and join the same
-    two nets become one device of the summed width and junctions, with ng the
-    number of fingers, which is how the kit's models take a multi-finger
-    device. A dummy with all four terminals on one net carries no current and
-    no charge, so it is left out.
+    two nets become one device with m the number of fingers and the mean of
+    their junctions, each finger's drain and source taken the first finger's
+    way round. The simulator evaluates it once and scales it by m, so it
+    carries the fingers' currents and charges exactly; merging them into one
+    wider device with ng fingers would not, because the kit's models give a
+    multi-finger device less gate fringe than separate ones. A dummy with all
+    four terminals on one net carries no current and no charge, so it is left
+    out.
     """
-    kept, groups, order = [], {}, []
+    kept, groups = [], {}
     for line in lines:
         words = line.split()
         if not (words and words[0][0] in "Xx" and len(words) > 5 and MOS.match(words[5])):
@@ -32,16 +37,18 @@ def reduce(lines):
         params = dict(word.split("=", 1) for word in words[6:])
         if drain == gate == source == bulk:
             continue
+        if "ng" in params or "m" in params:
+            raise ValueError(f"{words[0]}: an extracted finger with ng or m is not expected")
         key = (model, gate, bulk, frozenset((drain, source)), params["l"], params["w"], params.get("pre_layout"))
         if key not in groups:
-            groups[key] = {"name": words[0], "nets": (drain, gate, source, bulk), "params": params, "ng": 0,
-                           "sums": dict.fromkeys(SUMMED, 0.0)}
-            order.append(key)
+            groups[key] = {"name": words[0], "nets": (drain, gate, source, bulk), "params": params, "count": 0,
+                           "sums": dict.fromkeys(JUNCTIONS, 0.0)}
             kept.append(("mos", key))
         group = groups[key]
-        group["ng"] += int(params.get("ng", "1"))
-        for name in SUMMED:
-            group["sums"][name] += number(params[name])
+        group["count"] += 1
+        reversed_ = drain != group["nets"][0]
+        for name in JUNCTIONS:
+            group["sums"][SWAPPED[name] if reversed_ else name] += number(params[name])
     out = []
     for kind, item in kept:
         if kind == "line":
@@ -49,9 +56,10 @@ def reduce(lines):
             continue
         group = groups[item]
         params = dict(group["params"])
-        for name in SUMMED:
-            params[name] = f"{group['sums'][name]:.6g}"
-        params["ng"] = str(group["ng"])
+        for name in JUNCTIONS:
+            params[name] = f"{group['sums'][name] / group['count']:.6g}"
+        if group["count"] > 1:
+            params["m"] = str(group["count"])
         out.append(" ".join([group["name"], *group["nets"], item[0]] + [f"{k}={v}" for k, v in params.items()]))
     return out
 

@@ -19,10 +19,16 @@ def test_parallel_fingers_merge_either_way_round():
     out = reduce(lines)
     (device,) = devices(out)
     params = dict(word.split("=") for word in device[6:])
-    assert number(params["w"]) == pytest.approx(4e-6)
-    assert number(params["as"]) == pytest.approx(1e-12)
-    assert params["ng"] == "2" and params["l"] == "1u"
+    assert params["w"] == "2u" and params["l"] == "1u" and params["m"] == "2"
+    assert number(params["as"]) == pytest.approx(0.5e-12)
     assert "C0 out VSS 1f" in out
+
+
+def test_junctions_follow_the_first_finger_round():
+    lines = ["X0 out in VSS VSS sg13_hv_nmos ad=1p pd=4u as=3p ps=8u w=2u l=1u",
+             "X1 VSS in out VSS sg13_hv_nmos ad=3p pd=8u as=1p ps=4u w=2u l=1u"]
+    params = dict(word.split("=") for word in devices(reduce(lines))[0][6:])
+    assert number(params["ad"]) == pytest.approx(1e-12) and number(params["ps"]) == pytest.approx(8e-6)
 
 
 def test_shorted_dummy_dropped_and_other_devices_kept():
