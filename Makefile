@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/gavel_hold.toml
 BENCH ?= pause
-DRAWN := cp vco slicer envelope
+REDUCED := cp slicer envelope
 CORNER ?= tt
 
 .PHONY: all setup test signoff sim model plots datasheet crossings clean layout extract
@@ -71,7 +71,7 @@ layout:
 # The drawn blocks' Magic extractions, reduced for the whole circuit. Apart
 # from layout, so that a layout fault that LVS must catch still builds.
 extract:
-	for cell in $(DRAWN); do \
+	for cell in $(REDUCED); do \
 	  signoff extract signoff/$$cell.toml $$cell && \
 	  $(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/extracted/$$cell.reduced.spice || exit 1; \
 	done

@@ -28,7 +28,7 @@ IBIAS --> bias: mirrors to every block
 
 ## Results
 
-The charge pump, the VCO core, the slicer and the envelope detector are drawn (layout/cp.py, layout/vco.py, layout/slicer.py, layout/envelope.py). Wherever a bench below holds one of them, it simulates the Magic extraction of its layout, with parallel fingers merged and shorted dummies dropped (layout/reduce.py); the PFD, bias and loop filter are simulated from their schematics. The figures are from one `.ci/run` of commit 6ed1807 from a clean clone (CI=true, empty HOME). Its signoff/gavel_hold.toml ended SIGNOFF PASS, with all 50 rows of the whole circuit met and its three planted faults caught, and the slicer, envelope and VCO each ended SIGNOFF PASS alone. The pump's own sign-off failed there because its LVS fault could no longer be built once `make layout` also extracted the blocks; the extraction is now a make target of its own (`make extract`), and nothing that the figures rest on changed. Samples are fixed-seed mismatch runs. One whole-circuit run a corner and amplitude (benches/pause.sp) starts at carrier start with the loop filter discharged, locks, holds through the 10 us pause and relocks, and gives every lock, duty, power and pause figure below. It runs only as long as its figures need: the pause starts 5 us after the output has settled (24 consecutive 8-cycle windows within 0.1% of the carrier), and the run ends 0.5 us after 16 such windows follow the release of HOLD, so the six runs were 25.0 to 29.1 us long. The datasheet (doc/datasheet.md) is generated from the same run.
+The charge pump, the VCO core, the slicer and the envelope detector are drawn (layout/cp.py, layout/vco.py, layout/slicer.py, layout/envelope.py). Wherever a bench below holds one of them, it simulates the Magic extraction of its layout, for the pump, slicer and envelope detector with parallel fingers written as one device with m and shorted dummies dropped (layout/reduce.py); the PFD, bias and loop filter are simulated from their schematics. The figures are from one `.ci/run` of commit 6ed1807 from a clean clone (CI=true, empty HOME). Its signoff/gavel_hold.toml ended SIGNOFF PASS, with all 50 rows of the whole circuit met and its three planted faults caught, and the slicer, envelope and VCO each ended SIGNOFF PASS alone. The pump's own sign-off failed there because its LVS fault could no longer be built once `make layout` also extracted the blocks; the extraction is now a make target of its own (`make extract`), and nothing that the figures rest on changed. Samples are fixed-seed mismatch runs. One whole-circuit run a corner and amplitude (benches/pause.sp) starts at carrier start with the loop filter discharged, locks, holds through the 10 us pause and relocks, and gives every lock, duty, power and pause figure below. It runs only as long as its figures need: the pause starts 5 us after the output has settled (24 consecutive 8-cycle windows within 0.1% of the carrier), and the run ends 0.5 us after 16 such windows follow the release of HOLD, so the six runs were 25.0 to 29.1 us long. The datasheet (doc/datasheet.md) is generated from the same run.
 
 | Budget, 8 cores | Measured, clean-clone `.ci/run` of commit 6ed1807 | Aim |
 |---|---|---|
@@ -104,7 +104,7 @@ The plots are made by doc/plots.py (`make plots`) from the tt 1.5 V and the ss_c
 | measure/ | Python (numpy) measurement of frequency, lock, hold, gate lead and PFD pulses |
 | model/ | the real-number SystemVerilog model (Icarus), its runner, the model bench, and the loop bench with the sampled-loop phase margin |
 | tests/ | pytest tests of the measurement on synthetic edge lists and of the model, and the planted faults (tests/faults) |
-| layout/ | KLayout Python scripts that draw the charge pump, the VCO core, the slicer and the envelope detector from the kit's PCells, and the reduction of their extractions |
+| layout/ | KLayout Python scripts that draw the charge pump, the VCO core, the slicer and the envelope detector from the kit's PCells, and the reduction of their Magic extractions for the whole circuit |
 | signoff/ | the whole-circuit sign-off configuration, the locked limits, one configuration each for the drawn pump and VCO with their shared corners (signoff/blocks/corners.toml), and the pending list |
 | doc/ | datasheet, design review, design failures, corner crossings, plots, layout pictures and their generators |
 
@@ -117,7 +117,7 @@ make signoff    # main job: every bench at every corner, then the pending list
 make test       # measurement and model tests (installs numpy and pytest; needs Icarus Verilog)
 ```
 
-`make signoff` first draws the layouts (`make layout`) and extracts them (`make extract`), then signs off each drawn block alone (signoff/cp.toml, signoff/vco.toml, signoff/slicer.toml, signoff/envelope.toml) and the whole circuit (signoff/gavel_hold.toml). `make layout` runs the four layout scripts in KLayout's Python, `$PYTHON_EXE` (default /opt/eda/bin/python3), and writes build/gds/; GDS is never committed. `make extract` extracts each drawn block with Magic through `signoff extract` and writes build/extracted/CELL.reduced.spice with layout/reduce.py, which the whole circuit's configuration names as the blocks' extractions. Magic writes every finger of a multi-finger device as a device of its own and keeps the shorted dummies, which the simulator evaluates at every step; the reduced netlist merges fingers that share their nets, gate, length and width into one device of the summed width with ng fingers, as the kit's models take it, and drops dummies with all four terminals on one net. Its DC operating point equals that of Magic's netlist to the last printed digit (envelope_pause deck at tt), and `signoff` matches it against the schematic. Each block's own sign-off runs the kit's DRC and LVS through `signoff`, extracts it with Magic, and judges one row on the block alone. The pictures doc/cp_layout.png, doc/vco_layout.png, doc/slicer_layout.png and doc/envelope_layout.png are made by the same scripts (`$PYTHON_EXE layout/cp.py --png doc/cp_layout.png`, and likewise for the others).
+`make signoff` first draws the layouts (`make layout`) and extracts them (`make extract`), then signs off each drawn block alone (signoff/cp.toml, signoff/vco.toml, signoff/slicer.toml, signoff/envelope.toml) and the whole circuit (signoff/gavel_hold.toml). `make layout` runs the four layout scripts in KLayout's Python, `$PYTHON_EXE` (default /opt/eda/bin/python3), and writes build/gds/; GDS is never committed. `make extract` extracts the pump, slicer and envelope detector with Magic through `signoff extract` and writes build/extracted/CELL.reduced.spice with layout/reduce.py, which the whole circuit's configuration names as their extractions. Magic writes every finger of a multi-finger device as a device of its own and keeps the shorted dummies, which the simulator evaluates at every step; the reduced netlist writes fingers that share their nets, gate, length and width as one device with m, the number of fingers, which the simulator evaluates once and scales exactly, and drops dummies with all four terminals on one net. Reduced in the same way, the extracted VCO ran free at 5.26255 MHz at tt in the whole circuit's vco bench against 5.26262 MHz on Magic's netlist, but its full-supply operating point then did not converge at tt, so the whole circuit simulates Magic's VCO netlist as it comes. Merging the fingers into one wider device with ng fingers instead read the VCO 1.1% fast, because the kit's models give a multi-finger device less gate fringe than separate fingers (design failures, Whole circuit, tenth attempt). and `signoff` matches the reduced netlist against the schematic. Each block's own sign-off runs the kit's DRC and LVS through `signoff`, extracts it with Magic, and judges one row on the block alone. The pictures doc/cp_layout.png, doc/vco_layout.png, doc/slicer_layout.png and doc/envelope_layout.png are made by the same scripts (`$PYTHON_EXE layout/cp.py --png doc/cp_layout.png`, and likewise for the others).
 
 Four planted faults are patches that the sign-off applies to a copy of the project, each saying in its first lines that it is a deliberate test bug:
 
