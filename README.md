@@ -28,49 +28,49 @@ IBIAS --> bias: mirrors to every block
 
 ## Results
 
-The charge pump, the VCO core, the slicer and the envelope detector are drawn (layout/cp.py, layout/vco.py, layout/slicer.py, layout/envelope.py). Wherever a bench below holds one of them, it simulates the Magic extraction of its layout, for the pump, slicer and envelope detector with parallel fingers written as one device with m and shorted dummies dropped (layout/reduce.py); the PFD, bias and loop filter are simulated from their schematics. The figures are from one `.ci/run` of commit 6ed1807 from a clean clone (CI=true, empty HOME). Its signoff/gavel_hold.toml ended SIGNOFF PASS, with all 50 rows of the whole circuit met and its three planted faults caught, and the slicer, envelope and VCO each ended SIGNOFF PASS alone. The pump's own sign-off failed there because its LVS fault could no longer be built once `make layout` also extracted the blocks; the extraction is now a make target of its own (`make extract`), and nothing that the figures rest on changed. Samples are fixed-seed mismatch runs. One whole-circuit run a corner and amplitude (benches/pause.sp) starts at carrier start with the loop filter discharged, locks, holds through the 10 us pause and relocks, and gives every lock, duty, power and pause figure below. It runs only as long as its figures need: the pause starts 5 us after the output has settled (24 consecutive 8-cycle windows within 0.1% of the carrier), and the run ends 0.5 us after 16 such windows follow the release of HOLD, so the six runs were 25.0 to 29.1 us long. The datasheet (doc/datasheet.md) is generated from the same run.
+The charge pump, the VCO core, the slicer and the envelope detector are drawn (layout/cp.py, layout/vco.py, layout/slicer.py, layout/envelope.py). Wherever a bench below holds one of them, it simulates the Magic extraction of its layout, for the pump, slicer and envelope detector with parallel fingers written as one device with m and shorted dummies dropped (layout/reduce.py); the PFD, bias and loop filter are simulated from their schematics. The figures are from one `.ci/run` of commit 3693134 from a clean clone (CI=true, empty HOME). Its signoff/gavel_hold.toml ended SIGNOFF PASS, with all 50 rows of the whole circuit met and its three planted faults caught, and the pump, VCO, slicer and envelope detector each ended SIGNOFF PASS alone. Samples are fixed-seed mismatch runs. One whole-circuit run a corner and amplitude (benches/pause.sp) starts at carrier start with the loop filter discharged, locks, holds through the 10 us pause and relocks, and gives every lock, duty, power and pause figure below. It runs only as long as its figures need: the pause starts 5 us after the output has settled (24 consecutive 8-cycle windows within 0.1% of the carrier), and the run ends 0.5 us after 16 such windows follow the release of HOLD, so the six runs were 25.0 to 29.5 us long. The datasheet (doc/datasheet.md) is generated from the same run.
 
-| Budget, 8 cores | Measured, clean-clone `.ci/run` of commit 6ed1807 | Aim |
+| Budget, 8 cores | Measured, clean-clone `.ci/run` of commit 3693134 | Aim |
 |---|---|---|
-| wall time of a clean-clone `.ci/run` | 14.1 min | at most 30 min |
-| CPU of a clean-clone `.ci/run`, user plus system | 104.6 min (103.4 user, 1.2 system) | at most 150 min |
-| one whole-circuit run, of one core | 5.7 to 7.1 min for the six pause runs, with eight runs on the machine; 2.9 min for each 9.5 us lock run and 4.1 to 4.2 min for each 14 us pause run inside the model bench | at most 10 min |
+| wall time of a clean-clone `.ci/run` | 15.9 min | at most 30 min |
+| CPU of a clean-clone `.ci/run`, user plus system | 117.9 min (116.7 user, 1.2 system) | at most 150 min |
+| one whole-circuit run, of one core | 6.3 to 7.3 min for the six pause runs, with eight runs on the machine; 3.0 min for each 9.5 us lock run and 4.4 to 4.6 min for each 14 us pause run inside the model bench | at most 10 min |
 
-In that run the rows took 768 s and the three faults 53 s after them. Spread over 2 cores, the same CPU is about 52 minutes against CI's 120: an estimate from this run, not a run on such a machine. With the slicer and envelope drawn and Magic's extractions simulated as they come (commit fcd0c8a), a clean-clone `.ci/run` used 153.8 CPU-minutes and 20.3 minutes, and its pause runs 8.7 to 10.7 minutes: Magic wrote the envelope's 43 MOS devices as 111, one a finger and 16 shorted dummies among them, and the whole circuit's drawn blocks held 252 MOS devices instead of 133. The reduced extractions hold 133 (design failures, Whole circuit, tenth attempt). The cost had come down from 237.8 CPU-minutes and 31.9 minutes of wall time (clean-clone `.ci/run` of commit cac312c, whole-circuit runs of 16.8 to 18.8 minutes) in four steps recorded in the design failures (Whole circuit, ninth attempt): the envelope's parallel units merged into multi-finger devices, a PFD of pulsed registers with 52 MOS devices instead of 88, the pause run cut to the length its figures need, and the tune transient in trapezoidal integration over one period at each end.
+In that run the rows took 870 s and the three faults 65 s after them. Spread over 2 cores, the same CPU is about 59 minutes against CI's 120: an estimate from this run, not a run on such a machine. With the slicer and envelope drawn and Magic's extractions simulated as they come (commit fcd0c8a), a clean-clone `.ci/run` used 153.8 CPU-minutes and 20.3 minutes, and its pause runs 8.7 to 10.7 minutes: Magic wrote the envelope's 43 MOS devices as 111, one a finger and 16 shorted dummies among them. The reduced extractions of the pump, slicer and envelope detector hold 77 MOS devices against Magic's 177 (design failures, Whole circuit, tenth attempt). The cost had come down from 237.8 CPU-minutes and 31.9 minutes of wall time (clean-clone `.ci/run` of commit cac312c, whole-circuit runs of 16.8 to 18.8 minutes) in four steps recorded in the design failures (Whole circuit, ninth attempt): the envelope's parallel units merged into multi-finger devices, a PFD of pulsed registers with 52 MOS devices instead of 88, the pause run cut to the length its figures need, and the tune transient in trapezoidal integration over one period at each end.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| lock time from a discharged filter, 0.6 / 1.5 V peak | 5.42 / 4.42 us | 6.59 / 5.75 us | 4.42 / 3.50 us | at most 10 us |
+| lock time from a discharged filter, 0.6 / 1.5 V peak | 5.34 / 4.50 us | 6.92 / 5.92 us | 4.42 / 3.50 us | at most 10 us |
 | duty cycle, locked | 49.8% | 49.8% | 49.9% | 45 to 55% |
-| power, locked | 112.7 uW | | | at most 400 uW |
+| power, locked | 112.9 uW | | | at most 400 uW |
 | function through a 10 us pause, both amplitudes | 1 | 1 | 1 | 1 |
-| hold through 10 us, worst amplitude | 0.127% | 0.182% | 0.131% | at most 1.0% (0.5% stretch) |
-| gate lead, worst amplitude | 777 ns | 621 ns | 867 ns | at least 0 |
-| enter pulse, worst amplitude | 0.79 ns | 0.85 ns | 0.71 ns | at most 5 ns |
-| widest pulse in the 0.3 us before HOLD, worst amplitude | 0.79 ns | 0.85 ns | 0.71 ns | at most 1 ns |
-| leave error, worst amplitude | 0.049 ns | 0.095 ns | 0.032 ns | at most 5 ns |
-| relock after the pause, worst amplitude | 2.22 us | 2.30 us | 2.30 us | 3 us (stretch) |
-| largest 8-cycle error in the relock, worst amplitude (no limit) | -1.59% | -1.90% | -1.34% | |
+| hold through 10 us, worst amplitude | 0.129% | 0.181% | 0.132% | at most 1.0% (0.5% stretch) |
+| gate lead, worst amplitude | 779 ns | 624 ns | 868 ns | at least 0 |
+| enter pulse, worst amplitude | 0.80 ns | 0.87 ns | 0.71 ns | at most 5 ns |
+| widest pulse in the 0.3 us before HOLD, worst amplitude | 0.79 ns | 0.87 ns | 0.71 ns | at most 1 ns |
+| leave error, worst amplitude | 0.049 ns | 0.095 ns | 0.031 ns | at most 5 ns |
+| relock after the pause, worst amplitude | 2.30 us | 2.39 us | 2.30 us | 3 us (stretch) |
+| largest 8-cycle error in the relock, worst amplitude (no limit) | -1.70% | -2.12% | -1.37% | |
 | pump current UP | 4.94 uA | 4.52 uA | 5.27 uA | 5 uA +-25% |
 | pump UP/DN mismatch, pump alone over 40 samples a corner (signoff/cp.toml) | | 3.2% worst of all | | at most 5% |
 | VCTRL leakage, pump, filter and VCO attached | | | 0.101 nA | at most 0.25 nA |
-| VCO f(0.33 V) / f(0.75 V), -20 and 85 C | | 8.18 / 13.76 MHz (worst) | | at most 10.6 / at least 13.4 MHz |
-| VCO gain over 0.30 to 0.78 V | 14.9 to 15.8 MHz/V | 13.4 to 14.2 MHz/V | 15.7 to 17.1 MHz/V | 12 to 20 MHz/V |
+| VCO f(0.33 V) / f(0.75 V), -20 and 85 C | | 8.09 / 13.62 MHz (worst) | | at most 10.6 / at least 13.4 MHz |
+| VCO gain over 0.30 to 0.78 V | 14.7 to 15.6 MHz/V | 13.3 to 14.0 MHz/V | 15.4 to 16.8 MHz/V | 12 to 20 MHz/V |
 | tuning yield, 40 samples at -20 and at 85 C | | 40 of 40 at both | | at least 39 of 40 |
-| VCO start from the operating point, tenth cycle; the ramp start is met at every corner | 0.71 us | 0.84 us | 0.63 us | within 2 us |
-| envelope assert / release over 40 samples a corner | 0.228 to 0.257 / 0.440 to 0.468 V | 0.224 to 0.253 / 0.448 to 0.477 V | 0.232 to 0.261 / 0.435 to 0.464 V | 0.20 to 0.32 / 0.42 to 0.50 V |
-| envelope assert delay | 0.252 us | 0.285 us | 0.230 us | at most 0.3 us |
-| slicer delay shift, 1.5 V to 0.2 V / to 0.137 V peak, worst of 40 samples | 0.84 / 0.70 ns | 0.69 / 0.67 ns | 0.82 / 0.61 ns | at most 1 ns |
+| VCO start from the operating point, tenth cycle; the ramp start is met at every corner | 0.72 us | 0.89 us | 0.68 us | within 2 us |
+| envelope assert / release over 40 samples a corner | 0.224 to 0.257 / 0.435 to 0.464 V | 0.223 to 0.253 / 0.448 to 0.477 V | 0.232 to 0.261 / 0.431 to 0.460 V | 0.20 to 0.32 / 0.42 to 0.50 V |
+| envelope assert delay | 0.249 us | 0.282 us | 0.229 us | at most 0.3 us |
+| slicer delay shift, 1.5 V to 0.2 V / to 0.137 V peak, worst of 40 samples | 0.82 / 0.70 ns | 0.69 / 0.66 ns | 0.80 / 0.57 ns | at most 1 ns |
 | slicer self-bias phase margin / start-up against the full-supply operating point | 62.9 deg / 0.36 us | 57.0 deg / 0.44 us | 71.1 deg / 0.25 us | at least 45 deg / at most 2 us |
-| envelope release lag after a supply ramp, worst amplitude | 0.243 us | 0.269 us | 0.228 us | at most 0.3 us |
+| envelope release lag after a supply ramp, worst amplitude | 0.240 us | 0.266 us | 0.219 us | at most 0.3 us |
 | coil amplitude / ring-down at the whole-circuit settings | 0.021% / 0.010% | | | at most 1% |
-| envelope lv nodes above the corner's own VDD, 1.5 V peak | 0.012 mV | 0.042 mV | 0 mV | at most 0.1 mV |
-| VCO supply pushing at the 12 MHz control voltage (no limit) | -0.68%/% | -0.50%/% (-20 C), -0.60%/% (85 C) | -0.76%/% | |
-| loop phase margin from the corner's pump current, VCO gain, filter and pump delay (loop bench) | 53.7 deg | 55.4 deg | 51.0 deg | at least 45 deg |
-| model lock time against the transistors, 1.5 V peak | 5.00 against 4.42 us (13.1%) | 6.83 against 5.75 us (18.8%) | 4.17 against 3.50 us (18.9%) | at most 25% |
+| envelope lv nodes above the corner's own VDD, 1.5 V peak | 0.012 mV | 0.043 mV | 0 mV | at most 0.1 mV |
+| VCO supply pushing at the 12 MHz control voltage (no limit) | -0.70%/% | -0.51%/% (-20 C), -0.58%/% (85 C) | -0.74%/% | |
+| loop phase margin from the corner's pump current, VCO gain, filter and pump delay (loop bench) | 53.6 deg | 55.3 deg | 50.9 deg | at least 45 deg |
+| model lock time against the transistors, 1.5 V peak | 5.00 against 4.50 us (11.0%) | 6.33 against 5.92 us (7.0%) | 4.17 against 3.50 us (18.9%) | at most 25% |
 | model hold through 250 us at 85 C | | | 0.25% | at most 2% |
 
-The loop bench (model/loop.py) gives the stability row from block decks alone: the pump's UP and DN currents swept against VCTRL, the VCO's frequency on a slow control ramp (benches/vco_ramp.sp), whose periods near 12 MHz give the gain and the control voltage of lock, the filter's R1, C1 and C2, and the delay from a REF edge to the pump current (benches/pfd_pulse.sp). The planted C2 fault therefore reruns about a minute of block decks at each corner. The two model rows come from the model bench (model/bench.py). At each corner it simulates the pump with the filter and the VCO input (tune bench), the VCO transfer on the same control ramp, the envelope thresholds and delay, the slicer delay at three amplitudes, the PFD reset pulse and the filter, writes them as the model's parameters, and runs the real-number model (model/gavel_hold.sv) in Icarus. The lock comparison uses one transistor lock run at 1.5 V peak inside the bench. At ff_hot two transistor pause runs inside the bench give the signed frequency error of the first 8-cycle window after HOLD (+0.061% at 0.6 V peak, the worse amplitude), and the model's 250 us hold starts from it, with the tune bench's leakage bound (0.101 nA) applied in the same direction.
+The loop bench (model/loop.py) gives the stability row from block decks alone: the pump's UP and DN currents swept against VCTRL, the VCO's frequency on a slow control ramp (benches/vco_ramp.sp), whose periods near 12 MHz give the gain and the control voltage of lock, the filter's R1, C1 and C2, and the delay from a REF edge to the pump current (benches/pfd_pulse.sp). The planted C2 fault therefore reruns about a minute of block decks at each corner. The two model rows come from the model bench (model/bench.py). At each corner it simulates the pump with the filter and the VCO input (tune bench), the VCO transfer on the same control ramp, the envelope thresholds and delay, the slicer delay at three amplitudes, the PFD reset pulse and the filter, writes them as the model's parameters, and runs the real-number model (model/gavel_hold.sv) in Icarus. The lock comparison uses one transistor lock run at 1.5 V peak inside the bench. At ff_hot two transistor pause runs inside the bench give the signed frequency error of the first 8-cycle window after HOLD (+0.066% at 0.6 V peak, the worse amplitude), and the model's 250 us hold starts from it, with the tune bench's leakage bound (0.101 nA) applied in the same direction.
 
 | Drawn block | Size | DRC (kit deck) | LVS | Own row, extracted, 3 corners |
 |---|---|---|---|---|
@@ -90,7 +90,7 @@ The corner crossings that the specification names run outside CI (doc/crossings.
 
 The pending list (signoff/pending), which CI prints, holds the misses at the corner crossings above. The whole-circuit runs need reltol 1e-4 to complete. They run in trapezoidal integration, because gear at their 0.5 ns largest step had not converged on the hold figure. The design failures (doc/failures.md) give both, together with the settings that cut more time points but moved the hold figure or slipped a cycle.
 
-The plots are made by doc/plots.py (`make plots`) from the tt 1.5 V and the ss_cold 1.5 V pause runs of a sign-off; the two below, and the datasheet and its plots, are from the clean-clone `.ci/run` of commit 696914f, with the pump and VCO extracted.
+The plots are made by doc/plots.py (`make plots`) from the tt 1.5 V and the ss_cold 1.5 V pause runs of a sign-off; the two below, and the datasheet and its plots, are from the clean-clone `.ci/run` of commit 3693134, with the four drawn blocks extracted.
 
 ![lock](doc/lock.png)
 ![pause](doc/pause.png)
