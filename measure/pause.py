@@ -13,6 +13,7 @@ SETTLE_TOLERANCE = 0.001
 LOCK_WINDOWS = 24
 RELOCK_WINDOWS = 16
 SETTLE_AGREEMENT = 1e-9
+SETTLE_BORDER = 0.05  # share of the band within which the deck's and the record's readings may differ
 
 
 def figures(wave, level, carrier_start, pause_start, pause_length):
@@ -62,13 +63,17 @@ def check_settling(wave, level, carrier_start, pause_start, pause_length, settle
     """Fail the run unless each settling time that the deck acted on is the one in its record.
 
     The deck prints its times to six digits, 0.1 ns at these times, and a
-    miscounted edge would move one by a whole carrier period.
+    miscounted edge would move one by a whole carrier period. meas keeps 7
+    digits of an edge time, about 10 ps late in a run, so a window within a
+    few hundredths of the band's edge may fall on either side of it in the
+    deck; the record's settling time is therefore also taken with the band
+    that much narrower and wider, and the deck's may equal any of the three.
     """
     time = wave["time"]
     clk = crossings(time, wave["clk"], level)
     if settled is not None:
-        found = settle_time(clk[clk <= pause_start], CARRIER_HZ, carrier_start, LOCK_WINDOWS,
-                            SETTLE_TOLERANCE)
+        found = agreeing(settled, lambda band: settle_time(clk[clk <= pause_start], CARRIER_HZ, carrier_start,
+                                                           LOCK_WINDOWS, band))
         if abs(found - settled) > SETTLE_AGREEMENT:
             raise MeasureError(f"the deck started the pause on settling at {settled * 1e6:.4f} us, "
                                f"the record settles at {found * 1e6:.4f} us")
@@ -78,10 +83,25 @@ def check_settling(wave, level, carrier_start, pause_start, pause_length, settle
         fall = fall[fall > pause_end]
         if fall.size == 0:
             raise MeasureError("the deck ended the run on settling, but HOLD never drops after the pause")
-        found = settle_time(clk, CARRIER_HZ, fall[0], RELOCK_WINDOWS, SETTLE_TOLERANCE)
+        found = agreeing(resettled, lambda band: settle_time(clk, CARRIER_HZ, fall[0], RELOCK_WINDOWS, band))
         if abs(found - resettled) > SETTLE_AGREEMENT:
             raise MeasureError(f"the deck ended the run on settling at {resettled * 1e6:.4f} us, "
                                f"the record settles at {found * 1e6:.4f} us")
+
+
+def agreeing(deck_time, settle):
+    """The record's settling time in the band, or in the band narrowed or widened by
+    SETTLE_BORDER where that one is the deck's."""
+    found = settle(SETTLE_TOLERANCE)
+    for scale in (1 - SETTLE_BORDER, 1 + SETTLE_BORDER):
+        if abs(found - deck_time) > SETTLE_AGREEMENT:
+            try:
+                other = settle(SETTLE_TOLERANCE * scale)
+            except MeasureError:
+                continue
+            if abs(other - deck_time) <= SETTLE_AGREEMENT:
+                found = other
+    return found
 
 
 def hold_assert(time, hold, level, pause_start, pause_end):

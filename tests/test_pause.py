@@ -107,3 +107,25 @@ def test_settle_times_rejects_bad_files(tmp_path, text):
 def test_settle_times_needs_the_file(tmp_path):
     with pytest.raises(MeasureError):
         settle_times(str(tmp_path))
+
+
+def test_check_settling_accepts_a_window_at_the_band_edge():
+    # one slow cycle after the dip puts some of its windows just outside the band, by
+    # less than the sampling of the record moves them
+    wave = pause_wave()
+    clk = crossings(wave["time"], wave["clk"], LEVEL)
+    late = clk[clk > RELEASE + 24 * T][0]
+    slow = T * 0.001 * 0.98 * 8
+    time = wave["time"]
+    shifted = np.interp(time, time + np.where(time > late, slow, 0.0), wave["clk"])
+    edge = dict(wave, clk=shifted)
+    fall = crossings(time, edge["hold"], LEVEL, rising=False)
+    edges = crossings(time, shifted, LEVEL)
+    strict = settle_time(edges, F, fall[0], RELOCK_WINDOWS, 0.001)
+    loose = settle_time(edges, F, fall[0], RELOCK_WINDOWS, 0.00105)
+    assert strict > loose
+    settled, _ = record_times(edge)
+    check_settling(edge, LEVEL, START, PAUSE, LENGTH, settled, loose)
+    check_settling(edge, LEVEL, START, PAUSE, LENGTH, settled, strict)
+    with pytest.raises(MeasureError):
+        check_settling(edge, LEVEL, START, PAUSE, LENGTH, settled, strict + T)

@@ -130,6 +130,8 @@ Each entry is a failure met while building the first cut, with its cause and the
   The clean-clone `.ci/run` of commit 696914f, which holds all four, used 117.9 CPU-minutes (116.7 user, 1.1 system) and 15.9 minutes of wall time on 8 cores, with every row met and the three faults caught. Its six pause runs took 6.4 to 8.1 minutes each with eight runs on the machine, at 84,000 to 96,000 time points, against 138,324 points in the 30 us tt 1.5 V run of commit 7b3800d; the model bench's lock runs took 3.1 to 3.2 minutes and its ff_hot pause runs 4.6 to 4.7. Against the run of commit cac312c the hold figure moved by at most 0.014%, the widest pulse before HOLD by at most 0.08 ns (0.93 to 0.85 ns at ss_cold, 0.76 to 0.79 ns at tt), the relock not beyond one carrier cycle except at ss_cold 0.6 V (2.39 to 2.30 us), and the leave error fell from 0.04 to 0.06 ns to 0.01 to 0.03 ns. The budgets of one run (10 minutes), of the CPU of CI (150 minutes) and of its wall time (30 minutes) are met.
   A tenth attempt followed the drawing of the slicer and the envelope detector. The clean-clone `.ci/run` of commit fcd0c8a, with their Magic extractions simulated as they come, was green but used 153.8 CPU-minutes (152.5 user, 1.2 system) and 20.3 minutes, and its pause runs took 8.7 to 10.7 minutes each: the ss_cold 0.6 V run missed the 10 minutes of one run and CI missed its 150 CPU-minutes. Magic writes every finger of a multi-finger device as a device of its own and keeps the shorted dummies, so the envelope's 43 MOS devices came out as 111 (16 of them dummies) and the drawn blocks held 252 MOS devices instead of 133, each evaluated at every Newton iteration. The envelope bench took 1499 s of runs against 631 s on the schematic. `make extract` now writes a reduced netlist of each extraction (layout/reduce.py), which the whole circuit simulates: fingers that share their nets, gate, length and width become one device with m, the number of fingers, and the mean of their junctions, and dummies with all four terminals on one net are left out. The simulator evaluates a device with m once and scales its currents and charges, so the result is that of the separate fingers; the kit draws one mismatch value for it, with the spread of the fingers' mean. The first reduction merged the fingers into one device of the summed width with ng fingers. Its clean-clone `.ci/run` (commit 6ed1807) used 104.6 CPU-minutes and 14.1 minutes, but the VCO ran 1.1% fast (free-running 5.321 against 5.263 MHz at tt, f(0.75 V) at ss_cold and 85 C 13.76 against 13.62 MHz), because the kit's models give a multi-finger device less gate fringe than separate ones: two 1/0.13 um NMOS at 0.6 V load their gate with 2.44 fF, one 2/0.13 um device with ng=2 with 2.04 fF, and one 1/0.13 um device with m=2 with 2.44 fF (AC analysis at 1 MHz, tt). With m, the VCO ran free at 5.26255 MHz against 5.26262 MHz on Magic's netlist (tt), but in the clean-clone `.ci/run` of commit 8485031 its full-supply operating point did not converge at tt (vco_start_op bench, transient operating point failed), where Magic's netlist converges; the VCO is therefore simulated from Magic's netlist as it comes, and the pump, slicer and envelope detector from their reduced netlists (44 to 16, 22 to 18 and 111 to 43 MOS devices). The clean-clone `.ci/run` of commit 3693134 used 117.9 CPU-minutes (116.7 user, 1.2 system) and 15.9 minutes of wall time, with its pause runs at 6.3 to 7.3 minutes each, and met every row with the three faults caught.
 
+- **Deck and measurement one window apart at the band's edge.** In the crossing pause run at ff_hot and 0.6 V peak with VDD falling 1% through the pause (sources of commit 3693134), the deck ended the run on settling at 27.0040 us while the measurement's record settled at 26.9206 us, one carrier period earlier, and the run gave no figures. Both found the same 312 output edges. meas keeps 7 digits of an edge time, about 10 ps late in a run, which moves an 8-cycle window's error by a few hundredths of the 0.1% band, so a window at the band's edge fell inside it for one and outside for the other. The measurement now also takes the record's settling time in a band 5% narrower and 5% wider, and accepts the deck's time where it equals any of the three; a miscounted edge well inside the band still fails the run (pytest case `test_check_settling_accepts_a_window_at_the_band_edge`).
+
 - **Collapsed step in trapezoidal integration at a crossing, not repaired yet.** The 0.6 V pause run at ff, 1.32 V, -20 C and VDDH 3.0 V stopped at 29.54 us, 2 us after the relock, on a VCO output edge next to a REF edge; the last points showed the alternating sign of trapezoidal ringing on HOLD and UP. The same deck in gear completed (hold 0.094%, relock 2.22 us) in 16.9 minutes. The six CI runs complete in trapezoidal integration.
 - **No operating point at ss_cold.** The full-supply operating point of the whole circuit, and of the VCO in the tune bench, did not converge. Supplies and the bench bias now ramp up from zero in 0.2 us, and the tune bench keeps the VCO unpowered through its DC sweeps.
 - **Lock slew-limited at ss_cold (10.41 us at 1.5 V).** At a fixed crossover and zero the slew rate Icp/C is fixed too. The loop now sits at the highest crossover f_ref/20 allows at the high-gain corner (R1 40 kOhm, C1 18 pF, C2 0.7 pF), which slews 1.6 times faster at 51 to 55 deg by hand analysis. With the envelope start-up fix the lock takes 3.7 to 7.0 us over the corners and both amplitudes.
