@@ -163,7 +163,9 @@ while done eq 0
   if resettled gt 0
     let done = 1
   else
-    if now ge finish
+    * The transient ends at finish when the pause started at poff, and its
+    * last point may lie a rounding below it.
+    if now ge finish - 1n
       let done = 1
     else
       let points = length(time) + check_points_c

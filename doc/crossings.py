@@ -183,6 +183,7 @@ DRAW_ROWS = ["slicer_delay_shift", "slicer_delay_shift_low"]
 DRAW_FIGURES = ["gate_lead_ns", "enter_pulse_ns", "pre_hold_pulse_ns", "leave_error_ns", "hold_dev_pct",
                 "relock_us", "relock_error_pct", "function_ok"]
 DRAW_RESULTS = os.path.join(OUT, "draws.json")
+DRAW_MINUTES = 30
 
 
 def ci_values():
@@ -291,7 +292,11 @@ def slicer_draw(corner):
     # PAUSE RUN
     vdd = re.search(r"^\.param vdd=([0-9.]+)", deck, re.M).group(1)
     with open(os.path.join(folder, "run.log"), "w") as log:
-        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                 timeout=DRAW_MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            run = subprocess.CompletedProcess([], f"timed out after {DRAW_MINUTES} minutes")
     environment = dict(os.environ, SIGNOFF_DIR=os.path.abspath(folder), SIGNOFF_VDD=vdd)
     post = subprocess.run([sys.executable, "-m", "measure.pause"], cwd=os.path.dirname(os.path.dirname(
         os.path.abspath(__file__))), env=environment, capture_output=True, text=True)
@@ -329,7 +334,9 @@ def draws_section(draws):
         lines.append(f"| {draw['corner']} | {draw['sample']}, {shifts} ns | {draw['amplitude']} V | " + " | ".join(cells)
                      + f" | {int(figures.get('function_ok', 0))} | {equal} |")
         if draw["ngspice_exit"] or draw["post_exit"]:
-            notes.append(f"{draw['corner']}: ngspice exit {draw['ngspice_exit']}, measurement exit {draw['post_exit']} "
+            ended = draw["ngspice_exit"]
+            ended = f"exit {ended}" if isinstance(ended, int) else ended
+            notes.append(f"{draw['corner']}: ngspice {ended}, measurement exit {draw['post_exit']} "
                          f"({draw['post_error'] or 'no message'}), log {draw['folder']}/run.log")
     lines += ["", "Runs (deck from the first folder, header from the second):", ""]
     lines += [f"- {draw['corner']}: {draw['pause_run']} and {draw['delay_run']}, run in {draw['folder']}" for draw in draws]
