@@ -47,6 +47,7 @@ let previous = ton_c
 let run = 0
 let settled = 0
 let done = 0
+let before = -1
 stop after $&check_points_c
 tran $&tstep_c $&stop_c 0 $&tmax_c
 while done eq 0
@@ -74,9 +75,12 @@ while done eq 0
   if settled gt 0
     let done = 1
   else
-    if now ge deadline
+    * A transient stopped by a collapsed step no longer advances, which
+    * ends the loop, and the measurement then fails the run.
+    if (now ge deadline) or (now le before)
       let done = 1
     else
+      let before = now
       let points = length(time) + check_points_c
       delete all
       stop after $&points
@@ -130,6 +134,7 @@ let edge = 1
 let run = 0
 let resettled = 0
 let done = 0
+let before = -1
 while done eq 0
   let now = time[length(time) - 1]
   if released eq 0
@@ -165,9 +170,10 @@ while done eq 0
   else
     * The transient ends at finish when the pause started at poff, and its
     * last point may lie a rounding below it.
-    if now ge finish - 1n
+    if (now ge finish - 1n) or (now le before)
       let done = 1
     else
+      let before = now
       let points = length(time) + check_points_c
       delete all
       stop after $&points
