@@ -333,11 +333,17 @@ def draws_section(draws):
         equal = f"{draw['devices'] - len(draw['differing'])} of {draw['devices']}"
         lines.append(f"| {draw['corner']} | {draw['sample']}, {shifts} ns | {draw['amplitude']} V | " + " | ".join(cells)
                      + f" | {int(figures.get('function_ok', 0))} | {equal} |")
-        if draw["ngspice_exit"] or draw["post_exit"]:
+        if draw["ngspice_exit"] or draw["post_exit"] or figures.get("function_ok") != 1:
             ended = draw["ngspice_exit"]
             ended = f"exit {ended}" if isinstance(ended, int) else ended
             notes.append(f"{draw['corner']}: ngspice {ended}, measurement exit {draw['post_exit']} "
                          f"({draw['post_error'] or 'no message'}), log {draw['folder']}/run.log")
+            log = os.path.join(draw["folder"], "run.log")
+            text = open(log).read() if os.path.exists(log) else ""
+            collapse = re.search(r"Timestep too small; time = ([0-9.eE+-]+), timestep = \S+: (.*)", text)
+            if collapse:
+                notes.append(f"{draw['corner']}: the time step collapsed at {float(collapse.group(1)) * 1e6:.2f} us, "
+                             f"{collapse.group(2).strip()}")
     lines += ["", "Runs (deck from the first folder, header from the second):", ""]
     lines += [f"- {draw['corner']}: {draw['pause_run']} and {draw['delay_run']}, run in {draw['folder']}" for draw in draws]
     if notes:
@@ -458,7 +464,8 @@ def main():
         out.write(page(results))
         out.write("\n" + draws_section(draws) if draws else "\nNo slicer draw runs were found.\n")
     failed = [r for r in results if not ran(r[2], r[3])]
-    failed_draws = [d for d in draws if d["ngspice_exit"] or d["post_exit"] or d["differing"]]
+    failed_draws = [d for d in draws if d["ngspice_exit"] or d["post_exit"] or d["differing"]
+                    or d["figures"].get("function_ok") != 1]
     print(f"wrote {PAGE}: {len(results)} runs, {len(failed)} failed or printed no row; "
           f"{len(draws)} slicer draw runs, {len(failed_draws)} failed or drew other values")
     return 1 if failed or failed_draws or not draws else 0

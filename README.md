@@ -81,14 +81,15 @@ The loop bench (model/loop.py) gives the stability row from block decks alone: t
 
 `signoff` labels the whole-circuit rows "on the schematic" because three of the seven blocks are not drawn; its notes for the same run name the blocks simulated without layout, and every run folder's cells.spice holds the drawn blocks' extractions.
 
-The corner crossings that the specification names run outside CI (doc/crossings.md, from `make crossings` on the sources of commit 5164046; the vco_start bench gained its node shunt after that run). The tuning row holds at both passive crossings and both temperature ends, 40 of 40 samples at slow MOS with fast passives (worst low end 10.41 MHz at -20 C and 10.49 MHz at 85 C against 10.8 MHz, tune bench, VCO extracted). The slicer's nominal delay shift stays at or below 0.53 ns at every crossing, and the ff_hot pause draw that holds the slicer's worst of 40 delay-shift samples holds to 0.129%. The ff, 1.32 V, -20 C pause run at VDDH 3.0 V, which had stopped with a collapsed step, completes (hold 0.093%). The VCTRL leakage at ff, 1.08 V, 85 C, which that page gives as 0.287 and 0.307 nA against 0.25 nA, was the tune bench's integration error (design failures, Benches): the tune bench of commit 8ab6f9c, run alone at that crossing (`signoff sim signoff/crossings/gavel_hold.toml tune --corner ff_low --at vddh=3.0 --samples 0`, and likewise at 3.6 V), gives 0.081 nA at both VDDH ends, with 0.088 nA from the pump in tristate alone (schematic, with the pump and VCO extracted); the rest of the page has not been rerun. These stay off and are on the pending list:
+The corner crossings that the specification names run outside CI (doc/crossings.md, from `make crossings` on the sources of commit 3693134 after its clean-clone sign-off, with the pump, VCO, slicer and envelope detector extracted). The tuning row holds 40 of 40 samples at slow MOS with fast passives at -20 and at 85 C. The start from a 20 us supply ramp is met at every crossing, now that it runs apart from the start from the operating point. The slicer's nominal delay shift stays at or below 0.79 ns at every crossing. At each CI corner `make crossings` also reruns the pause run of the sign-off with the mismatch draw of CI's worst slicer_delay sample, the slicer being the first instance of gavel_hold so that it draws the same values in the whole circuit as in its own bench (every expanded slicer device equal, ngspice `listing e`). These runs hold to 0.136% at tt and 0.151% at ss_cold with every pause row met; SLICER_DRAW_FF_HOT. These stay off and are on the pending list:
 
-- The VCO's own budgets, which are set at ss and 1.08 V, miss at the crossings: f(0.33 V) is 10.66 MHz at slow MOS with fast passives and 85 C and 11.74 MHz at ff, 1.08 V, 85 C (at most 10.6), and with fast MOS and slow passives f(0.75 V) is 12.90 and 12.70 MHz (at least 13.4) and the gain 11.6 MHz/V at 85 C (at least 12). At ff, 1.08 V, 85 C the loop locks near 0.35 V and the 0.6 V pause run locks in 3.84 us and holds to 0.090%.
-- The VCO start from its full-supply operating point gives no figure at ss, 85 C with either passive corner: the operating point does not converge.
-- The envelope release reaches 0.506 V over 40 samples at ss, 1.08 V, 85 C against at most 0.50 V.
-- With VDD falling by 1% through the pause the hold figure is 0.69% at tt and 0.74% at ff_hot, which meets the 1% row and misses the 0.5% stretch.
+- The VCO's own budgets, which are set at ss and 1.08 V, miss at the crossings: f(0.33 V) is 11.74 MHz at ff, 1.08 V, 85 C and 10.66 MHz at slow MOS with fast passives and 85 C (at most 10.6), and with fast MOS and slow passives at 85 C f(0.75 V) is 12.71 MHz and the gain 11.66 MHz/V (at least 13.4 and 12). At ff, 1.08 V, 85 C the loop locks near 0.35 V and the 0.6 V pause run locks in 4.09 us and holds to 0.089%.
+- The VCO start from its full-supply operating point gives no figure at ss, 85 C with either passive corner or at ff, 1.08 V, 85 C: the operating point does not converge.
+- The envelope release reaches 0.502 V over 40 samples at ss, 1.08 V, 85 C against at most 0.50 V.
+- The envelope's lv nodes reach 1.320014 V at ff, 1.32 V, -20 C against 1.32 V.
+- With VDD falling by 1% through the pause the hold figure is 0.67% at tt and 0.72% at ff_hot, which meets the 1% row and misses the 0.5% stretch.
 
-The pending list (signoff/pending), which CI prints, holds the misses at the corner crossings above. The whole-circuit runs need reltol 1e-4 to complete. They run in trapezoidal integration, because gear at their 0.5 ns largest step had not converged on the hold figure. The design failures (doc/failures.md) give both, together with the settings that cut more time points but moved the hold figure or slipped a cycle.
+The pending list (signoff/pending), which CI prints, holds the misses at the corner crossings above and the tool limit of the slicer draw runs. The whole-circuit runs need reltol 1e-4 to complete. They run in trapezoidal integration, because gear at their 0.5 ns largest step had not converged on the hold figure. The design failures (doc/failures.md) give both, together with the settings that cut more time points but moved the hold figure or slipped a cycle.
 
 The plots are made by doc/plots.py (`make plots`) from the tt 1.5 V and the ss_cold 1.5 V pause runs of a sign-off; the two below, and the datasheet and its plots, are from the clean-clone `.ci/run` of commit 3693134, with the four drawn blocks extracted.
 
