@@ -337,7 +337,7 @@ def draws_section(draws):
             ended = draw["ngspice_exit"]
             ended = f"exit {ended}" if isinstance(ended, int) else ended
             notes.append(f"{draw['corner']}: ngspice {ended}, measurement exit {draw['post_exit']} "
-                         f"({draw['post_error'] or 'no message'}), log {draw['folder']}/run.log")
+                         f"({draw['post_error'].replace(chr(10), '; ') or 'no message'}), log {draw['folder']}/run.log")
             log = os.path.join(draw["folder"], "run.log")
             text = open(log).read() if os.path.exists(log) else ""
             collapse = re.search(r"Timestep too small; time = ([0-9.eE+-]+), timestep = \S+: (.*)", text)
