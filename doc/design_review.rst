@@ -296,7 +296,7 @@ release at ss, 1.08 V, 85 C over mismatch is still off (F13).
      - ``vco`` bench figure ``pushing_pct_per_pct``, extracted VCO (-0.51
        to -0.74% per % in the clean-clone ``.ci/run`` of commit 696914f).
        Pause runs with VDD falling 1% through the pause in doc/crossings.md
-       (commit 5164046): hold 0.69% at tt and 0.74% at ff_hot.
+       (sources of commit 3693134): hold 0.67% at tt and 0.72% at ff_hot.
    * - F13
      - Smaller faults: row R6 gave the first filter, the lv maximum was
        held to 1.32 V at every corner, and a pause with no missing
@@ -308,8 +308,8 @@ release at ss, 1.08 V, 85 C over mismatch is still off (F13).
      - Row R6 above; ``envelope_pause`` row ``envelope_lv_above_vdd``;
        pytest case ``test_first_missing_edge_raises_when_none_is_missing``;
        envelope thresholds over 40 samples at ss, 1.08 V, 85 C in
-       doc/crossings.md, where the release reaches 0.506 V (open,
-       ``crossing_envelope_release``).
+       doc/crossings.md, where the release reaches 0.502 V with the drawn
+       detector (open, ``crossing_envelope_release``).
    * - F14
      - CI did not fit a 2-core machine. A clean-clone ``.ci/run`` used 293
        CPU-minutes, two thirds of them in six 30 us pause runs and six
@@ -380,9 +380,11 @@ datasheet and pending list, and its clean-clone ``.ci/run`` was repeated.
      - doc/crossings.md, section "Pause runs with CI's worst slicer draw":
        the three runs, with every slicer device's expanded parameters
        (``listing e``) equal in the whole circuit and in the slicer_delay
-       bench. With the bias block first, 27 of the 37 expanded slicer
-       devices drew other values (ss_cold, sample 29, the schematic slicer
-       of commit 696914f).
+       bench. At tt and ss_cold they hold to 0.136% and 0.151% with every
+       pause row met; at ff_hot the run stops on a collapsed step
+       (``slicer_draw_ff_hot`` on the pending list). With the bias block
+       first, 27 of the 37 expanded slicer devices drew other values
+       (ss_cold, sample 29, the schematic slicer of commit 696914f).
    * - F17
      - VCO start-up from a slow ramp was not shown at slow MOS and 85 C,
        because the ramped instance shared its deck with the instance
@@ -392,7 +394,9 @@ datasheet and pending list, and its clean-clone ``.ci/run`` was repeated.
        ramp deck's reference instance is switched on at full supply with
        every node at 0 V (``uic``), so it needs no operating point.
      - ``vco_start_ramp`` and ``vco_start_op`` rows at the CI corners, and
-       both benches at every crossing in doc/crossings.md.
+       both benches at every crossing in doc/crossings.md: the ramp start is
+       met at every crossing, the operating-point start gives no figure at
+       ss, 85 C and at ff, 1.08 V, 85 C (``crossing_vco_start``).
    * - F18
      - After a pause the output leaves the 1% band during relock, and no
        row or datasheet line said so (-0.86 to -2.22% in the review's run).

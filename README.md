@@ -81,7 +81,7 @@ The loop bench (model/loop.py) gives the stability row from block decks alone: t
 
 `signoff` labels the whole-circuit rows "on the schematic" because three of the seven blocks are not drawn; its notes for the same run name the blocks simulated without layout, and every run folder's cells.spice holds the drawn blocks' extractions.
 
-The corner crossings that the specification names run outside CI (doc/crossings.md, from `make crossings` on the sources of commit 3693134 after its clean-clone sign-off, with the pump, VCO, slicer and envelope detector extracted). The tuning row holds 40 of 40 samples at slow MOS with fast passives at -20 and at 85 C. The start from a 20 us supply ramp is met at every crossing, now that it runs apart from the start from the operating point. The slicer's nominal delay shift stays at or below 0.79 ns at every crossing. At each CI corner `make crossings` also reruns the pause run of the sign-off with the mismatch draw of CI's worst slicer_delay sample, the slicer being the first instance of gavel_hold so that it draws the same values in the whole circuit as in its own bench (every expanded slicer device equal, ngspice `listing e`). These runs hold to 0.136% at tt and 0.151% at ss_cold with every pause row met; SLICER_DRAW_FF_HOT. These stay off and are on the pending list:
+The corner crossings that the specification names run outside CI (doc/crossings.md, from `make crossings` on the sources of commit 3693134 after its clean-clone sign-off, with the pump, VCO, slicer and envelope detector extracted). The tuning row holds 40 of 40 samples at slow MOS with fast passives at -20 and at 85 C. The start from a 20 us supply ramp is met at every crossing, now that it runs apart from the start from the operating point. The slicer's nominal delay shift stays at or below 0.79 ns at every crossing. At each CI corner `make crossings` also reruns the pause run of the sign-off with the mismatch draw of CI's worst slicer_delay sample, the slicer being the first instance of gavel_hold so that it draws the same values in the whole circuit as in its own bench (every expanded slicer device equal, ngspice `listing e`). These runs hold to 0.136% at tt and 0.151% at ss_cold with every pause row met. At ff_hot, 1.5 V peak, the run with CI's sample 28 stops with a collapsed time step at 13.32 us, 1.6 us into the pause and before HOLD asserts, on the coil bench's clamp diode, so it gives no pause figure (the deck there is CI's with the loop ends of the landing's pause deck, which the stop had sent into an endless loop). These stay off and are on the pending list:
 
 - The VCO's own budgets, which are set at ss and 1.08 V, miss at the crossings: f(0.33 V) is 11.74 MHz at ff, 1.08 V, 85 C and 10.66 MHz at slow MOS with fast passives and 85 C (at most 10.6), and with fast MOS and slow passives at 85 C f(0.75 V) is 12.71 MHz and the gain 11.66 MHz/V (at least 13.4 and 12). At ff, 1.08 V, 85 C the loop locks near 0.35 V and the 0.6 V pause run locks in 4.09 us and holds to 0.089%.
 - The VCO start from its full-supply operating point gives no figure at ss, 85 C with either passive corner or at ff, 1.08 V, 85 C: the operating point does not converge.

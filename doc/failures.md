@@ -132,6 +132,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Deck and measurement one window apart at the band's edge.** In the crossing pause run at ff_hot and 0.6 V peak with VDD falling 1% through the pause (sources of commit 3693134), the deck ended the run on settling at 27.0040 us while the measurement's record settled at 26.9206 us, one carrier period earlier, and the run gave no figures. Both found the same 312 output edges. meas keeps 7 digits of an edge time, about 10 ps late in a run, which moves an 8-cycle window's error by a few hundredths of the 0.1% band, so a window at the band's edge fell inside it for one and outside for the other. The measurement now also takes the record's settling time in a band 5% narrower and 5% wider, and accepts the deck's time where it equals any of the three; a miscounted edge well inside the band still fails the run (pytest case `test_check_settling_accepts_a_window_at_the_band_edge`).
 
+- **Collapsed step in the ff_hot draw of CI's worst slicer sample, not repaired yet.** The crossing pause run at ff_hot and 1.5 V peak with the mismatch draw of CI's slicer_delay sample 28 (sources of commit 3693134) stopped at 13.32 us, 1.6 us into the pause and before HOLD asserted, with the time step collapsed at the coil bench's clamp diode (d.xcoil.dhi). The pause deck then resumed a transient that no longer advanced, without end, and the run was stopped after 20 minutes. Both loops of the deck now end when a resume does not advance the transient, so such a run ends and its measurement fails it; the same draw rerun with those loop ends gave no pause figure and a function of 0. The stop itself is not repaired.
+
 - **Collapsed step in trapezoidal integration at a crossing, not repaired yet.** The 0.6 V pause run at ff, 1.32 V, -20 C and VDDH 3.0 V stopped at 29.54 us, 2 us after the relock, on a VCO output edge next to a REF edge; the last points showed the alternating sign of trapezoidal ringing on HOLD and UP. The same deck in gear completed (hold 0.094%, relock 2.22 us) in 16.9 minutes. The six CI runs complete in trapezoidal integration.
 - **No operating point at ss_cold.** The full-supply operating point of the whole circuit, and of the VCO in the tune bench, did not converge. Supplies and the bench bias now ramp up from zero in 0.2 us, and the tune bench keeps the VCO unpowered through its DC sweeps.
 - **Lock slew-limited at ss_cold (10.41 us at 1.5 V).** At a fixed crossover and zero the slew rate Icp/C is fixed too. The loop now sits at the highest crossover f_ref/20 allows at the high-gain corner (R1 40 kOhm, C1 18 pF, C2 0.7 pF), which slews 1.6 times faster at 51 to 55 deg by hand analysis. With the envelope start-up fix the lock takes 3.7 to 7.0 us over the corners and both amplitudes.
