@@ -254,7 +254,7 @@ def listing(folder, text, name):
             continue
         device = match.group(1)
         for prefix in ("xdut.xslicer.", "xdut."):
-            if device.startswith(f"n.{prefix}") or device.startswith(prefix) or f".{prefix}" in device:
+            if f".{prefix}" in f".{device}":
                 key = device.split(prefix, 1)[1]
                 devices[key] = dict(re.findall(r"(\w+)=\s*([-+0-9.eE]+)", line))
                 break
@@ -286,7 +286,6 @@ def slicer_draw(corner):
     alone = listing(check, sample_text, "slicer_delay.sp")
     shutil.copy(os.path.join(pause, "cells.spice"), os.path.join(check, "cells.spice"))
     whole = listing(check, deck, "pause.sp")
-    whole = {key: value for key, value in whole.items() if key in alone or not key.startswith("x")}
     differing = sorted(key for key in alone if alone[key] != whole.get(key))
 
     # PAUSE RUN

@@ -14,6 +14,10 @@ def number(text):
     return float(match.group(1)) * UNITS.get(match.group(2), 1)
 
 
+def is_mos(words):
+    return len(words) > 5 and words[0][:1] in "Xx" and MOS.match(words[5]) is not None
+
+
 def reduce(lines):
     """Parallel MOS fingers written as one device with m, and shorted dummies dropped.
 
@@ -30,7 +34,7 @@ def reduce(lines):
     kept, groups = [], {}
     for line in lines:
         words = line.split()
-        if not (words and words[0][0] in "Xx" and len(words) > 5 and MOS.match(words[5])):
+        if not is_mos(words):
             kept.append(("line", line))
             continue
         drain, gate, source, bulk, model = words[1:6]
@@ -69,8 +73,8 @@ def main(source, target):
     if not lines or "extracted" not in lines[0]:
         sys.exit(f"{source}: not an extraction")
     out = reduce(lines[1:])
-    before = sum(1 for line in lines if MOS.search(line.split()[5] if len(line.split()) > 5 else ""))
-    after = sum(1 for line in out if MOS.search(line.split()[5] if len(line.split()) > 5 else ""))
+    before = sum(is_mos(line.split()) for line in lines)
+    after = sum(is_mos(line.split()) for line in out)
     with open(target, "w") as handle:
         handle.write(f"{lines[0]}, {before} MOS reduced to {after} by layout/reduce.py\n")
         handle.write("\n".join(out) + "\n")

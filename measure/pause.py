@@ -93,14 +93,15 @@ def agreeing(deck_time, settle):
     """The record's settling time in the band, or in the band narrowed or widened by
     SETTLE_BORDER where that one is the deck's."""
     found = settle(SETTLE_TOLERANCE)
+    if abs(found - deck_time) <= SETTLE_AGREEMENT:
+        return found
     for scale in (1 - SETTLE_BORDER, 1 + SETTLE_BORDER):
-        if abs(found - deck_time) > SETTLE_AGREEMENT:
-            try:
-                other = settle(SETTLE_TOLERANCE * scale)
-            except MeasureError:
-                continue
-            if abs(other - deck_time) <= SETTLE_AGREEMENT:
-                found = other
+        try:
+            other = settle(SETTLE_TOLERANCE * scale)
+        except MeasureError:
+            continue
+        if abs(other - deck_time) <= SETTLE_AGREEMENT:
+            return other
     return found
 
 
